@@ -1,0 +1,232 @@
+phase generator windows, comparator clock and enable
+* ==============================================================================
+* phase_generator.sp : window timing and enable of the phase generator
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+* The counter is emulated on the falling clock edges k*h. Output q_j rises on
+* edge j + 1 + 16 m and falls eight edges later, each bit with its own skew and
+* every falling output 25 ps later than a rising one. en is a level, high for
+* the first run and low for the second, so the reset state is what the first
+* clock edge captures.
+
+.param h        = 1.5625n
+.param q_delay  = 150p
+.param q_slow   = 25p
+.param skew0    = 0p
+.param skew1    = 40p
+.param skew2    = 10p
+.param skew3    = 70p
+.param skew4    = 20p
+.param skew5    = 60p
+.param skew6    = 30p
+.param skew7    = 50p
+
+* A 1 Tohm shunt on every node keeps the matrix factorisation from slowing down
+* threefold at -40 C, and draws 1 pA per volt.
+.option rshunt=1e12
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+
+vdd      vdd     0       {vdd}
+
+* clock rises at (k + 0.5) h and falls at k h, 50 ps edges through 50 ohm
+vclk     clksrc  0       pulse(0 {vdd} {h/2-25p} 50p 50p {h/2-50p} {h})
+rclk     clksrc  clk     50
+
+* counter outputs through 50 ohm
+vq0      q0src   0       pulse(0 {vdd} {1*h+q_delay+skew0-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq1      q1src   0       pulse(0 {vdd} {2*h+q_delay+skew1-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq2      q2src   0       pulse(0 {vdd} {3*h+q_delay+skew2-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq3      q3src   0       pulse(0 {vdd} {4*h+q_delay+skew3-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq4      q4src   0       pulse(0 {vdd} {5*h+q_delay+skew4-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq5      q5src   0       pulse(0 {vdd} {6*h+q_delay+skew5-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq6      q6src   0       pulse(0 {vdd} {7*h+q_delay+skew6-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+vq7      q7src   0       pulse(0 {vdd} {8*h+q_delay+skew7-25p} 50p 50p {8*h+q_slow-50p} {16*h})
+ven      ensrc   0       dc {vdd}
+rq0      q0src   q0      50
+rq1      q1src   q1      50
+rq2      q2src   q2      50
+rq3      q3src   q3      50
+rq4      q4src   q4      50
+rq5      q5src   q5      50
+rq6      q6src   q6      50
+rq7      q7src   q7      50
+ren      ensrc   en      50
+
+* ------------------------------------------------------------------------------
+* Phase generator and loads
+* ------------------------------------------------------------------------------
+
+xdut clk en q0 q1 q2 q3 q4 q5 q6 q7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
++ w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 vdd 0 kpath_phase_generator
+
+* Stand-ins until the array is connected: a StrongARM clock input is 30 fF of
+* gates and 50 fF of wire, a steering input 20 fF of gates and 50 fF of wire.
+cck0     ck0     0       80f
+cck1     ck1     0       80f
+cck2     ck2     0       80f
+cck3     ck3     0       80f
+cck4     ck4     0       80f
+cck5     ck5     0       80f
+cck6     ck6     0       80f
+cck7     ck7     0       80f
+cw0      w0      0       70f
+cw1      w1      0       70f
+cw2      w2      0       70f
+cw3      w3      0       70f
+cw4      w4      0       70f
+cw5      w5      0       70f
+cw6      w6      0       70f
+cw7      w7      0       70f
+cwb0     wb0     0       70f
+cwb1     wb1     0       70f
+cwb2     wb2     0       70f
+cwb3     wb3     0       70f
+cwb4     wb4     0       70f
+cwb5     wb5     0       70f
+cwb6     wb6     0       70f
+cwb7     wb7     0       70f
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+
+.control
+save v(vdd) i(vdd) v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
++ v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
++ v(wb0) v(wb1) v(wb2) v(wb3) v(wb4) v(wb5) v(wb6) v(wb7)
+
+let h    = 1.5625e-9
+let ts   = 2*h
+
+* ------------------------------------------------------------------------------
+* Enabled
+* ------------------------------------------------------------------------------
+
+* en is high from the start, so the reset state is captured on the first edge
+* and w_n opens at (2 n + 2.5) h. Windows w0 and w1 and clock ck0 close on
+* phases that rose in that first capture, so they are taken from the second
+* frame and the rest from the first.
+tran 10p 37n
+let supply = v(vdd)[1]
+let half   = supply/2
+
+let opens  = vector(8)
+let closes = vector(8)
+let nexts  = vector(8)
+let frames = 0*vector(8)
+let n = 0
+foreach line w0 w1 w2 w3 w4 w5 w6 w7
+  if n < 2
+    let frames[n] = 1
+  end
+  let from = (2*n + 2 + 16*frames[n])*h
+  meas tran open_time when v($line)=$&half rise=1 td=$&from
+  meas tran close_time when v($line)=$&half fall=1 td=$&open_time
+  let opens[n]  = open_time
+  let closes[n] = close_time
+  let n = n + 1
+end
+let n = 0
+foreach line w1 w2 w3 w4 w5 w6 w7 w0
+  let from = closes[n] - h/2
+  meas tran next_time when v($line)=$&half rise=1 td=$&from
+  let nexts[n] = next_time
+  let n = n + 1
+end
+
+* complements, crossing against their windows
+let skews = vector(16)
+let n = 0
+foreach line wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
+  let from = opens[n] - h/2
+  meas tran fall_time when v($line)=$&half fall=1 td=$&from
+  let from = closes[n] - h/2
+  meas tran rise_time when v($line)=$&half rise=1 td=$&from
+  let skews[2*n]   = fall_time - opens[n]
+  let skews[2*n+1] = rise_time - closes[n]
+  let n = n + 1
+end
+
+* widths, boundaries on the grid of Ts, overlaps
+let widths     = closes - opens
+let boundaries = (closes + nexts)/2 - vector(8)*ts - frames*16*h
+let overlaps   = closes - nexts
+
+let w0_width_ps        = widths[0]*1e12
+let w1_width_ps        = widths[1]*1e12
+let w2_width_ps        = widths[2]*1e12
+let w3_width_ps        = widths[3]*1e12
+let w4_width_ps        = widths[4]*1e12
+let w5_width_ps        = widths[5]*1e12
+let w6_width_ps        = widths[6]*1e12
+let w7_width_ps        = widths[7]*1e12
+let width_error_pct    = 100*vecmax(abs(widths - ts))/ts
+let boundary_spread_ps = (vecmax(boundaries) - vecmin(boundaries))*1e12
+let overlap_ps         = vecmax(overlaps)*1e12
+let wb_skew_ps         = vecmax(abs(skews))*1e12
+
+* comparator clock 0 in the second frame, against the opening of w0
+let from = 17*h
+meas tran ck_rise when v(ck0)=$&half rise=1 td=$&from
+meas tran ck_fall when v(ck0)=$&half fall=1 td=$&ck_rise
+let ck0_width_ps = (ck_fall - ck_rise)*1e12
+let ck_to_w_ps   = (opens[0] - ck_rise)*1e12
+
+* supply power over the first frame
+let from = opens[2] - 4*h
+let to   = from + 16*h
+meas tran supply_current avg i(vdd) from=$&from to=$&to
+let power_mw = -supply_current*supply*1e3
+
+echo "w0_width_ps = $&w0_width_ps"
+echo "w1_width_ps = $&w1_width_ps"
+echo "w2_width_ps = $&w2_width_ps"
+echo "w3_width_ps = $&w3_width_ps"
+echo "w4_width_ps = $&w4_width_ps"
+echo "w5_width_ps = $&w5_width_ps"
+echo "w6_width_ps = $&w6_width_ps"
+echo "w7_width_ps = $&w7_width_ps"
+echo "width_error_pct = $&width_error_pct"
+echo "boundary_spread_ps = $&boundary_spread_ps"
+echo "overlap_ps = $&overlap_ps"
+echo "wb_skew_ps = $&wb_skew_ps"
+echo "ck0_width_ps = $&ck0_width_ps"
+echo "ck_to_w_ps = $&ck_to_w_ps"
+echo "power_mw = $&power_mw"
+
+* ------------------------------------------------------------------------------
+* Disabled, two frames with en low
+* ------------------------------------------------------------------------------
+
+* The flip-flops hold no defined state until the clock has run for a cycle, so
+* the check starts at 3 ns. Edge times do not matter here, so the step is long.
+alter ven dc = 0
+tran 100p 53n
+let half = v(vdd)[1]/2
+let disabled_high_count = 0
+foreach line ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 w0 w1 w2 w3 w4 w5 w6 w7
+  meas tran peak max v($line) from=3n to=53n
+  if peak > half
+    let disabled_high_count = disabled_high_count + 1
+  end
+end
+let disabled_wb_low_count = 0
+foreach line wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
+  meas tran trough min v($line) from=3n to=53n
+  if trough < half
+    let disabled_wb_low_count = disabled_wb_low_count + 1
+  end
+end
+
+echo "disabled_high_count = $&disabled_high_count"
+echo "disabled_wb_low_count = $&disabled_wb_low_count"
+.endc
+
+.end

@@ -1,0 +1,109 @@
+.. ==============================================================================
+.. failures.rst : design failures met, with cause and fix
+.. ==============================================================================
+
+================
+Design failures
+================
+
+1. Failures and fixes
+=====================
+
+Each failure met while the first cut was designed is listed below with its
+cause and the fix that was made. Figures are from the schematic benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - kpath_ota
+     - Only 79 mV across the tail at ss_cold.
+     - A 0.13 µm input pair has a high threshold from the halo implant.
+     - Input pair at 0.35 µm (VGS 0.46 V, 0.14 V across the tail).
+   * - kpath_ota
+     - Output common mode 13 mV below VCM.
+     - Unequal mirror drain voltages, and the cascode bias current flowed
+       through the tail.
+     - The CMFB error amplifier is a replica of the first stage and the
+       cascode bias diode sits on a replica tail. Offset now 4 mV.
+   * - kpath_ota
+     - Common-mode margin of integrator1 was 55 degrees at ff_hot.
+     - Doublet of the 100 kΩ sense resistors with the error pair's gate.
+     - 60 fF across each sense resistor and 4 kΩ degeneration of the error
+       pair.
+   * - kpath_integrator2
+     - 27 degrees of margin at 150 MHz with the dummy TG at the summing
+       node.
+     - A TG of 1 % of R2 at ss_cold carries over 200 fF, which forms a low
+       pole with Rz.
+     - Dummy TGs moved to the far end of R2, where the feedback TGs also sit
+       for Rd2.
+   * - kpath_integrator2
+     - After that move the TG reached 2.1 % of R2 at 0.5 V at ss_cold.
+     - It now sees the first integrator's swing instead of a fixed 0.6 V.
+     - Resized to 200 µm PMOS and 100 µm NMOS, at most 195 Ω from 0.35 V to
+       0.85 V.
+   * - kpath_integrator2
+     - 48 degrees of differential margin.
+     - Pole of Rz with the 40 fF on the summing node.
+     - 3 kΩ in series with the Miller capacitor and 20 fF across Rz.
+   * - kpath_bias
+     - 11.75 µA out at tt and 12.8 µA at ff_hot.
+     - Drain voltage difference in the NMOS mirror.
+     - Narrower output device and 2 µm PMOS mirror.
+   * - integrator benches
+     - Gain ratio errors of +6.8 % and −0.66 % that were not in the circuit.
+     - Slope windows inside the ringing after each step.
+     - Slopes read from 4.5 ns after each step.
+   * - kpath_phase_generator
+     - Windows 45 ps too wide (1.4 % of Ts).
+     - The flip-flop output fell 38 ps slower than it rose.
+     - Master inverter, slave TG and output inverter resized.
+   * - kpath_phase_generator
+     - Clock to window was 69 ps off from Ts/2.
+     - The clock gate lacked the complement branch's load.
+     - Clocks use the same gate cell as the windows.
+   * - kpath_phase_generator
+     - Even phases drove one gate input and odd phases three.
+     - Unequal phase loads give unequal boundaries.
+     - Symmetric NAND and dummy gate input stages on the even phases.
+   * - kpath_phase_generator
+     - Capture window 0.19 ns setup and 0.2 ns hold at tt.
+     - Small and uneven data gates.
+     - Larger q inverter, NOR and input TG (setup 0.074 ns).
+   * - phase_generator bench
+     - Widths scattered by ±2 ps at ss_cold.
+     - 20 ps maximum step with gear.
+     - 10 ps maximum step.
+   * - modulator bench
+     - Run voided by a warning.
+     - A capacitor line with one node.
+     - Line corrected.
+   * - modulator bench
+     - Sequencer outputs changed 0.27 ns after the rising CLK edge, inside
+       the retiming hold window at ss_cold (0.395 ns).
+     - d_cosim puts outputs 1 ns after the clock unless its delay is set.
+     - delay = 100 ps, for the counter's clock to output.
+   * - modulator bench
+     - 30 CPU-minutes were not enough for 0.94 µs at tt.
+     - About 1,330 PSP devices, with 80 time points per nanosecond once the
+       comparators run.
+     - reltol 1e-3 in this deck, 1 ns maximum step, reset released 5 ns
+       after the supply ramp, and a sinc3 window of three 24-bit boxcars
+       (70 bits). The run now stops at 0.48 µs.
+   * - kpath_integrator1, kpath_integrator2
+     - Both integrators sat at the rails when the enable rose, and the
+       common mode took 141 ns after the ramp to settle.
+     - With the enable low no feedback flows, so the input integrates to the
+       rails.
+     - A small TG across each integrating capacitor holds the output at the
+       summing node while the enable is low.
+   * - density script
+     - Two comparator clocks rose together after the enable.
+     - The enable gates the flip-flop inputs, so the first pulse of each
+       clock is cut.
+     - Clock pulses shorter than 2.25 slots are skipped.
