@@ -108,7 +108,7 @@ cy7 y7 0 5f
 save vdd i(vsupply) y0 y1 y2 y3 y4 y5 y6 y7
 + xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n
-tran 20p 420n 0 1n
+tran 20p 460n 0 1n
 
 let energy = integ(-v(vdd) * i(vsupply))
 let ck0 = v(xdut.ck0)

@@ -71,10 +71,10 @@ the specification or the customer's purpose is lost, minor otherwise.
    * - R6
      - The CI budget did not add up to the architecture's own figures.
      - serious
-     - Modulator bench of 0.95 µs, three mismatch samples, faults aimed at
-       short benches.
+     - Modulator bench of 0.46 µs with a 70-bit sinc3 window, three
+       mismatch samples, faults aimed at short benches.
      - Modulator bench timed at ss_cold (README). CI CPU time printed by
-       .ci/run.
+       .ci/run. Both are still over budget and listed as pending.
    * - R7
      - The noise budget overstated its margin (jitter, worst seeded draw).
      - serious
@@ -92,9 +92,10 @@ the specification or the customer's purpose is lost, minor otherwise.
      - The density window could open while the loop was still leaving its
        rails.
      - minor
-     - The window opens 32 slots after the measured start-up and after the
-       last run of more than 16 equal bits, and the bench fails if it does
-       not fit.
+     - The window (sinc3 of three 24-bit boxcars) opens 32 slots after the
+       measured start-up and after the last run of more than 16 equal bits,
+       and the bench fails if it does not fit. Both integrators are held
+       reset while the enable is low, so they leave no rail.
      - tests/test_density.py (saturated start, window that does not fit).
    * - R10
      - The plain Johnson counter had 240 illegal states in closed cycles.

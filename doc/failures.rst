@@ -94,7 +94,22 @@ cause and the fix that was made. Figures are from the schematic benches named.
        comparators run.
      - reltol 1e-3 in this deck, 1 ns maximum step, reset released 5 ns
        after the supply ramp, and a sinc3 window of three 24-bit boxcars
-       (70 bits). The run now stops at 0.48 µs.
+       (70 bits). The run now stops at 0.46 µs. It still misses the 7
+       CPU-minute budget (listed in signoff/pending).
+   * - modulator bench
+     - A window of three 16-bit boxcars read +0.5 of full scale 1.4 % low,
+       near the 1.5 % row.
+     - A short sinc3 window leaves up to 0.67 % of quantisation error on the
+       ideal loop, and more on the real one.
+     - Three 24-bit boxcars (0.29 % on the ideal loop).
+   * - density script
+     - Start-up never ended in four of nine mismatch runs, so the density
+       window did not fit.
+     - Every comparator clock edge kicks the second integrator's output
+       common mode by about 15 mV for under 0.2 ns, on top of a mismatch
+       offset of up to 17 mV.
+     - The common mode is averaged over one slot before it is held to the
+       30 mV band. The kickback itself stays as it is.
    * - kpath_integrator1, kpath_integrator2
      - Both integrators sat at the rails when the enable rose, and the
        common mode took 141 ns after the ramp to settle.

@@ -20,7 +20,7 @@ import numpy as np
 
 PATHS           = 8
 SLOT_S          = 3.125e-9
-BOXCAR_BITS     = 16
+BOXCAR_BITS     = 24
 GUARD_SLOTS     = 32
 CM_TOLERANCE_V  = 0.030
 MAX_RUN_BITS    = 16
@@ -125,16 +125,32 @@ def bitstream(time, clocks, outputs, vdd):
     return np.array([event[2] for event in events]), np.array([event[0] for event in events])
 
 
+def slot_average(time, wave, span=SLOT_S):
+    """Mean of wave over the preceding span, from time[0] + span on."""
+    wave = np.asarray(wave, dtype=float)
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    later = time >= time[0] + span
+    earlier = np.interp(time[later] - span, time, integral)
+    return time[later], (integral[later] - earlier) / span
+
+
 def startup_time(time, common_modes, vcm, ramp_end, tolerance=CM_TOLERANCE_V):
-    """Time from ramp_end until every common mode stays within tolerance of vcm."""
+    """Time from ramp_end until every common mode stays within tolerance of vcm.
+
+    Each common mode is averaged over one slot first. The comparators kick
+    both second-integrator outputs by about 15 mV for under 0.2 ns at every
+    clock edge, which is the sampling disturbance of the loop and not the
+    settling of the common-mode feedback.
+    """
     last = ramp_end
     for wave in common_modes:
-        outside = np.nonzero(np.abs(np.asarray(wave) - vcm) > tolerance)[0]
+        times, mean = slot_average(time, wave)
+        outside = np.nonzero(np.abs(mean - vcm) > tolerance)[0]
         if outside.size == 0:
             continue
-        if outside[-1] == len(time) - 1:
+        if outside[-1] == len(times) - 1:
             raise RunError("a common mode is still outside the band at the end of the run")
-        last = max(last, time[outside[-1] + 1])
+        last = max(last, times[outside[-1] + 1])
     return last - ramp_end
 
 

@@ -5,9 +5,12 @@
 
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 # ------------------------------------------------------------------------------
 # Loop coefficients and scaling
@@ -111,9 +114,27 @@ def dead_zone(parts, resonator, step=0.0002, count=8, slots=32768):
     return largest
 
 
+def window_error(boxcar, levels=25, slots=1200, settle=100, stride=37):
+    """Worst density error, in share of full scale, of a sinc3 window of three
+    boxcars on the ideal loop, over DC inputs from -0.6 to 0.6 and window
+    positions."""
+    import density
+
+    weights = density.sinc3_weights(boxcar)
+    parts = values()
+    worst = 0.0
+    for level in np.linspace(-0.6, 0.6, levels):
+        bits, _, _ = ideal_loop(np.full(slots, level), parts)
+        for start in range(settle, slots - weights.size, stride):
+            value = float(np.dot(weights, 2.0 * bits[start:start + weights.size] - 1.0))
+            worst = max(worst, abs(value - level))
+    return worst
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dead-zone", action="store_true", help="run DC inputs near zero with and without Rg")
+    parser.add_argument("--window", action="store_true", help="worst DC error of sinc3 density windows")
     options = parser.parse_args(argv[1:])
 
     parts = values()
@@ -138,6 +159,11 @@ def main(argv):
         print(f"DC inputs near zero, Rin/Rg = {share:.3e}")
         print(f"  with Rg    zero density up to {dead_zone(parts, share) * 100:.3f} % of full scale")
         print(f"  without Rg zero density up to {dead_zone(parts, 0.0) * 100:.3f} % of full scale")
+    if options.window:
+        print("Worst DC error of a sinc3 window on the ideal loop")
+        for boxcar in (16, 24, 32, 48):
+            print(f"  three {boxcar}-bit boxcars ({3 * boxcar - 2} bits): "
+                  f"{window_error(boxcar) * 100:.3f} % of full scale")
     return 0
 
 

@@ -145,7 +145,28 @@ def test_startup_takes_the_later_common_mode(first, second):
     time = np.linspace(0, 1e-6, 10001)
     modes = [settling(time, first), settling(time, second)]
     value = density.startup_time(time, modes, 0.6, 0.1e-6)
-    assert value == pytest.approx(0.12e-6, abs=1e-9)
+    assert value == pytest.approx(0.12e-6 + density.SLOT_S, abs=1e-9)
+
+
+def test_startup_ignores_a_kickback_spike():
+    time = np.linspace(0, 1e-6, 100001)
+    mode = settling(time, 0.15e-6)
+    mode[(time > 0.5e-6) & (time < 0.5001e-6)] += 0.040
+    assert density.startup_time(time, [mode], 0.6, 0.1e-6) == pytest.approx(
+        0.05e-6 + density.SLOT_S, abs=1e-9)
+
+
+def test_startup_sees_a_lasting_excursion():
+    time = np.linspace(0, 1e-6, 100001)
+    mode = settling(time, 0.15e-6)
+    mode[(time > 0.5e-6) & (time < 0.51e-6)] += 0.040
+    assert density.startup_time(time, [mode], 0.6, 0.1e-6) == pytest.approx(0.41e-6, abs=2e-9)
+
+
+def test_slot_average_known_answer():
+    time = np.linspace(0, 10 * density.SLOT_S, 1001)
+    times, mean = density.slot_average(time, 2.0 * time / density.SLOT_S)
+    assert mean == pytest.approx(2.0 * times / density.SLOT_S - 1.0)
 
 
 def test_startup_never_settled_fails():

@@ -35,3 +35,9 @@ def test_resonator_leaves_a_dead_zone():
     share = loop_design.resonator_share(parts)
     assert loop_design.dead_zone(parts, share, step=0.0004, count=2, slots=16384) >= 0.0004
     assert loop_design.dead_zone(parts, 0.0, step=0.0004, count=2, slots=16384) == 0.0
+
+
+def test_longer_windows_read_closer():
+    short = loop_design.window_error(16, levels=5, slots=600)
+    long = loop_design.window_error(24, levels=5, slots=600)
+    assert 0.0 < long < short < 0.02

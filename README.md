@@ -29,15 +29,52 @@ with estimated wire loads) unless it says otherwise, and names the bench that
 made it. Corners are tt (1.20 V, 27 °C), ss_cold (ss, 1.08 V, −40 °C) and
 ff_hot (ff, 1.32 V, 105 °C).
 
-RESULTS_TABLE
+Rows of the specification (locked) come first, then the project's own rows.
+Block figures are from the CI run of commit aa76ec3, modulator figures from
+the CI run of commit MODRUN. Where three corners were run, the worst corner is
+named.
 
-The modulator bench takes MODULATOR_CPU at ss_cold (run MODULATOR_CPU_RUN),
-against the 7 CPU-minute budget of the architecture (section 7). Its measurement window was
-shortened to a sinc3 of three 16-bit boxcars (46 bits) that still has a null at
-every multiple of 40 MHz, and it cannot be shortened further without losing
-density accuracy (the quantisation error of that window is at most 0.67 % of
-full scale on the ideal loop). The circuit has about 1,330 PSP devices where
-the architecture counted 770, which is why the budget is missed. The miss is listed in
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| density_typical, transistors, typical | ≤ 1.5 %FS | DENSITY_TYPICAL | modulator, tt, xin = −0.5, 0, +0.5 |
+| density_zero_mismatch | ≤ 2.5 %FS | DENSITY_ZERO | modulator, 3 corners × 3 samples |
+| startup_time | ≤ 0.3 µs | STARTUP | modulator, 3 corners × 3 samples |
+| power | ≤ 9 mW | POWER | modulator, tt, xin = 0 |
+| integrator1_phase_margin | ≥ 55° | 62.3° | integrator1_loop, ff_hot |
+| integrator1_cm_phase_margin | ≥ 55° | 59.3° | integrator1_loop, ff_hot |
+| integrator2_phase_margin | ≥ 55° | 65.9° | integrator2_loop, ff_hot |
+| integrator2_cm_phase_margin | ≥ 55° | 67.7° | integrator2_loop, ff_hot |
+| comparator_delay (schematic until the array is drawn) | ≤ 1.2 ns | 0.720 ns | array_decision, ss_cold |
+| sequencer_reset, unknown outputs | 0 | 0 | sequencer_reset (Icarus) |
+| sequencer_reset_cycles | ≥ 100 | 2360 | sequencer_reset (Icarus) |
+| model rows, sequencer bench and flow rows | | not built | signoff/pending |
+| clock_to_tg | ≤ 1.40 ns | 1.095 ns | array_decision, ss_cold |
+| decision_errors | 0 | 0 | array_decision, every corner |
+| window_width_error | ≤ 1 %Ts | 0.244 %Ts | phase_generator, ff_hot |
+| window_boundary_spread | ≤ 2 ps | 0.225 ps | phase_generator, ss_cold |
+| windows_disabled | 0 | 0 | phase_generator, every corner |
+| integrator1_gain_ratio | 0.99 to 1.01 | 0.9977 | integrator1_dc, ss_cold |
+| integrator2_gain_ratio | ±1 % | −0.77 % | integrator2_dc, ff_hot |
+| integrator1_forward_tg, feedback_tg | ≤ 1 % | 0.73 %, 0.71 % | integrator1_dc, ss_cold |
+| integrator2_forward_tg, feedback_tg | ≤ 1 % | 0.85 %, 0.64 % | integrator2_dc, ss_cold |
+| retime_setup | ≤ 0.38 ns | 0.143 ns | retime_window, ss_cold |
+| retime_hold | ≤ 0.78 ns | 0.395 ns | retime_window, ss_cold |
+
+The bitstream below is the demo run (`make demo`, tt, +0.25 of full scale) on
+the schematic.
+
+![bitstream](doc/modulator_tt.png)
+
+The modulator bench takes MODULATOR_CPU at ss_cold, against the 7 CPU-minute
+budget of the architecture (section 7). Its run was cut from 0.94 µs to
+0.46 µs and its density window from a sinc3 of three 48-bit boxcars to three
+24-bit boxcars (70 bits), which still has a null at every multiple of 40 MHz.
+On the ideal loop (`python3 scripts/loop_design.py --window`) that window reads a DC input to
+within 0.29 % of full scale, against 0.67 % for 16-bit boxcars, which left too
+little of the 1.5 % row on transistors. The circuit has about 1,330 PSP devices
+where the architecture counted 770, and in a 130 ns run with the reset held
+the sequencer's events in d_cosim nearly doubled the time points, which is
+why the budget is missed. The misses of this bench and of the whole CI run are listed in
 signoff/pending.
 
 ## 2 Commands
