@@ -26,7 +26,7 @@ build/cells/kpath_array.spice: $(ARRAY_PARTS)
 # Demo
 # ------------------------------------------------------------------------------
 demo: all
-	$(SIGNOFF) sim signoff/kpath.toml modulator --corner tt --at xin=0.25
+	$(SIGNOFF) sim signoff/kpath.toml modulator --corner tt --at xin=0.25 --samples 0
 	$(PYTHON) scripts/plot_bitstream.py build/signoff/kpath.sim.modulator/spec/modulator/tt_xin_0.25 build/demo/modulator_tt.png
 
 # ------------------------------------------------------------------------------
