@@ -67,6 +67,27 @@ module kpath_sequencer_tb;
             fail($sformatf("en is %b, expected %b", out[8], expected_en));
     endtask
 
+    // Asynchronous reset at an offset into the cycle
+    task automatic assert_reset(input realtime offset, input string what);
+        #(offset);
+        rst_n = 1'b0;
+        #1;
+        note_unknown();
+        if (out !== 9'd0)
+            fail(what);
+    endtask
+
+    // Legal sequence from the reset state
+    task automatic run_from_release(input int cycles);
+        expected_q          = 8'd0;
+        expected_en         = 1'b0;
+        edges_since_release = 0;
+        fork
+            repeat (cycles) advance_model();
+            repeat (cycles) check_cycle();
+        join
+    endtask
+
     task automatic advance_model();
         @(negedge clk);
         expected_q = successor(expected_q);
@@ -82,12 +103,7 @@ module kpath_sequencer_tb;
         repeat (3) @(posedge clk);
 
         // Asynchronous reset from an unknown state
-        #(HALF_PERIOD / 3);
-        rst_n = 1'b0;
-        #1;
-        note_unknown();
-        if (out !== 9'd0)
-            fail("outputs not cleared by reset");
+        assert_reset(HALF_PERIOD / 3, "outputs not cleared by reset");
         repeat (4) begin
             @(posedge clk);
             note_unknown();
@@ -97,13 +113,7 @@ module kpath_sequencer_tb;
         rst_n = 1'b1;
 
         // Legal sequence and enable timing
-        expected_q          = 8'd0;
-        expected_en         = 1'b0;
-        edges_since_release = 0;
-        fork
-            repeat (NORMAL_CYCLES) advance_model();
-            repeat (NORMAL_CYCLES) check_cycle();
-        join
+        run_from_release(NORMAL_CYCLES);
 
         // Recovery from every illegal state
         for (int state = 0; state < 256; state++) begin
@@ -116,21 +126,10 @@ module kpath_sequencer_tb;
             fail($sformatf("%0d illegal states found, expected 240", illegal_count));
 
         // Reset while running
-        #(HALF_PERIOD / 2);
-        rst_n = 1'b0;
-        #1;
-        note_unknown();
-        if (out !== 9'd0)
-            fail("outputs not cleared by a reset while running");
+        assert_reset(HALF_PERIOD / 2, "outputs not cleared by a reset while running");
         @(posedge clk);
         rst_n = 1'b1;
-        expected_q          = 8'd0;
-        expected_en         = 1'b0;
-        edges_since_release = 0;
-        fork
-            repeat (40) advance_model();
-            repeat (40) check_cycle();
-        join
+        run_from_release(40);
 
         $display("unknown_outputs = %0d", $countones(unknown_mask));
         $display("cycles_checked = %0d", cycles_checked);

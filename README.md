@@ -31,15 +31,15 @@ ff_hot (ff, 1.32 V, 105 °C).
 
 Rows of the specification (locked) come first, then the project's own rows.
 Block figures are from the CI run of commit aa76ec3, modulator figures from
-the CI run of commit MODRUN. Where three corners were run, the worst corner is
+the CI run of commit b4edc17. Where three corners were run, the worst corner is
 named.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| density_typical, transistors, typical | ≤ 1.5 %FS | DENSITY_TYPICAL | modulator, tt, xin = −0.5, 0, +0.5 |
-| density_zero_mismatch | ≤ 2.5 %FS | DENSITY_ZERO | modulator, 3 corners × 3 samples |
-| startup_time | ≤ 0.3 µs | STARTUP | modulator, 3 corners × 3 samples |
-| power | ≤ 9 mW | POWER | modulator, tt, xin = 0 |
+| density_typical, transistors, typical | ≤ 1.5 %FS | 0.043 % (density −0.49986, −0.00043, +0.49986) | modulator, tt, xin = −0.5, 0, +0.5 |
+| density_zero_mismatch | ≤ 2.5 %FS | 0.87 % (tt sample 2), 0.22 to 0.87 % over the nine runs | modulator, 3 corners × 3 samples |
+| startup_time | ≤ 0.3 µs | 0.011 µs (ss_cold sample 1), common mode averaged over one slot | modulator, 3 corners × 3 samples |
+| power | ≤ 9 mW | 3.17 mW | modulator, tt, xin = 0 |
 | integrator1_phase_margin | ≥ 55° | 62.3° | integrator1_loop, ff_hot |
 | integrator1_cm_phase_margin | ≥ 55° | 59.3° | integrator1_loop, ff_hot |
 | integrator2_phase_margin | ≥ 55° | 65.9° | integrator2_loop, ff_hot |
@@ -60,12 +60,15 @@ named.
 | retime_setup | ≤ 0.38 ns | 0.143 ns | retime_window, ss_cold |
 | retime_hold | ≤ 0.78 ns | 0.395 ns | retime_window, ss_cold |
 
-The bitstream below is the demo run (`make demo`, tt, +0.25 of full scale) on
-the schematic.
+The bitstream below and its sinc3 output (three 24-bit boxcars) are from the
+modulator run of that CI run at tt with +0.5 of full scale, on the schematic,
+drawn by scripts/plot_bitstream.py. `make demo` draws the same plot for +0.25.
 
 ![bitstream](doc/modulator_tt.png)
 
-The modulator bench takes MODULATOR_CPU at ss_cold, against the 7 CPU-minute
+The modulator bench takes 31 CPU-minutes (1,877 s) at ss_cold, run alone with
+`signoff sim signoff/kpath.toml modulator --corner ss_cold --at xin=0.0
+--samples 0` on commit b4edc17, against the 7 CPU-minute
 budget of the architecture (section 7). Its run was cut from 0.94 µs to
 0.46 µs and its density window from a sinc3 of three 48-bit boxcars to three
 24-bit boxcars (70 bits), which still has a null at every multiple of 40 MHz.
