@@ -2,8 +2,12 @@
 # Makefile : build, demo and check of the kpath modulator
 # ==============================================================================
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+
+# Benches and their post scripts call python3, which must be the project's own.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 ARRAY_PARTS := cells/kpath_comparator.spice cells/kpath_feedback_switch.spice \
@@ -11,9 +15,17 @@ ARRAY_PARTS := cells/kpath_comparator.spice cells/kpath_feedback_switch.spice \
 
 .PHONY: all demo check test signoff clean
 
-all: build/cells/kpath_array.spice sequencer
+all: $(VENV)/ready build/cells/kpath_array.spice sequencer
 
 include mk/*.mk
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Array schematic
@@ -32,7 +44,7 @@ demo: all
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

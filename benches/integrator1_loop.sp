@@ -6,6 +6,7 @@ integrator1_loop testbench
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator1.spice
 .include $ROOT/cells/kpath_integrator2.spice
+.include $ROOT/benches/loop_load.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -46,27 +47,13 @@ iproben 0      out1n  dc 0 ac 0
 * Loads
 * ------------------------------------------------------------------------------
 
-* first DAC node, with the on feedback TG (100 ohm) to vcm and 400 fF for
-* the sixteen TGs of the shared node and its spine
-rdac1p vcm    dac1p  100
-rdac1n vcm    dac1n  100
-cdac1p dac1p  0      400f
-cdac1n dac1n  0      400f
-
 * integrator1 to integrator2, about 60 um of Metal3 at 0.2 fF/um
 cw1p   out1p  0      12f
 cw1n   out1n  0      12f
 
-* second integrator with its own loads
+* second integrator and the comparator array on both DAC nodes
 xint2  out1p out1n dac2p dac2n out2p out2n vcm ibias2 vdd vdd 0 kpath_integrator2
-rdac2p vcm    dac2p  900
-rdac2n vcm    dac2n  900
-cdac2p dac2p  0      400f
-cdac2n dac2n  0      400f
-* stand-in for the array until it is integrated here: eight StrongARM input
-* pairs at 20 fF and 60 fF of wire on each output
-cl2p   out2p  0      220f
-cl2n   out2n  0      220f
+xload  out2p out2n dac1p dac1n dac2p dac2n vcm vdd 0 loop_load
 
 .control
 save out1p out1n drvp drvn x1p x1n vprobep#branch vproben#branch

@@ -21,8 +21,8 @@ integrator2_dc testbench
 * 0.02 V differential reads the dummy TGs with both ends at vcm.
 *
 * Ideal ratio of the slopes: (0.2 V / R2) / (0.5 V / Rd2) = 0.4 Rd2 / R2
-* = 0.4 * 91.14 kohm / 20.0 kohm = 1.8228, the ratio k2 / (k1 - Rz/R2) of the
-* loop coefficients (0.2165 / 0.1188).
+* = 0.4 * 69.998 kohm / 29.212 kohm = 0.9585, the ratio k2 / (k1 - Rz/R2) of
+* the loop coefficients (0.2178 / 0.2273).
 
 .param tfwd = 200n
 .param tboth = 210n
@@ -120,7 +120,7 @@ let residual_slope = (both_b - both_a) / 5e-9
 let forward_slope = (fwd_b - fwd_a) / 5e-9
 let feedback_slope = residual_slope - forward_slope
 let gain_ratio = abs(forward_slope / feedback_slope)
-let ideal_ratio = 1.8228
+let ideal_ratio = 0.9585
 let gain_ratio_error_pct = 100 * (gain_ratio / ideal_ratio - 1)
 
 * resistors in the forward phase

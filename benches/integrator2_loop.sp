@@ -6,6 +6,7 @@ integrator2_loop testbench
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator1.spice
 .include $ROOT/cells/kpath_integrator2.spice
+.include $ROOT/benches/loop_load.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -25,13 +26,6 @@ xbias  ibias ibias1 ibias2 vdd 0 kpath_bias
 rinp   vcm    vinp   50
 rinn   vcm    vinn   50
 xint1  vinp vinn dac1p dac1n out1p out1n vcm ibias1 vdd vdd 0 kpath_integrator1
-
-* first DAC node, with the on feedback TG (100 ohm) to vcm and 400 fF for
-* the sixteen TGs of the shared node and its spine
-rdac1p vcm    dac1p  100
-rdac1n vcm    dac1n  100
-cdac1p dac1p  0      400f
-cdac1n dac1n  0      400f
 
 * integrator1 to integrator2, about 60 um of Metal3 at 0.2 fF/um
 cw1p   out1p  0      12f
@@ -62,17 +56,8 @@ iproben 0      out2n  dc 0 ac 0
 * Loads
 * ------------------------------------------------------------------------------
 
-* second DAC node, with the on feedback TG (900 ohm) to vcm and 400 fF for
-* the sixteen TGs of the shared node and its spine
-rdac2p vcm    dac2p  900
-rdac2n vcm    dac2n  900
-cdac2p dac2p  0      400f
-cdac2n dac2n  0      400f
-
-* stand-in for the array until it is integrated here: eight StrongARM input
-* pairs at 20 fF and 60 fF of wire on each output
-cl2p   out2p  0      220f
-cl2n   out2n  0      220f
+* comparator array on both DAC nodes
+xload  out2p out2n dac1p dac1n dac2p dac2n vcm vdd 0 loop_load
 
 .control
 save out2p out2n drvp drvn x2p x2n vprobep#branch vproben#branch

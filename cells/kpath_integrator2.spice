@@ -7,12 +7,17 @@
 * ------------------------------------------------------------------------------
 
 * rppd of w = 0.5 um has R = 140.0 + 507.81 ohm/um * l at res_typ:
-*   R2   l = (20000 - 140.0) / 507.81 =  39.11 um   20000.1 ohm
-*   Rz   l = (13120 - 140.0) / 507.81 =  25.56 um   13119.8 ohm
-*   Rd2  l = (91140 - 140.0) / 507.81 = 179.20 um   91140.0 ohm
+*   R2   l = (29211 - 140.0) / 507.81 =  57.25 um   29212 ohm
+*   Rz   l = (17386 - 140.0) / 507.81 =  33.96 um   17385 ohm
+*   Rd2  l = (70000 - 140.0) / 507.81 = 137.57 um   69998 ohm
 * The narrow body keeps the resistor capacitance off the summing node.
-* C2 = 1.5 fF/um2 * 21.88^2 + 0.04 fF/um * 4 * 21.88 = 721.60 fF (721.7 fF
-* wanted), Cz = 1.5 fF/um2 * 3.62^2 + 0.04 fF/um * 4 * 3.62 = 20.24 fF.
+* C2 = 1.5 fF/um2 * 18.04^2 + 0.04 fF/um * 4 * 18.04 = 491.05 fF (491.16 fF
+* wanted), Cz = 1.5 fF/um2 * 3.11^2 + 0.04 fF/um * 4 * 3.11 = 15.01 fF.
+*
+* The values give k0 = 0.621, k1 = 0.822 and k2 = 0.218 instead of the NTF's
+* 0.360, 0.775 and 0.2165. The larger k0 makes up for the proportional step
+* that Rz Cz and both OTA loops delay, so that the comparator sees the NTF's
+* pulse response at its decisions (scripts/loop_design.py --lags).
 
 .subckt kpath_integrator2_network vinp vinn dacp dacn x y outp outn vdd vss
 
@@ -28,25 +33,25 @@ xtgnn  vinn  vdd   tgn   vss  sg13_lv_nmos w=100u l=0.13u ng=16  $ carries the l
 xtgnp  vinn  vss   tgn   vinn sg13_lv_pmos w=200u l=0.13u ng=32  $ at most 195 ohm from 0.35 V to 0.85 V at ss_cold
 
 * forward resistors
-xr2p   tgp   x     vss rppd w=0.5u l=39.11u                   $ R2
-xr2n   tgn   y     vss rppd w=0.5u l=39.11u                   $ R2
+xr2p   tgp   x     vss rppd w=0.5u l=57.25u                   $ R2
+xr2n   tgn   y     vss rppd w=0.5u l=57.25u                   $ R2
 
 * DAC resistors
-xrd2p  dacp  x     vss rppd w=0.5u l=179.2u                   $ Rd2
-xrd2n  dacn  y     vss rppd w=0.5u l=179.2u                   $ Rd2
+xrd2p  dacp  x     vss rppd w=0.5u l=137.57u                  $ Rd2, the array's DAC2 gates stay under 1 %
+xrd2n  dacn  y     vss rppd w=0.5u l=137.57u                  $ Rd2, the array's DAC2 gates stay under 1 %
 
 * Rz in series with C2, top plate on the resistor side
-xrzp   x     zp    vss rppd w=0.5u l=25.56u                   $ Rz
-xrzn   y     zn    vss rppd w=0.5u l=25.56u                   $ Rz
-xc2p   zp    outn  cap_cmim w=21.88u l=21.88u                 $ 721.60 fF
-xc2n   zn    outp  cap_cmim w=21.88u l=21.88u                 $ 721.60 fF
+xrzp   x     zp    vss rppd w=0.5u l=33.96u                   $ Rz
+xrzn   y     zn    vss rppd w=0.5u l=33.96u                   $ Rz
+xc2p   zp    outn  cap_cmim w=18.04u l=18.04u                 $ 491.05 fF
+xc2n   zn    outp  cap_cmim w=18.04u l=18.04u                 $ 491.05 fF
 
 * lead capacitors across Rz
 * Rz with the 40 fF on the summing node puts a pole near 550 MHz into the
-* loop. Cz cancels most of it and delays the proportional step by
-* Rz Cz = 0.26 ns, under a tenth of a slot.
-xczp   x     zp    cap_cmim w=3.62u l=3.62u                   $ 20 fF, partial cancellation
-xczn   y     zn    cap_cmim w=3.62u l=3.62u                   $ 20 fF, partial cancellation
+* OTA loop, and Cz cancels part of it. Cz also delays the proportional step
+* by Rz Cz = 0.26 ns, which k0 makes up for, so it is kept no larger.
+xczp   x     zp    cap_cmim w=3.11u l=3.11u                   $ 15 fF, partial cancellation
+xczn   y     zn    cap_cmim w=3.11u l=3.11u                   $ 15 fF, partial cancellation
 
 * summing node wiring, about 25 um of Metal2 at 0.2 fF/um
 cwxp   x     vss   5f

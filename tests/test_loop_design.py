@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop_design.py : loop filter arithmetic and ideal loop
+# test_loop_design.py : loop filter arithmetic, lags and SQNR
 # ==============================================================================
 
 import os
@@ -41,3 +41,67 @@ def test_longer_windows_read_closer():
     short = loop_design.window_error(16, levels=5, slots=600)
     long = loop_design.window_error(24, levels=5, slots=600)
     assert 0.0 < long < short < 0.02
+
+
+# ------------------------------------------------------------------------------
+# Loop lags and their compensation
+# ------------------------------------------------------------------------------
+
+def test_circuit_values_give_the_circuit_coefficients():
+    parts = loop_design.values(*loop_design.CIRCUIT_K, rd2=loop_design.RD2)
+    assert parts["rd2"] == loop_design.RD2
+    for got, wanted in zip(loop_design.coefficients(parts), loop_design.CIRCUIT_K):
+        assert got == pytest.approx(wanted, rel=1e-9)
+
+
+def test_ideal_pulse_response_is_the_ntf_loop_filter():
+    response = loop_design.pulse_response(loop_design.values(), count=6)
+    target = loop_design.target_response(6)
+    assert target[0] == pytest.approx(loop_design.K1)
+    assert target[1] - target[0] == pytest.approx(loop_design.K2)
+    assert response == pytest.approx(target, abs=0.005)
+
+
+def test_lags_delay_the_first_coefficients():
+    lagged = loop_design.pulse_response(loop_design.values(), loop_design.LAGS, count=4)
+    assert lagged[0] < 0.6
+    rows = loop_design.patterns(loop_design.values(), loop_design.LAGS, levels=(0.5,), slots=400)
+    assert rows[0][2] > 4
+
+
+def test_circuit_coefficients_restore_the_loop():
+    parts = loop_design.values(*loop_design.CIRCUIT_K, rd2=loop_design.RD2)
+    response = loop_design.pulse_response(parts, loop_design.LAGS, count=4)
+    assert response == pytest.approx(loop_design.target_response(4), abs=0.03)
+    rows = loop_design.patterns(parts, loop_design.LAGS, levels=(-0.5, 0.5), slots=400)
+    assert all(longest <= 4 for _, _, longest, _ in rows)
+
+
+# ------------------------------------------------------------------------------
+# In-band SQNR
+# ------------------------------------------------------------------------------
+
+def noisy_tone(amplitude, sigma, count=1 << 16, cycles=101, seed=7):
+    noise = np.random.default_rng(seed).normal(0.0, sigma, count)
+    return 0.5 + 0.5 * (amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count) + noise)
+
+
+def test_sqnr_known_answer():
+    count, band = 1 << 16, 4096
+    sigma = 1e-3
+    # white noise of variance sigma^2 puts band / (count / 2) of it in band
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * band / (count / 2)))
+    assert loop_design.in_band_sqnr(noisy_tone(0.5, sigma), band) == pytest.approx(expected, abs=0.3)
+
+
+def test_sqnr_sees_twice_the_amplitude():
+    band = 512
+    small = loop_design.in_band_sqnr(noisy_tone(0.25, 1e-3), band)
+    large = loop_design.in_band_sqnr(noisy_tone(0.5, 1e-3), band)
+    assert large - small == pytest.approx(6.02, abs=0.3)
+
+
+@pytest.mark.parametrize("bits", [[], np.zeros((64, 64)), np.full(8192, 2.0), np.full(8192, np.nan)])
+def test_sqnr_refuses_garbled_input(bits):
+    with pytest.raises(ValueError):
+        loop_design.in_band_sqnr(bits, 512)
