@@ -9,7 +9,7 @@ Design failures
 1. Failures and fixes
 =====================
 
-Each failure met while the first cut was designed is listed below with its
+Each design failure is listed below with its
 cause and the fix that was made. Figures are from the schematic benches named.
 
 .. list-table::
@@ -122,3 +122,22 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - The enable gates the flip-flop inputs, so the first pulse of each
        clock is cut.
      - Clock pulses shorter than 2.25 slots are skipped.
+   * - kpath_integrator2
+     - The transistor loop burst with runs of eight bits at +0.5 of full
+       scale, and the first integrator spanned 0.78 V against 0.40 V on the
+       ideal loop.
+     - The step across Rz arrives late at the next decision. Cz delays it by
+       Rz·Cz (0.26 ns) and the closed OTA2 loop adds about 0.5 ns, so only
+       two thirds of k0 is there half a slot after the window opens.
+     - k0, k1 and k2 fitted to the measured lags (k0 0.36 to 0.62), with R2,
+       C2, Rd2, Rz and Cz resized. Runs of four and a 0.40 V span at tt.
+   * - kpath_integrator2
+     - A fit with Rd2 kept at 91.14 kΩ raised R2 to 36.6 kΩ and Rz to
+       22 kΩ, which lowered the OTA2 loop crossover from 321 to 261 MHz, and
+       the next fit found no values at all.
+     - A larger R2 and Rz lower the feedback factor of OTA2, so the lag grows
+       with the compensation.
+     - Rd2 lowered to 70 kΩ, where the array's DAC2 gates stay below 1 % of
+       it at ss_cold (0.84 %), which keeps R2 at 29 kΩ and the crossover at
+       266 to 308 MHz.
+

@@ -49,7 +49,8 @@ Rz          0.144 · Rd2                                  13.12 kΩ
 
 The quadratic for Rd2 has two roots, 91.14 kΩ and 16.50 kΩ. The larger one is
 used, because the DAC2 current is then small and the DAC2 switches may be
-nine times more resistive for the same 1 % error.
+nine times more resistive for the same 1 % error. These are the values of the
+ideal loop. The circuit uses the compensated values of section 4.
 
 With these values the ideal loop of the script reaches 0.25 V differential
 at the first integrator and 0.34 V at the comparator input for a −6 dBFS sine,
@@ -69,3 +70,60 @@ up to 0.06 % of full scale (0.6 mV) gives a density of exactly zero over
 the converter is meant to remove, so the 4 dB are given up. The quantisation
 SNR of this NTF is about 66 dB at −6 dBFS, as the behavioural runs in the
 architecture document (section 3) report.
+
+4. Loop lags
+============
+
+The first transistor loop did not behave like the ideal loop. At +0.5 of full
+scale and tt its bits ran in bursts with runs of eight, and the first
+integrator spanned 0.78 V differential against 0.40 V. The cause is the delay
+of the proportional step. It passes through Rz in parallel with Cz, which
+delays it by Rz·Cz (0.26 ns), and then through the closed OTA2 loop (unity
+loop gain at 292 MHz, 67° of margin, with the array as load). At the next
+decision, half a slot after the window opens, only about two thirds of k0 has
+arrived. The OTA bandwidths alone do not explain the bursts. A loop model with
+the measured crossovers and margins and no Rz·Cz delay keeps runs of four.
+
+``scripts/loop_design.py`` models each integrator as its ideal output times
+T/(1 + T), where T has the measured crossover and a second pole set by the
+measured margin, and delays the step across Rz by Rz·Cz. The function
+``compensate()`` then fits k0, k1 and k2 so that the comparator input at the
+first fourteen decisions after one feedback pulse matches the impulse response
+of the NTF's loop filter, K2·n + K1 − K2. Rd2 is held at 70 kΩ, where the
+array's DAC2 gates stay below 1 % of it at ss_cold, and R2, C2 and Rz follow.
+Two passes of fitting and remeasuring the loop gave the circuit's values below.
+
+==========  ==================  ===============
+Element     Ideal loop          Circuit
+==========  ==================  ===============
+k0, k1, k2  0.360 0.775 0.2165  0.621 0.822 0.218
+R2          20.0 kΩ             29.21 kΩ
+C2          721.7 fF            491.1 fF
+Rd2         91.14 kΩ            70.00 kΩ
+Rz          13.12 kΩ            17.39 kΩ
+Cz          20 fF               15 fF
+==========  ==================  ===============
+
+``compensate()`` at the lags measured on the final circuit gives k0 = 0.637,
+2.6 % above the circuit's value, which is within the model's accuracy. The
+table below is printed by ``python3 scripts/loop_design.py --lags`` (model)
+and compares it with the transistor runs at tt (schematic, modulator deck of
+260 to 300 ns with ``set xtrtol=7``, bits after 150 ns).
+
+=====================  =====  =================================  ===========  ========
+Loop                   Input  Bits                               Longest run  INT1 span
+=====================  =====  =================================  ===========  ========
+ideal (model)          +0.5   011101111011011110110111101101111  4            0.400 V
+lags, first values     +0.5   011110110111101101111001111111011  7            0.686 V
+lags, circuit values   +0.5   011101110111011101110111011101110  4            0.386 V
+first cut (schematic)  +0.5   110111011101110111011101110011111  8            0.774 V
+circuit (schematic)    +0.5   101110111101101110111101101111011  4            0.397 V
+circuit (schematic)    0      110010101011001010110010101011001  2            0.393 V
+circuit (schematic)    −0.5   010001000010010001000010010000100  4            0.397 V
+=====================  =====  =================================  ===========  ========
+
+At zero input the transistors sit in the limit cycle that the ideal loop
+gives for an input of 0.1 % of full scale (runs of two, 0.48 to 0.50 V span),
+which their offsets explain. The model gives 65.4 dB of SQNR at −6 dBFS for
+the ideal loop, 61.1 dB with the lags and the first values, and 65.7 dB with
+the lags and the circuit's values (2^14 slots).
