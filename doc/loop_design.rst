@@ -107,8 +107,9 @@ Cz          20 fF               15 fF
 ``compensate()`` at the lags measured on the final circuit gives k0 = 0.637,
 2.6 % above the circuit's value, which is within the model's accuracy. The
 table below is printed by ``python3 scripts/loop_design.py --lags`` (model)
-and compares it with the transistor runs at tt (schematic, modulator deck of
-260 to 300 ns with ``set xtrtol=7``, bits after 150 ns).
+and compares it with transistor runs (schematic, the modulator deck of commit
+0bf74ce cut to 260 to 300 ns and run with ``set xtrtol=7`` by ``signoff sim``,
+bits after 150 ns). The runs are at tt unless named.
 
 =====================  =====  =================================  ===========  ========
 Loop                   Input  Bits                               Longest run  INT1 span
@@ -120,6 +121,8 @@ first cut (schematic)  +0.5   110111011101110111011101110011111  8            0.
 circuit (schematic)    +0.5   101110111101101110111101101111011  4            0.397 V
 circuit (schematic)    0      110010101011001010110010101011001  2            0.393 V
 circuit (schematic)    −0.5   010001000010010001000010010000100  4            0.397 V
+ss_cold (schematic)    +0.5   111101110110111101110111011011110  4            0.489 V
+ff_hot (schematic)     +0.5   011110110111101101111011011110111  4            0.474 V
 =====================  =====  =================================  ===========  ========
 
 At zero input the transistors sit in the limit cycle that the ideal loop
