@@ -43,7 +43,7 @@ cw1n   out1n  0      12f
 * operating point without any bench-only DC path.
 
 xnetwork2  out1p out1n dac2p dac2n x2p x2n out2p out2n vdd 0 kpath_integrator2_network
-xamplifier x2p x2n drvp drvn vcm cmctl ibias2 vdd 0 kpath_ota_amplifier
+xamplifier x2p x2n drvp drvn vcm cmctl ibias2 vdd 0 kpath_ota_amplifier rc_length=23.08u
 xcmfb      out2p out2n vcm cmctl ibias2 vdd 0 kpath_ota_cmfb
 
 * Middlebrook probe, one series voltage and one shunt current injection

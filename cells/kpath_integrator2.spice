@@ -65,7 +65,7 @@ cwxn   y     vss   5f
 
 .subckt kpath_integrator2 vinp vinn dacp dacn outp outn vcm ibias en vdd vss
 xnetwork vinp vinn dacp dacn x y outp outn vdd vss kpath_integrator2_network
-xota     x y outp outn vcm ibias vdd vss kpath_ota
+xota     x y outp outn vcm ibias vdd vss kpath_ota rc_length=23.08u
 
 * reset while the modulator is disabled
 * With en low no feedback flows, so the input would drive both outputs to the

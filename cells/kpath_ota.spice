@@ -9,7 +9,7 @@
 * Amplifier: cascoded NMOS pair, PMOS common-source output stage
 * ------------------------------------------------------------------------------
 
-.subckt kpath_ota_amplifier inp inn outp outn vcm cmctl ibias vdd vss
+.subckt kpath_ota_amplifier inp inn outp outn vcm cmctl ibias vdd vss params: rc_length=11.4u
 
 * bias
 xmb0  ibias ibias vss   vss sg13_lv_nmos w=6u   l=0.5u  ng=1   $ 10 uA reference, one mirror unit
@@ -45,9 +45,13 @@ xm7n  outn  vnb   vss   vss sg13_lv_nmos w=30u  l=0.26u ng=12  $ matches xm7p
 
 * compensation
 * Rc is well above 1/gm of the driver, so the zero sits in the left half plane
-* below the crossover and adds phase lead to both integrator loops.
-xrcp  o1p   ccp   vss rppd w=1u l=11.4u                       $ 3.0 kohm
-xrcn  o1n   ccn   vss rppd w=1u l=11.4u                       $ 3.0 kohm
+* near the crossover and adds phase lead. The first integrator takes 3.0 kohm
+* (l = 11.4 um). The second takes 6.0 kohm (l = 23.08 um), because the
+* array's long input lines on its outputs lower the second pole, and a larger
+* Rc on the first integrator's higher feedback factor lifts its crossover
+* past that pole.
+xrcp  o1p   ccp   vss rppd w=1u l={rc_length}                 $ 70 ohm + 256.92 ohm/um * l
+xrcn  o1n   ccn   vss rppd w=1u l={rc_length}                 $ 70 ohm + 256.92 ohm/um * l
 xccp  ccp   outp  cap_cmim w=6.78u l=6.78u                    $ 70 fF
 xccn  ccn   outn  cap_cmim w=6.78u l=6.78u                    $ 70 fF
 
@@ -83,7 +87,7 @@ xm13  cref  cref  vdd   vdd sg13_lv_pmos w=8u   l=0.35u ng=2   $ copy of a load
 * OTA
 * ------------------------------------------------------------------------------
 
-.subckt kpath_ota inp inn outp outn vcm ibias vdd vss
-xamplifier inp inn outp outn vcm cmctl ibias vdd vss kpath_ota_amplifier
+.subckt kpath_ota inp inn outp outn vcm ibias vdd vss params: rc_length=11.4u
+xamplifier inp inn outp outn vcm cmctl ibias vdd vss kpath_ota_amplifier rc_length={rc_length}
 xcmfb      outp outn vcm cmctl ibias vdd vss kpath_ota_cmfb
 .ends kpath_ota
