@@ -1,0 +1,409 @@
+# ==============================================================================
+# kpath_array.py : layout of the comparator and switch array
+# ==============================================================================
+
+import os
+import sys
+
+pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [pdk, pdk + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+}
+PIN = {"m3": (30, 2), "m4": (50, 2)}
+TEXT = {"m3": (30, 25), "m4": (50, 25)}
+
+CUT       = 0.19     # via1 to via4
+PAD       = 0.26     # via pads and risers across
+TALL      = 0.58     # lone via pads, for the minimum metal area
+LEVEL0    = 0.35     # first source/drain strap above the diffusion edge
+LEVEL     = 0.56     # strap pitch
+STRAP     = 0.30     # strap and track width
+TRACK     = 0.56     # channel track pitch
+SPINE     = 1.00     # width of shared and supply tracks
+SPINE_GAP = 0.40
+GATE_SIDE = 0.60     # gate contact beyond the outer diffusion column
+DEVICE_GAP = 0.60    # gate contact to the next device
+PORT_SLOT = 0.60
+
+GLOBAL = ["vss", "inp", "inn", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
+PORTS  = ["clk", "w", "wb", "y"]
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def mos(w, l, ng, d, g, s):
+    """Plain device: diffusion columns alternate source and drain, every gate on g."""
+    columns = [s if i % 2 == 0 else d for i in range(ng + 1)]
+    return (w / ng, l, columns, [g] * ng)
+
+
+def dummy(finger, l, rail):
+    return (finger, l, [rail, rail], [rail])
+
+
+# The StrongARM pairs are split into fingers in ABBA order with a dummy
+# finger at each end. The NMOS latch pair has no common source, so its
+# fingers sit on three diffusions.
+NMOS_ROW = [
+    dummy(4, 0.25, "vss"),
+    (4, 0.25, ["drainp", "tail", "drainn", "tail", "drainp"], ["inp", "inn", "inn", "inp"]),
+    dummy(4, 0.25, "vss"),
+    mos(8, 0.13, 4, "tail", "clk", "vss"),
+    dummy(2, 0.25, "vss"),
+    (2, 0.25, ["drainp", "xn"], ["xp"]),
+    (2, 0.25, ["drainn", "xp", "drainn"], ["xn", "xn"]),
+    (2, 0.25, ["xn", "drainp"], ["xp"]),
+    dummy(2, 0.25, "vss"),
+    mos(3, 0.13, 2, "outp", "xn", "vss"),
+    mos(3, 0.13, 2, "outn", "xp", "vss"),
+    mos(0.5, 0.13, 1, "y", "outn", "vss"),
+    mos(0.5, 0.13, 1, "y", "qb", "vss"),
+    mos(0.5, 0.13, 1, "qb", "outp", "vss"),
+    mos(0.5, 0.13, 1, "qb", "y", "vss"),
+    mos(1, 0.13, 1, "outpb", "outp", "vss"),
+    mos(1, 0.13, 1, "outnb", "outn", "vss"),
+    mos(4, 0.13, 2, "upb0", "w", "nandp"),
+    mos(4, 0.13, 2, "nandp", "outp", "vss"),
+    mos(10, 0.13, 2, "up", "upb0", "vss"),
+    mos(4, 0.13, 2, "dnb0", "w", "nandn"),
+    mos(4, 0.13, 2, "nandn", "outn", "vss"),
+    mos(10, 0.13, 2, "dn", "dnb0", "vss"),
+    mos(4, 0.13, 2, "up0", "wb", "vss"),
+    mos(4, 0.13, 2, "up0", "outpb", "vss"),
+    mos(12, 0.13, 2, "upb", "up0", "vss"),
+    mos(4, 0.13, 2, "dn0", "wb", "vss"),
+    mos(4, 0.13, 2, "dn0", "outnb", "vss"),
+    mos(12, 0.13, 2, "dnb", "dn0", "vss"),
+    mos(48, 0.13, 8, "dac1p", "up", "vrefn"),
+    mos(4, 0.13, 2, "dac1n", "up", "vrefp"),
+    mos(6, 0.13, 2, "dac2p", "up", "vrefn"),
+    mos(1, 0.13, 1, "dac2n", "up", "vrefp"),
+    mos(4, 0.13, 2, "dac1p", "dn", "vrefp"),
+    mos(48, 0.13, 8, "dac1n", "dn", "vrefn"),
+    mos(1, 0.13, 1, "dac2p", "dn", "vrefp"),
+    mos(6, 0.13, 2, "dac2n", "dn", "vrefn"),
+]
+
+PMOS_ROW = [
+    dummy(2.5, 0.25, "vdd"),
+    (2.5, 0.25, ["xn", "vdd", "xp", "vdd", "xn"], ["xp", "xn", "xn", "xp"]),
+    dummy(2.5, 0.25, "vdd"),
+    mos(1, 0.13, 1, "xn", "clk", "vdd"),
+    mos(1, 0.13, 1, "xp", "clk", "vdd"),
+    mos(1, 0.13, 1, "drainp", "clk", "vdd"),
+    mos(1, 0.13, 1, "drainn", "clk", "vdd"),
+    mos(1, 0.13, 1, "outp", "xn", "vdd"),
+    mos(1, 0.13, 1, "outn", "xp", "vdd"),
+    mos(1, 0.13, 1, "qs", "outn", "vdd"),
+    mos(1, 0.13, 1, "y", "qb", "qs"),
+    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
+    mos(1, 0.13, 1, "qb", "y", "qbs"),
+    mos(2, 0.13, 1, "outpb", "outp", "vdd"),
+    mos(2, 0.13, 1, "outnb", "outn", "vdd"),
+    mos(5, 0.13, 2, "upb0", "w", "vdd"),
+    mos(5, 0.13, 2, "upb0", "outp", "vdd"),
+    mos(16, 0.13, 2, "up", "upb0", "vdd"),
+    mos(5, 0.13, 2, "dnb0", "w", "vdd"),
+    mos(5, 0.13, 2, "dnb0", "outn", "vdd"),
+    mos(16, 0.13, 2, "dn", "dnb0", "vdd"),
+    mos(12, 0.13, 2, "norp", "outpb", "vdd"),
+    mos(12, 0.13, 2, "up0", "wb", "norp"),
+    mos(16, 0.13, 2, "upb", "up0", "vdd"),
+    mos(12, 0.13, 2, "norn", "outnb", "vdd"),
+    mos(12, 0.13, 2, "dn0", "wb", "norn"),
+    mos(16, 0.13, 2, "dnb", "dn0", "vdd"),
+    mos(4, 0.13, 2, "dac1p", "upb", "vrefn"),
+    mos(64, 0.13, 16, "dac1n", "upb", "vrefp"),
+    mos(1, 0.13, 1, "dac2p", "upb", "vrefn"),
+    mos(8, 0.13, 2, "dac2n", "upb", "vrefp"),
+    mos(64, 0.13, 16, "dac1p", "dnb", "vrefp"),
+    mos(4, 0.13, 2, "dac1n", "dnb", "vrefn"),
+    mos(8, 0.13, 2, "dac2p", "dnb", "vrefp"),
+    mos(1, 0.13, 1, "dac2n", "dnb", "vrefn"),
+]
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+pcells = {}
+
+
+def pcell(kind, finger, l, ng):
+    key = (kind, finger, l, ng)
+    if key not in pcells:
+        params = {"w": f"{round(finger * ng, 3)}u", "l": f"{l}u", "ng": str(ng)}
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def boxes(cell, name):
+    found = set()
+    shapes = cell.begin_shapes_rec(layer[name])
+    while not shapes.at_end():
+        box = shapes.shape().bbox().transformed(shapes.trans())
+        found.add((box.left * layout.dbu, box.right * layout.dbu))
+        shapes.next()
+    return sorted(found)
+
+
+class Canvas:
+    """Draws rectangles into a cell through a placement transformation."""
+
+    def __init__(self, cell, trans=db.DTrans()):
+        self.cell = cell
+        self.trans = trans
+
+    def rect(self, name, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(layer[name]).insert(box.transformed(self.trans))
+
+    def square(self, name, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def point(self, x, y):
+        p = self.trans * db.DPoint(x, y)
+        return p.x, p.y
+
+
+def via_stack(canvas, x, y, bottom, top, strapped=False):
+    """Vias from metal bottom to metal top, with a pad on every metal between."""
+    for level in range(bottom, top):
+        if not (strapped and level == bottom):
+            canvas.square(f"m{level}", x, y, PAD, TALL)
+        canvas.square(f"via{level}", x, y, CUT)
+    canvas.square(f"m{top}", x, y, PAD, STRAP)
+
+# ------------------------------------------------------------------------------
+# One device with its straps
+# ------------------------------------------------------------------------------
+
+def draw_device(canvas, kind, x, spec, top_metal):
+    """Places one PCell at x and straps its columns and gates.
+
+    Local y runs from the diffusion edge away from the channel, so the gate
+    straps come out on the channel side. Returns the riser starts, as
+    (net, x, y) in cell coordinates, and the right edge of the device.
+    """
+    finger, l, columns, gates = spec
+    ng = len(gates)
+    device = pcell(kind, finger, l, ng)
+    gate_nets = list(dict.fromkeys(gates))
+    left = x + (GATE_SIDE + DEVICE_GAP if len(gate_nets) > 1 else 0)
+    canvas.cell.insert(db.DCellInstArray(device.cell_index(), canvas.trans * db.DTrans(left, 0)))
+
+    column_x = [left + (a + b) / 2 for a, b in boxes(device, "m1")]
+    poly_x = [(left + a, left + b) for a, b in boxes(device, "poly")]
+    assert len(column_x) == ng + 1 and len(poly_x) == ng, (kind, spec)
+    risers = []
+
+    # Source and drain straps, one level for each net
+    nets = list(dict.fromkeys(columns))
+    for index, net in enumerate(nets):
+        y = finger / 2 if ng == 1 else LEVEL0 + index * LEVEL
+        assert y + 0.15 <= finger, (kind, spec)
+        xs = [cx for cx, n in zip(column_x, columns) if n == net]
+        for cx in xs:
+            canvas.square("m1", cx, y, 0.26, STRAP)
+            canvas.square("via1", cx, y, CUT)
+        if len(xs) == 1 and ng == 1:
+            canvas.square("m2", xs[0], y, PAD, TALL)
+        elif len(xs) == 1:
+            canvas.square("m2", xs[0], y, 2 * PAD, STRAP)
+        else:
+            end = CUT / 2 + 0.05
+            canvas.rect("m2", xs[0] - end, y - STRAP / 2, xs[-1] + end, y + STRAP / 2)
+        via_stack(canvas, xs[0], y, 2, top_metal, strapped=True)
+        risers.append((net, *canvas.point(xs[0], y)))
+
+    # Gate straps, the first net on the channel side, a second on the far side
+    for index, net in enumerate(gate_nets):
+        side = 1 if index == 0 else -1
+        edge = finger if side == 1 else 0
+        strap = edge + side * 0.36
+        contact_x = column_x[-1] + GATE_SIDE if side == 1 else column_x[0] - GATE_SIDE
+        used = [px for px, n in zip(poly_x, gates) if n == net]
+        for a, b in used:
+            canvas.rect("poly", a, edge, b, strap + side * 0.17)
+        x1 = min(used[0][0], contact_x - 0.15)
+        x2 = max(used[-1][1], contact_x + 0.15)
+        canvas.rect("poly", x1, strap, x2, strap + side * 0.34)
+        contact_y = strap + side * 0.17
+        canvas.square("cont", contact_x, contact_y, 0.16)
+        canvas.square("m1", contact_x, contact_y, 0.30)
+        canvas.square("via1", contact_x, contact_y, CUT)
+        via_stack(canvas, contact_x, contact_y, 2, top_metal)
+        risers.append((net, *canvas.point(contact_x, contact_y)))
+
+    right = column_x[-1] + GATE_SIDE + DEVICE_GAP
+    return risers, right, finger
+
+# ------------------------------------------------------------------------------
+# Unit
+# ------------------------------------------------------------------------------
+
+TRACKS = [
+    "vss", "inp", "inn", "tail", "nandp", "nandn",
+    "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp",
+    "clk", "w", "wb", "y", "qb", "drainp", "drainn", "xn", "xp", "outp", "outn",
+    "outpb", "outnb", "upb0", "dnb0", "up", "dn", "up0", "dn0", "upb", "dnb",
+    "qs", "qbs", "norp", "norn", "vdd",
+]
+
+PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
+NMOS_Y   = 2.40
+ROW_GAP  = 1.20      # channel to the nearest diffusion
+NTAP_GAP = 1.50      # PMOS diffusion edge to the well tap row
+ROW_X    = 4.00      # port and tap risers sit left of the devices
+
+
+def track_positions(bottom):
+    """Track centre and width of every net, from the channel bottom up."""
+    tracks, y = {}, bottom
+    for net in TRACKS:
+        width = SPINE if net in GLOBAL else STRAP
+        gap = SPINE_GAP if net in GLOBAL else TRACK - STRAP
+        tracks[net] = (y + width / 2, width)
+        y += width + gap
+    return tracks, y
+
+
+def riser(canvas, metal, net, x, y, tracks):
+    track_y, _ = tracks[net]
+    end = track_y + (CUT / 2 + 0.06) * (1 if track_y > y else -1)
+    canvas.rect(metal, x - PAD / 2, y, x + PAD / 2, end)
+    via = "via3" if metal == "m3" else "via4"
+    canvas.square(via, x, track_y, CUT)
+
+
+def draw_unit(name, dummy_unit=False):
+    cell = layout.create_cell(name)
+    canvas = Canvas(cell)
+    top_n = NMOS_Y + max(spec[0] for spec in NMOS_ROW)
+    channel = top_n + ROW_GAP
+    tracks, channel_top = track_positions(channel)
+    pmos_y = channel_top + ROW_GAP + max(spec[0] for spec in PMOS_ROW)
+    reach = {}
+
+    # NMOS row, risers up on Metal3
+    x = ROW_X
+    for spec in NMOS_ROW:
+        starts, x, _ = draw_device(Canvas(cell, db.DTrans(0, NMOS_Y)), "nmos", x, spec, 3)
+        for net, rx, ry in starts:
+            net = "vss" if dummy_unit else net
+            riser(canvas, "m3", net, rx, ry, tracks)
+            reach.setdefault(net, []).append(rx)
+    width = x
+
+    # PMOS row, mirrored so that its gates face the channel, risers down on Metal5
+    x = ROW_X
+    flip = db.DTrans(db.DTrans.M0, 0, pmos_y)
+    for spec in PMOS_ROW:
+        starts, x, _ = draw_device(Canvas(cell, flip), "pmos", x, spec, 5)
+        for net, rx, ry in starts:
+            net = "vdd" if dummy_unit else net
+            riser(canvas, "m5", net, rx, ry, tracks)
+            reach.setdefault(net, []).append(rx)
+    width = round(max(width, x) + 1.0, 1)
+
+    # Tap rows and their risers to the supply tracks
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{width}u", "l": "0.6u"})
+    cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(0, PTAP_Y)))
+    canvas.rect("m1", 0, PTAP_Y + 0.08, width, PTAP_Y + 0.52)
+    ntap_y = pmos_y + NTAP_GAP
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{width}u", "l": "1u"})
+    cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(0, ntap_y)))
+    canvas.rect("m1", 0, ntap_y + 0.08, width, ntap_y + 0.92)
+    canvas.rect("nwell", 0, channel_top + 0.30, width, ntap_y + 1.24)
+    tap_x = ROW_X - PORT_SLOT
+    canvas.square("via1", tap_x, PTAP_Y + 0.3, CUT)
+    via_stack(canvas, tap_x, PTAP_Y + 0.3, 2, 3)
+    riser(canvas, "m3", "vss", tap_x, PTAP_Y + 0.3, tracks)
+    canvas.square("via1", tap_x, ntap_y + 0.5, CUT)
+    via_stack(canvas, tap_x, ntap_y + 0.5, 2, 5)
+    riser(canvas, "m5", "vdd", tap_x, ntap_y + 0.5, tracks)
+
+    # Port risers to the bottom edge
+    ports = {}
+    if not dummy_unit:
+        for index, net in enumerate(PORTS):
+            px = PORT_SLOT * (index + 1)
+            riser(canvas, "m3", net, px, 0, tracks)
+            reach[net].append(px)
+            ports[net] = px
+
+    # Channel tracks, the shared ones across the whole unit
+    for net, (ty, tw) in tracks.items():
+        if net in GLOBAL:
+            canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
+        elif net in reach:
+            xs = reach[net]
+            canvas.rect("m4", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2)
+    unused = set(reach) - set(tracks)
+    assert not unused, unused
+    return cell, width, tracks, ports
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+
+def label(cell, metal, text, x, y):
+    pin = layout.layer(*PIN[metal])
+    cell.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    cell.shapes(pin).insert(db.DText(text, x, y))
+    cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, x, y))
+
+
+def build(gds, png):
+    top = layout.create_cell("kpath_array")
+    unit, width, tracks, ports = draw_unit("kpath_unit")
+    spare, _, _, _ = draw_unit("kpath_unit_dummy", dummy_unit=True)
+
+    # Dummy, eight units and dummy, mirrored about the centre
+    slots = [spare] + [unit] * 8 + [spare]
+    for slot, cell in enumerate(slots):
+        if slot < len(slots) // 2:
+            trans = db.DTrans(slot * width, 0)
+        else:
+            trans = db.DTrans(db.DTrans.M90, (slot + 1) * width, 0)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        if cell is unit:
+            path = slot - 1
+            names = {"clk": "ck", "w": "w", "wb": "wb", "y": "y"}
+            for net, px in ports.items():
+                x, y = (trans * db.DPoint(px, 0.2)).x, 0.2
+                label(top, "m3", f"{names[net]}{path}", x, y)
+
+    for net in GLOBAL:
+        label(top, "m4", net, 0.5, tracks[net][0])
+
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    layout.write(gds)
+    if png:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.show_layout(layout, False)
+        view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(png, 1600, 400)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)

@@ -1,0 +1,26 @@
+# ==============================================================================
+# layout.mk : array layout and its KLayout LVS
+# ==============================================================================
+
+PYTHON_EXE ?= python3
+LVS_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+LVS_DIR    := build/klayout_lvs
+
+.PHONY: klayout-lvs
+
+all: build/gds/kpath_array.gds
+check: klayout-lvs
+
+build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py
+	$(PYTHON_EXE) layout/kpath_array.py build/gds/kpath_array.gds doc/kpath_array.png
+
+# KLayout LVS
+# run_lvs.py exits 0 on a mismatch too, so its log is read for the verdict.
+klayout-lvs: build/gds/kpath_array.gds build/cells/kpath_array.spice
+	rm -rf $(LVS_DIR)
+	mkdir -p $(LVS_DIR)
+	$(PYTHON_EXE) $(LVS_DECK) --layout=build/gds/kpath_array.gds \
+	    --netlist=build/cells/kpath_array.spice --topcell=kpath_array \
+	    --run_dir=$(LVS_DIR) --run_mode=deep > $(LVS_DIR)/run.log 2>&1 || true
+	grep -q "Congratulations! Netlists match." $(LVS_DIR)/run.log \
+	    || { tail -20 $(LVS_DIR)/run.log; echo "klayout-lvs: netlists differ"; exit 1; }
