@@ -27,6 +27,14 @@ xresetx2 xp     clk    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1  $ 17 ns o
 xresetd1 dp     clk    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1  $ clears the pair drains against memory
 xresetd2 dn     clk    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1  $ clears the pair drains against memory
 
+* dummy fingers at the ends of the pairs, every terminal on the rail
+xdummyi1 vss    vss    vss    vss    sg13_lv_nmos w=4u   l=0.25u ng=1
+xdummyi2 vss    vss    vss    vss    sg13_lv_nmos w=4u   l=0.25u ng=1
+xdummyn1 vss    vss    vss    vss    sg13_lv_nmos w=2u   l=0.25u ng=1
+xdummyn2 vss    vss    vss    vss    sg13_lv_nmos w=2u   l=0.25u ng=1
+xdummyp1 vdd    vdd    vdd    vdd    sg13_lv_pmos w=2.5u l=0.25u ng=1
+xdummyp2 vdd    vdd    vdd    vdd    sg13_lv_pmos w=2.5u l=0.25u ng=1
+
 * ------------------------------------------------------------------------------
 * Output inverters
 * ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 # ------------------------------------------------------------------------------
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
 }
@@ -323,21 +323,23 @@ def draw_unit(name, dummy_unit=False):
     width = round(max(width, x) + 1.0, 1)
 
     # Tap rows and their risers to the supply tracks
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{width}u", "l": "0.6u"})
-    cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(0, PTAP_Y)))
-    canvas.rect("m1", 0, PTAP_Y + 0.08, width, PTAP_Y + 0.52)
+    # The taps are drawn without the kit's ptap1 and ntap1 cells, whose
+    # labels make KLayout's LVS take them for devices rather than ties.
     ntap_y = pmos_y + NTAP_GAP
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{width}u", "l": "1u"})
-    cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(0, ntap_y)))
-    canvas.rect("m1", 0, ntap_y + 0.08, width, ntap_y + 0.92)
-    canvas.rect("nwell", 0, channel_top + 0.30, width, ntap_y + 1.24)
+    for y in (PTAP_Y, ntap_y):
+        canvas.rect("activ", 0.15, y, width - 0.15, y + 0.6)
+        canvas.rect("m1", 0, y + 0.08, width, y + 0.52)
+        for index in range(int((width - 0.6) / 0.36) + 1):
+            canvas.square("cont", 0.3 + 0.36 * index, y + 0.3, 0.16)
+    canvas.rect("psd", 0, PTAP_Y - 0.03, width, PTAP_Y + 0.63)
+    canvas.rect("nwell", -0.3, channel_top + 0.30, width + 0.3, ntap_y + 0.9)
     tap_x = ROW_X - PORT_SLOT
     canvas.square("via1", tap_x, PTAP_Y + 0.3, CUT)
     via_stack(canvas, tap_x, PTAP_Y + 0.3, 2, 3)
     riser(canvas, "m3", "vss", tap_x, PTAP_Y + 0.3, tracks)
-    canvas.square("via1", tap_x, ntap_y + 0.5, CUT)
-    via_stack(canvas, tap_x, ntap_y + 0.5, 2, 5)
-    riser(canvas, "m5", "vdd", tap_x, ntap_y + 0.5, tracks)
+    canvas.square("via1", tap_x, ntap_y + 0.3, CUT)
+    via_stack(canvas, tap_x, ntap_y + 0.3, 2, 5)
+    riser(canvas, "m5", "vdd", tap_x, ntap_y + 0.3, tracks)
 
     # Port risers to the bottom edge
     ports = {}

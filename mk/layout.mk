@@ -15,12 +15,18 @@ build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py
 	$(PYTHON_EXE) layout/kpath_array.py build/gds/kpath_array.gds doc/kpath_array.png
 
 # KLayout LVS
-# run_lvs.py exits 0 on a mismatch too, so its log is read for the verdict.
+# The kit's reader takes an inline $ comment for more nets and an X line for
+# a call of an undefined subcircuit, so its copy of the schematic loses the
+# comments and names each transistor as an M element. run_lvs.py exits 0 on
+# a mismatch too, so its log is read for the verdict.
 klayout-lvs: build/gds/kpath_array.gds build/cells/kpath_array.spice
 	rm -rf $(LVS_DIR)
 	mkdir -p $(LVS_DIR)
+	sed -E -e 's/ *\$$ .*//' \
+	    -e 's/^x([a-z0-9_]+)(( +[a-z0-9_]+){4}) +(sg13_lv_[np]mos)/M\1\2 \4/' \
+	    build/cells/kpath_array.spice > $(LVS_DIR)/kpath_array.cdl
 	$(PYTHON_EXE) $(LVS_DECK) --layout=build/gds/kpath_array.gds \
-	    --netlist=build/cells/kpath_array.spice --topcell=kpath_array \
+	    --netlist=$(LVS_DIR)/kpath_array.cdl --topcell=kpath_array \
 	    --run_dir=$(LVS_DIR) --run_mode=deep > $(LVS_DIR)/run.log 2>&1 || true
 	grep -q "Congratulations! Netlists match." $(LVS_DIR)/run.log \
 	    || { tail -20 $(LVS_DIR)/run.log; echo "klayout-lvs: netlists differ"; exit 1; }
