@@ -118,15 +118,76 @@ cy7 y7 0 10f
 * ------------------------------------------------------------------------------
 
 .control
+* Inner nets are written out path by path, because the extracted netlist
+* renames them and the renaming does not reach a name built from {$n}.
 save i(vdd) v(vdd) v(inp) v(inn)
-foreach n 0 1 2 3 4 5 6 7
- save v(ck{$n}) v(y{$n}) v(xa.xunit{$n}.outp) v(xa.xunit{$n}.outn)
- save v(xa.xunit{$n}.xswitch.up) v(xa.xunit{$n}.xswitch.upb)
- save v(xa.xunit{$n}.xswitch.dn) v(xa.xunit{$n}.xswitch.dnb)
-end
+save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
+save v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)
+save v(xa.xunit0.outp) v(xa.xunit0.outn) v(xa.xunit0.xswitch.up) v(xa.xunit0.xswitch.upb) v(xa.xunit0.xswitch.dn) v(xa.xunit0.xswitch.dnb)
+save v(xa.xunit1.outp) v(xa.xunit1.outn) v(xa.xunit1.xswitch.up) v(xa.xunit1.xswitch.upb) v(xa.xunit1.xswitch.dn) v(xa.xunit1.xswitch.dnb)
+save v(xa.xunit2.outp) v(xa.xunit2.outn) v(xa.xunit2.xswitch.up) v(xa.xunit2.xswitch.upb) v(xa.xunit2.xswitch.dn) v(xa.xunit2.xswitch.dnb)
+save v(xa.xunit3.outp) v(xa.xunit3.outn) v(xa.xunit3.xswitch.up) v(xa.xunit3.xswitch.upb) v(xa.xunit3.xswitch.dn) v(xa.xunit3.xswitch.dnb)
+save v(xa.xunit4.outp) v(xa.xunit4.outn) v(xa.xunit4.xswitch.up) v(xa.xunit4.xswitch.upb) v(xa.xunit4.xswitch.dn) v(xa.xunit4.xswitch.dnb)
+save v(xa.xunit5.outp) v(xa.xunit5.outn) v(xa.xunit5.xswitch.up) v(xa.xunit5.xswitch.upb) v(xa.xunit5.xswitch.dn) v(xa.xunit5.xswitch.dnb)
+save v(xa.xunit6.outp) v(xa.xunit6.outn) v(xa.xunit6.xswitch.up) v(xa.xunit6.xswitch.upb) v(xa.xunit6.xswitch.dn) v(xa.xunit6.xswitch.dnb)
+save v(xa.xunit7.outp) v(xa.xunit7.outn) v(xa.xunit7.xswitch.up) v(xa.xunit7.xswitch.upb) v(xa.xunit7.xswitch.dn) v(xa.xunit7.xswitch.dnb)
 
 * ends 2.5 ns after the last clock edge of frame 5
 tran 20p 152n 0 100p
+
+let outp0 = v(xa.xunit0.outp)
+let outp1 = v(xa.xunit1.outp)
+let outp2 = v(xa.xunit2.outp)
+let outp3 = v(xa.xunit3.outp)
+let outp4 = v(xa.xunit4.outp)
+let outp5 = v(xa.xunit5.outp)
+let outp6 = v(xa.xunit6.outp)
+let outp7 = v(xa.xunit7.outp)
+
+let outn0 = v(xa.xunit0.outn)
+let outn1 = v(xa.xunit1.outn)
+let outn2 = v(xa.xunit2.outn)
+let outn3 = v(xa.xunit3.outn)
+let outn4 = v(xa.xunit4.outn)
+let outn5 = v(xa.xunit5.outn)
+let outn6 = v(xa.xunit6.outn)
+let outn7 = v(xa.xunit7.outn)
+
+let up0 = v(xa.xunit0.xswitch.up)
+let up1 = v(xa.xunit1.xswitch.up)
+let up2 = v(xa.xunit2.xswitch.up)
+let up3 = v(xa.xunit3.xswitch.up)
+let up4 = v(xa.xunit4.xswitch.up)
+let up5 = v(xa.xunit5.xswitch.up)
+let up6 = v(xa.xunit6.xswitch.up)
+let up7 = v(xa.xunit7.xswitch.up)
+
+let upb0 = v(xa.xunit0.xswitch.upb)
+let upb1 = v(xa.xunit1.xswitch.upb)
+let upb2 = v(xa.xunit2.xswitch.upb)
+let upb3 = v(xa.xunit3.xswitch.upb)
+let upb4 = v(xa.xunit4.xswitch.upb)
+let upb5 = v(xa.xunit5.xswitch.upb)
+let upb6 = v(xa.xunit6.xswitch.upb)
+let upb7 = v(xa.xunit7.xswitch.upb)
+
+let dn0 = v(xa.xunit0.xswitch.dn)
+let dn1 = v(xa.xunit1.xswitch.dn)
+let dn2 = v(xa.xunit2.xswitch.dn)
+let dn3 = v(xa.xunit3.xswitch.dn)
+let dn4 = v(xa.xunit4.xswitch.dn)
+let dn5 = v(xa.xunit5.xswitch.dn)
+let dn6 = v(xa.xunit6.xswitch.dn)
+let dn7 = v(xa.xunit7.xswitch.dn)
+
+let dnb0 = v(xa.xunit0.xswitch.dnb)
+let dnb1 = v(xa.xunit1.xswitch.dnb)
+let dnb2 = v(xa.xunit2.xswitch.dnb)
+let dnb3 = v(xa.xunit3.xswitch.dnb)
+let dnb4 = v(xa.xunit4.xswitch.dnb)
+let dnb5 = v(xa.xunit5.xswitch.dnb)
+let dnb6 = v(xa.xunit6.xswitch.dnb)
+let dnb7 = v(xa.xunit7.xswitch.dnb)
 
 let half = v(vdd)[0]/2
 let ts = 3.125e-9
@@ -157,15 +218,15 @@ foreach k 1 2 4 5
  foreach n 0 1 2 3 4 5 6 7
   meas tran tclock when v(ck{$n})=$&half rise=1 td=$&tfrom
   let tsample = tclock+2.5e-9
-  meas tran vplus find v(xa.xunit{$n}.outp) at=$&tsample
-  meas tran vminus find v(xa.xunit{$n}.outn) at=$&tsample
+  meas tran vplus find outp{$n} at=$&tsample
+  meas tran vminus find outn{$n} at=$&tsample
   meas tran vy find v(y{$n}) at=$&tsample
   if vplus > vminus
-   meas tran twinner when v(xa.xunit{$n}.outp)=$&half rise=1 td=$&tfrom
-   meas tran vloser max v(xa.xunit{$n}.outn) from=$&tclock to=$&tsample
+   meas tran twinner when outp{$n}=$&half rise=1 td=$&tfrom
+   meas tran vloser max outn{$n} from=$&tclock to=$&tsample
   else
-   meas tran twinner when v(xa.xunit{$n}.outn)=$&half rise=1 td=$&tfrom
-   meas tran vloser max v(xa.xunit{$n}.outp) from=$&tclock to=$&tsample
+   meas tran twinner when outn{$n}=$&half rise=1 td=$&tfrom
+   meas tran vloser max outp{$n} from=$&tclock to=$&tsample
   end
   let delay = twinner-tclock
   if vloser > loser_worst
@@ -186,11 +247,11 @@ foreach k 1 2 4 5
     let delay_worst = delay
    end
    if vplus > vminus
-    meas tran tgate when v(xa.xunit{$n}.xswitch.up)=$&half rise=1 td=$&tfrom
-    meas tran tgateb when v(xa.xunit{$n}.xswitch.upb)=$&half fall=1 td=$&tfrom
+    meas tran tgate when up{$n}=$&half rise=1 td=$&tfrom
+    meas tran tgateb when upb{$n}=$&half fall=1 td=$&tfrom
    else
-    meas tran tgate when v(xa.xunit{$n}.xswitch.dn)=$&half rise=1 td=$&tfrom
-    meas tran tgateb when v(xa.xunit{$n}.xswitch.dnb)=$&half fall=1 td=$&tfrom
+    meas tran tgate when dn{$n}=$&half rise=1 td=$&tfrom
+    meas tran tgateb when dnb{$n}=$&half fall=1 td=$&tfrom
    end
    let tg = tgate-tclock
    if tgateb-tclock > tg
