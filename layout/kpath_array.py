@@ -53,25 +53,39 @@ def dummy(finger, l, rail):
     return (finger, l, [rail, rail], [rail])
 
 
-# The StrongARM pairs are split into fingers in ABBA order with a dummy
-# finger at each end. The NMOS latch pair has no common source, so its
-# fingers sit on three diffusions.
+def mirrored(spec):
+    return spec + ("mirror",)
+
+
+CENTRE = "centre"
+
+
+# The comparator is placed symmetric about CENTRE: every device right of it
+# is the mirror image of its counterpart on the left, with the sides of the
+# latch exchanged, so that both sides see the same junctions and wiring.
+# The StrongARM pairs are interdigitated ABAB, each half with a dummy
+# finger at its outer end. The NMOS latch pair has no common source and
+# takes four diffusions, and the tail is drawn as two halves.
 NMOS_ROW = [
-    dummy(4, 0.25, "vss"),
-    (4, 0.25, ["drainp", "tail", "drainn", "tail", "drainp"], ["inp", "inn", "inn", "inp"]),
-    dummy(4, 0.25, "vss"),
-    mos(8, 0.13, 4, "tail", "clk", "vss"),
+    mos(0.5, 0.13, 1, "qb", "y", "vss"),
+    mos(0.5, 0.13, 1, "qb", "outp", "vss"),
+    mos(3, 0.13, 2, "outp", "xn", "vss"),
     dummy(2, 0.25, "vss"),
     (2, 0.25, ["drainp", "xn"], ["xp"]),
-    (2, 0.25, ["drainn", "xp", "drainn"], ["xn", "xn"]),
-    (2, 0.25, ["xn", "drainp"], ["xp"]),
-    dummy(2, 0.25, "vss"),
-    mos(3, 0.13, 2, "outp", "xn", "vss"),
-    mos(3, 0.13, 2, "outn", "xp", "vss"),
-    mos(0.5, 0.13, 1, "y", "outn", "vss"),
-    mos(0.5, 0.13, 1, "y", "qb", "vss"),
-    mos(0.5, 0.13, 1, "qb", "outp", "vss"),
-    mos(0.5, 0.13, 1, "qb", "y", "vss"),
+    (2, 0.25, ["xp", "drainn"], ["xn"]),
+    dummy(4, 0.25, "vss"),
+    (4, 0.25, ["drainp", "tail", "drainn"], ["inp", "inn"]),
+    mos(4, 0.13, 2, "tail", "clk", "vss"),
+    CENTRE,
+    mirrored(mos(4, 0.13, 2, "tail", "clk", "vss")),
+    mirrored((4, 0.25, ["drainn", "tail", "drainp"], ["inn", "inp"])),
+    mirrored(dummy(4, 0.25, "vss")),
+    mirrored((2, 0.25, ["xn", "drainp"], ["xp"])),
+    mirrored((2, 0.25, ["drainn", "xp"], ["xn"])),
+    mirrored(dummy(2, 0.25, "vss")),
+    mirrored(mos(3, 0.13, 2, "outn", "xp", "vss")),
+    mirrored(mos(0.5, 0.13, 1, "y", "outn", "vss")),
+    mirrored(mos(0.5, 0.13, 1, "y", "qb", "vss")),
     mos(1, 0.13, 1, "outpb", "outp", "vss"),
     mos(1, 0.13, 1, "outnb", "outn", "vss"),
     mos(4, 0.13, 2, "upb0", "w", "nandp"),
@@ -97,19 +111,21 @@ NMOS_ROW = [
 ]
 
 PMOS_ROW = [
-    dummy(2.5, 0.25, "vdd"),
-    (2.5, 0.25, ["xn", "vdd", "xp", "vdd", "xn"], ["xp", "xn", "xn", "xp"]),
-    dummy(2.5, 0.25, "vdd"),
-    mos(1, 0.13, 1, "xn", "clk", "vdd"),
-    mos(1, 0.13, 1, "xp", "clk", "vdd"),
-    mos(1, 0.13, 1, "drainp", "clk", "vdd"),
-    mos(1, 0.13, 1, "drainn", "clk", "vdd"),
-    mos(1, 0.13, 1, "outp", "xn", "vdd"),
-    mos(1, 0.13, 1, "outn", "xp", "vdd"),
-    mos(1, 0.13, 1, "qs", "outn", "vdd"),
-    mos(1, 0.13, 1, "y", "qb", "qs"),
-    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
     mos(1, 0.13, 1, "qb", "y", "qbs"),
+    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
+    mos(1, 0.13, 1, "outp", "xn", "vdd"),
+    mos(1, 0.13, 1, "drainp", "clk", "vdd"),
+    mos(1, 0.13, 1, "xn", "clk", "vdd"),
+    dummy(2.5, 0.25, "vdd"),
+    (2.5, 0.25, ["xn", "vdd", "xp"], ["xp", "xn"]),
+    CENTRE,
+    mirrored((2.5, 0.25, ["xp", "vdd", "xn"], ["xn", "xp"])),
+    mirrored(dummy(2.5, 0.25, "vdd")),
+    mirrored(mos(1, 0.13, 1, "xp", "clk", "vdd")),
+    mirrored(mos(1, 0.13, 1, "drainn", "clk", "vdd")),
+    mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
+    mirrored(mos(1, 0.13, 1, "qs", "outn", "vdd")),
+    mirrored(mos(1, 0.13, 1, "y", "qb", "qs")),
     mos(2, 0.13, 1, "outpb", "outp", "vdd"),
     mos(2, 0.13, 1, "outnb", "outn", "vdd"),
     mos(5, 0.13, 2, "upb0", "w", "vdd"),
@@ -194,6 +210,29 @@ def via_stack(canvas, x, y, bottom, top, strapped=False):
 # One device with its straps
 # ------------------------------------------------------------------------------
 
+def footprint(kind, spec):
+    finger, l, columns, gates, *flags = spec
+    device = pcell(kind, finger, l, len(gates))
+    left = GATE_SIDE + DEVICE_GAP if len(set(gates)) > 1 else 0
+    return left + sum(boxes(device, "m1")[-1]) / 2 + GATE_SIDE + DEVICE_GAP
+
+
+def draw_row(cell, trans, kind, row, x, top_metal):
+    """Draws a row of devices from x. Returns the riser starts and the end."""
+    starts, flipped = [], False
+    for spec in row:
+        if spec == CENTRE:
+            continue
+        x += 2 * DEVICE_GAP if flipped and "mirror" not in spec else 0
+        risers, x, flipped = draw_device(Canvas(cell, trans), kind, x, spec, top_metal)
+        starts += risers
+    return starts, x
+
+
+def centre_offset(kind, row):
+    return sum(footprint(kind, spec) for spec in row[:row.index(CENTRE)])
+
+
 def draw_device(canvas, kind, x, spec, top_metal):
     """Places one PCell at x and straps its columns and gates.
 
@@ -201,11 +240,14 @@ def draw_device(canvas, kind, x, spec, top_metal):
     straps come out on the channel side. Returns the riser starts, as
     (net, x, y) in cell coordinates, and the right edge of the device.
     """
-    finger, l, columns, gates = spec
+    finger, l, columns, gates, *flags = spec
     ng = len(gates)
     device = pcell(kind, finger, l, ng)
     gate_nets = list(dict.fromkeys(gates))
     left = x + (GATE_SIDE + DEVICE_GAP if len(gate_nets) > 1 else 0)
+    width = footprint(kind, spec)
+    if "mirror" in flags:
+        canvas = Canvas(canvas.cell, canvas.trans * db.DTrans(db.DTrans.M90, 2 * x + width, 0))
     canvas.cell.insert(db.DCellInstArray(device.cell_index(), canvas.trans * db.DTrans(left, 0)))
 
     column_x = [left + (a + b) / 2 for a, b in boxes(device, "m1")]
@@ -251,19 +293,30 @@ def draw_device(canvas, kind, x, spec, top_metal):
         via_stack(canvas, contact_x, contact_y, 2, top_metal)
         risers.append((net, *canvas.point(contact_x, contact_y)))
 
-    right = column_x[-1] + GATE_SIDE + DEVICE_GAP
-    return risers, right, finger
+    return risers, x + width, "mirror" in flags
 
 # ------------------------------------------------------------------------------
 # Unit
 # ------------------------------------------------------------------------------
 
-TRACKS = [
-    "vss", "inp", "inn", "tail", "nandp", "nandn",
-    "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp",
-    "clk", "w", "wb", "y", "qb", "drainp", "drainn", "xn", "xp", "outp", "outn",
-    "outpb", "outnb", "upb0", "dnb0", "up", "dn", "up0", "dn0", "upb", "dnb",
-    "qs", "qbs", "norp", "norn", "vdd",
+# Each pair of latch nets runs between two grounded shield tracks, and the
+# complementary tracks of a pair span the same length. The risers of these
+# pairs and of the inputs all end level with the farther track of the pair,
+# so that both sides of the comparator see the same wiring.
+CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn")]
+TRACKS = (
+    ["vss", "inp", "inn", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
+    + [name for index, pair in enumerate(CRITICAL) for name in (f"shield{index}", *pair)]
+    + ["shield3", "tail", "clk", "w", "wb", "y", "qb", "qs", "qbs", "outpb", "outnb",
+       "upb0", "dnb0", "nandp", "nandn", "up", "dn", "up0", "dn0", "upb", "dnb",
+       "norp", "norn"]
+)
+LEVELLED = CRITICAL + [("inp", "inn")]
+SHIELD_X = 2.90
+PAIRS = [
+    ("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("y", "qb"), ("qs", "qbs"),
+    ("outpb", "outnb"), ("upb0", "dnb0"), ("nandp", "nandn"), ("up", "dn"),
+    ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
 ]
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
@@ -286,7 +339,9 @@ def track_positions(bottom):
 
 def riser(canvas, metal, net, x, y, tracks):
     track_y, _ = tracks[net]
-    end = track_y + (CUT / 2 + 0.06) * (1 if track_y > y else -1)
+    level = [track_y] + [tracks[other][0] for pair in LEVELLED if net in pair for other in pair]
+    up = track_y > y
+    end = (max(level) if up else min(level)) + (CUT / 2 + 0.06) * (1 if up else -1)
     canvas.rect(metal, x - PAD / 2, y, x + PAD / 2, end)
     via = "via3" if metal == "m3" else "via4"
     canvas.square(via, x, track_y, CUT)
@@ -295,32 +350,29 @@ def riser(canvas, metal, net, x, y, tracks):
 def draw_unit(name, dummy_unit=False):
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
-    top_n = NMOS_Y + max(spec[0] for spec in NMOS_ROW)
+    top_n = NMOS_Y + max(spec[0] for spec in NMOS_ROW if spec != CENTRE)
     channel = top_n + ROW_GAP
     tracks, channel_top = track_positions(channel)
-    pmos_y = channel_top + ROW_GAP + max(spec[0] for spec in PMOS_ROW)
+    pmos_y = channel_top + ROW_GAP + max(spec[0] for spec in PMOS_ROW if spec != CENTRE)
     reach = {}
 
-    # NMOS row, risers up on Metal3
-    x = ROW_X
-    for spec in NMOS_ROW:
-        starts, x, _ = draw_device(Canvas(cell, db.DTrans(0, NMOS_Y)), "nmos", x, spec, 3)
+    # Device rows, their centres aligned; NMOS risers go up on Metal3, PMOS
+    # risers down on Metal5, the PMOS row mirrored so that its gates face
+    # the channel
+    offsets = {"nmos": centre_offset("nmos", NMOS_ROW), "pmos": centre_offset("pmos", PMOS_ROW)}
+    shift = max(offsets.values())
+    rows = [("nmos", NMOS_ROW, db.DTrans(0, NMOS_Y), "m3", "vss"),
+            ("pmos", PMOS_ROW, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", "vdd")]
+    width = 0
+    for kind, row, trans, metal, rail in rows:
+        x = ROW_X + shift - offsets[kind]
+        starts, end = draw_row(cell, trans, kind, row, x, int(metal[1]))
         for net, rx, ry in starts:
-            net = "vss" if dummy_unit else net
-            riser(canvas, "m3", net, rx, ry, tracks)
+            net = rail if dummy_unit else net
+            riser(canvas, metal, net, rx, ry, tracks)
             reach.setdefault(net, []).append(rx)
-    width = x
-
-    # PMOS row, mirrored so that its gates face the channel, risers down on Metal5
-    x = ROW_X
-    flip = db.DTrans(db.DTrans.M0, 0, pmos_y)
-    for spec in PMOS_ROW:
-        starts, x, _ = draw_device(Canvas(cell, flip), "pmos", x, spec, 5)
-        for net, rx, ry in starts:
-            net = "vdd" if dummy_unit else net
-            riser(canvas, "m5", net, rx, ry, tracks)
-            reach.setdefault(net, []).append(rx)
-    width = round(max(width, x) + 1.0, 1)
+        width = max(width, end)
+    width = round(width + 1.0, 1)
 
     # Tap rows and their risers to the supply tracks
     # The taps are drawn without the kit's ptap1 and ntap1 cells, whose
@@ -351,12 +403,22 @@ def draw_unit(name, dummy_unit=False):
             ports[net] = px
 
     # Channel tracks, the shared ones across the whole unit
+    for first, second in PAIRS:
+        if first in reach and second in reach:
+            span = reach[first] + reach[second]
+            reach[first] = reach[second] = [min(span), max(span)]
     for net, (ty, tw) in tracks.items():
-        if net in GLOBAL:
+        if net.startswith("shield"):
+            canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
+            canvas.square("via4", SHIELD_X, ty, CUT)
+        elif net in GLOBAL:
             canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
         elif net in reach:
             xs = reach[net]
             canvas.rect("m4", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2)
+    shields = [ty for net, (ty, _) in tracks.items() if net.startswith("shield")]
+    canvas.rect("m5", SHIELD_X - PAD / 2, tracks["vss"][0] - 0.15, SHIELD_X + PAD / 2, max(shields) + 0.15)
+    canvas.square("via4", SHIELD_X, tracks["vss"][0], CUT)
     unused = set(reach) - set(tracks)
     assert not unused, unused
     return cell, width, tracks, ports
@@ -404,7 +466,7 @@ def build(gds, png):
         view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
         view.max_hier()
         view.zoom_fit()
-        view.save_image(png, 1600, 400)
+        view.save_image(png, 2400, 200)
 
 
 if __name__ == "__main__":
