@@ -30,8 +30,8 @@ LEVEL0    = 0.35     # first source/drain strap above the diffusion edge
 LEVEL     = 0.56     # strap pitch
 STRAP     = 0.30     # strap and track width
 TRACK     = 0.56     # channel track pitch
-SPINE     = 1.00     # width of shared and supply tracks
-SPINE_GAP = 0.40
+SPINE     = 0.60     # width of shared and supply tracks
+SPINE_GAP = 0.30
 GATE_SIDE = 0.60     # gate contact beyond the outer diffusion column
 DEVICE_GAP = 0.60    # gate contact to the next device
 PORT_SLOT = 0.60
@@ -299,22 +299,22 @@ def draw_device(canvas, kind, x, spec, top_metal):
 # Unit
 # ------------------------------------------------------------------------------
 
-# Each pair of latch nets runs between two grounded shield tracks, and the
+# Each pair of latch nets runs between grounded tracks, and the
 # complementary tracks of a pair span the same length. The risers of these
 # pairs and of the inputs all end level with the farther track of the pair,
 # so that both sides of the comparator see the same wiring.
 CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn")]
 TRACKS = (
     ["vss", "inp", "inn", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
-    + [name for index, pair in enumerate(CRITICAL) for name in (f"shield{index}", *pair)]
-    + ["shield3", "tail", "clk", "w", "wb", "y", "qb", "qs", "qbs", "outpb", "outnb",
+    + [name for index, pair in enumerate(CRITICAL) for name in (*pair, f"shield{index}")]
+    + ["tail", "clk", "w", "wb", "y", "qb", "qs", "qbs", "outpb", "outnb",
        "upb0", "dnb0", "nandp", "nandn", "up", "dn", "up0", "dn0", "upb", "dnb",
        "norp", "norn"]
 )
 LEVELLED = CRITICAL + [("inp", "inn")]
 SHIELD_X = 2.90
 PAIRS = [
-    ("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("y", "qb"), ("qs", "qbs"),
+    ("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"),
     ("outpb", "outnb"), ("upb0", "dnb0"), ("nandp", "nandn"), ("up", "dn"),
     ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
 ]
