@@ -218,13 +218,16 @@ def footprint(kind, spec):
 
 
 def draw_row(cell, trans, kind, row, x, top_metal):
-    """Draws a row of devices from x. Returns the riser starts and the end."""
+    """Draws a row of devices from x, their gate sides aligned on the channel
+    side to keep the risers short. Returns the riser starts and the end."""
     starts, flipped = [], False
+    tallest = max(spec[0] for spec in row if spec != CENTRE)
     for spec in row:
         if spec == CENTRE:
             continue
         x += 2 * DEVICE_GAP if flipped and "mirror" not in spec else 0
-        risers, x, flipped = draw_device(Canvas(cell, trans), kind, x, spec, top_metal)
+        lift = db.DTrans(0, tallest - spec[0])
+        risers, x, flipped = draw_device(Canvas(cell, trans * lift), kind, x, spec, top_metal)
         starts += risers
     return starts, x
 
