@@ -240,8 +240,9 @@ def draw_device(canvas, kind, x, spec, top_metal):
     """Places one PCell at x and straps its columns and gates.
 
     Local y runs from the diffusion edge away from the channel, so the gate
-    straps come out on the channel side. Returns the riser starts, as
-    (net, x, y) in cell coordinates, and the right edge of the device.
+    straps come out on the channel side. A mirrored device is flipped within
+    its own footprint. Returns the riser starts, as (net, x, y) in cell
+    coordinates, the right edge of the footprint and whether it was flipped.
     """
     finger, l, columns, gates, *flags = spec
     ng = len(gates)
