@@ -1,4 +1,4 @@
-kpath modulator: DC input from a supply ramp with reset held
+kpath modulator: DC input from a fast supply edge with reset held
 * ==============================================================================
 * modulator.sp : whole modulator on transistors, DC input
 * ==============================================================================
@@ -12,8 +12,8 @@ kpath modulator: DC input from a supply ramp with reset held
 .param vcm      = 0.60
 .param vrefp    = 0.85
 .param vrefn    = 0.35
-.param ramp     = 100n
-.param release  = 105n
+.param ramp     = 10n
+.param release  = 15n
 .param period   = 1.5625n
 .param edge     = 50p
 .csparam xin_value      = {xin}
@@ -25,37 +25,39 @@ kpath modulator: DC input from a supply ramp with reset held
 * The bit decisions need no better than 0.1 % accuracy of the node voltages,
 * and the run takes twice as long at 1e-4.
 .options reltol=1e-3
+.options klu
 
 * ------------------------------------------------------------------------------
-* Supply and references, ramped together
+* Supply and references, one 10 ns edge
 * ------------------------------------------------------------------------------
-vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
-rsupply vdd_source vdd 0.5
-vground vss 0 0
+vsupply      vdd_source 0       pwl(0 0 {ramp} {vdd})
+rsupply      vdd_source vdd     0.5
+vground      vss        0       0
 
-vcm_source  vcm_s   0 pwl(0 0 {ramp} {vcm})
-rcm         vcm_s   vcm   100
-vrefp_source vrefp_s 0 pwl(0 0 {ramp} {vrefp})
-rrefp       vrefp_s vrefp 10
-vrefn_source vrefn_s 0 pwl(0 0 {ramp} {vrefn})
-rrefn       vrefn_s vrefn 10
-ibias_source vdd_source ibias pwl(0 0 {ramp} 10u)
+vcm_source   vcm_s      0       pwl(0 0 {ramp} {vcm})
+rcm          vcm_s      vcm     100
+vrefp_source vrefp_s    0       pwl(0 0 {ramp} {vrefp})
+rrefp        vrefp_s    vrefp   10
+vrefn_source vrefn_s    0       pwl(0 0 {ramp} {vrefn})
+rrefn        vrefn_s    vrefn   10
+ibias_source vdd_source ibias_s pwl(0 0 {ramp} 10u)
+vibias_sense ibias_s    ibias   0
 
 * ------------------------------------------------------------------------------
 * Input, 50 ohm each side
 * ------------------------------------------------------------------------------
-vinp_source vinp_s 0 pwl(0 0 {ramp} {vcm + xin/2})
-rinp        vinp_s vinp 50
-vinn_source vinn_s 0 pwl(0 0 {ramp} {vcm - xin/2})
-rinn        vinn_s vinn 50
+vinp_source  vinp_s     0       pwl(0 0 {ramp} {vcm + xin/2})
+rinp         vinp_s     vinp    50
+vinn_source  vinn_s     0       pwl(0 0 {ramp} {vcm - xin/2})
+rinn         vinn_s     vinn    50
 
 * ------------------------------------------------------------------------------
 * Clock and reset, 50 ohm with 50 ps edges
 * ------------------------------------------------------------------------------
-vclk_source clk_s 0 pulse(0 {vdd} {ramp} {edge} {edge} {period/2 - edge} {period})
-rclk        clk_s clk 50
-vrst_source rst_s 0 pwl(0 0 {release} 0 {release + edge} {vdd})
-rrst        rst_s rst_n 50
+vclk_source  clk_s      0       pulse(0 {vdd} {ramp} {edge} {edge} {period/2 - edge} {period})
+rclk         clk_s      clk     50
+vrst_source  rst_s      0       pwl(0 0 {release} 0 {release + edge} {vdd})
+rrst         rst_s      rst_n   50
 
 * ------------------------------------------------------------------------------
 * Sequencer in d_cosim
@@ -105,12 +107,26 @@ cy6 y6 0 5f
 cy7 y7 0 5f
 
 .control
-save vdd i(vsupply) y0 y1 y2 y3 y4 y5 y6 y7
+* The bridges and d_cosim make ngspice drop trtol to 1 for the whole circuit,
+* which doubles the time points. Keep the default of 7.
+set xtrtol=7
+
+save vdd i(vsupply) vrefp i(vrefp_source) vrefn i(vrefn_source) vcm i(vcm_source)
++ ibias i(vibias_sense) vinp i(vinp_source) vinn i(vinn_source) en
++ y0 y1 y2 y3 y4 y5 y6 y7
 + xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n
-tran 20p 460n 0 1n
+tran 20p 400n 0 1n
+rusage all
 
-let energy = integ(-v(vdd) * i(vsupply))
+* pin energies
+let energy       = integ(-v(vdd) * i(vsupply))
+let energy_vrefp = integ(-v(vrefp) * i(vrefp_source))
+let energy_vrefn = integ(-v(vrefn) * i(vrefn_source))
+let energy_vcm   = integ(-v(vcm) * i(vcm_source))
+let energy_ibias = integ(v(ibias) * i(vibias_sense))
+let energy_input = integ(-v(vinp) * i(vinp_source) - v(vinn) * i(vinn_source))
+
 let ck0 = v(xdut.ck0)
 let ck1 = v(xdut.ck1)
 let ck2 = v(xdut.ck2)
@@ -123,11 +139,13 @@ let out1p = v(xdut.out1p)
 let out1n = v(xdut.out1n)
 let out2p = v(xdut.out2p)
 let out2n = v(xdut.out2n)
-linearize ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 y0 y1 y2 y3 y4 y5 y6 y7 out1p out1n out2p out2n energy
+linearize ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 y0 y1 y2 y3 y4 y5 y6 y7 en out1p out1n out2p out2n
++ energy energy_vrefp energy_vrefn energy_vcm energy_ibias energy_input
 
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 y0 y1 y2 y3 y4 y5 y6 y7 out1p out1n out2p out2n energy
+wrdata modulator.txt ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 y0 y1 y2 y3 y4 y5 y6 y7 en out1p out1n out2p out2n
++ energy energy_vrefp energy_vrefn energy_vcm energy_ibias energy_input
 echo "xin = $&xin_value" > modulator_info.txt
 echo "vdd = $&vdd_value" >> modulator_info.txt
 echo "vcm = $&vcm_value" >> modulator_info.txt

@@ -6,7 +6,7 @@
 
 The run folder holds modulator.txt, written by the deck with wr_singlescale
 and wr_vecnames, and modulator_info.txt with the DC input, VCM and the time at
-which the supply ramp ends.
+which the supply edge ends.
 """
 
 import os
@@ -25,6 +25,10 @@ GUARD_SLOTS     = 32
 CM_TOLERANCE_V  = 0.030
 MAX_RUN_BITS    = 16
 MIN_CLOCK_SLOTS = 2.25
+
+# Pins whose power is printed beside the supply's. The input's is the signal
+# source's and stays out of the total.
+POWER_PINS = ("vrefp", "vrefn", "vcm", "ibias", "input")
 
 
 class RunError(Exception):
@@ -96,8 +100,8 @@ def bitstream(time, clocks, outputs, vdd):
     The SR latch of path n holds its decision from shortly after the rising
     edge of ck_n until the next one, so its reset edge is a safe strobe. A
     clock pulse shorter than MIN_CLOCK_SLOTS is the cut first pulse after
-    the enable rises and is skipped. Returns the bits in time order and the
-    time of each decision.
+    the enable rises and is skipped. Returns the bits in time order, the
+    time of each decision and the strobe of each.
     """
     if len(clocks) != PATHS or len(outputs) != PATHS:
         raise RunError("eight clocks and eight outputs are needed")
@@ -114,7 +118,7 @@ def bitstream(time, clocks, outputs, vdd):
             if strobe - rise < MIN_CLOCK_SLOTS * SLOT_S:
                 continue
             value = np.interp(strobe, time, outputs[path])
-            events.append((rise, path, 1 if value > level else 0))
+            events.append((rise, path, 1 if value > level else 0, strobe))
     if not events:
         raise RunError("no comparator clock edges")
     events.sort()
@@ -122,7 +126,19 @@ def bitstream(time, clocks, outputs, vdd):
     if spacing.size and (spacing.min() < 0.5 * SLOT_S or spacing.max() > 1.5 * SLOT_S):
         raise RunError("decisions are not one slot apart: "
                        f"{spacing.min() * 1e9:.3f} to {spacing.max() * 1e9:.3f} ns")
-    return np.array([event[2] for event in events]), np.array([event[0] for event in events])
+    bits = np.array([event[2] for event in events])
+    decided = np.array([event[0] for event in events])
+    strobes = np.array([event[3] for event in events])
+    return bits, decided, strobes
+
+
+def enable_time(time, enable, vdd):
+    """Time at which the enable rises through half the supply, once."""
+    rises = crossings(time, enable, 0.5 * vdd, rising=True)
+    falls = crossings(time, enable, 0.5 * vdd, rising=False)
+    if rises.size != 1 or falls.size != 0:
+        raise RunError(f"the enable rises {rises.size} times and falls {falls.size} times")
+    return float(rises[0])
 
 
 def slot_average(time, wave, span=SLOT_S):
@@ -134,15 +150,18 @@ def slot_average(time, wave, span=SLOT_S):
     return time[later], (integral[later] - earlier) / span
 
 
-def startup_time(time, common_modes, vcm, ramp_end, tolerance=CM_TOLERANCE_V):
+def startup_time(time, common_modes, vcm, ramp_end, loop_start=None,
+                 tolerance=CM_TOLERANCE_V):
     """Time from ramp_end until every common mode stays within tolerance of vcm.
 
+    The figure never ends before loop_start, the end of the first full
+    comparator clock after the enable, so the loop's own start is timed.
     Each common mode is averaged over one slot first. The comparators kick
     both second-integrator outputs by about 15 mV for under 0.2 ns at every
     clock edge, which is the sampling disturbance of the loop and not the
     settling of the common-mode feedback.
     """
-    last = ramp_end
+    last = ramp_end if loop_start is None else max(ramp_end, loop_start)
     for wave in common_modes:
         times, mean = slot_average(time, wave)
         outside = np.nonzero(np.abs(mean - vcm) > tolerance)[0]
@@ -222,24 +241,49 @@ def figures(folder):
     common_modes = [0.5 * (column(table, "out1p") + column(table, "out1n")),
                     0.5 * (column(table, "out2p") + column(table, "out2n"))]
 
-    startup = startup_time(time, common_modes, info["vcm"], info["ramp_end"])
-    bits, decided = bitstream(time, clocks, outputs, info["vdd"])
+    enable = enable_time(time, column(table, "en"), info["vdd"])
+    bits, decided, strobes = bitstream(time, clocks, outputs, info["vdd"])
+    if decided[0] < enable:
+        raise RunError("a comparator decided before the enable rose")
+    startup = startup_time(time, common_modes, info["vcm"], info["ramp_end"], strobes[0])
+
+    # density window
     opens = info["ramp_end"] + startup + GUARD_SLOTS * SLOT_S
     first = int(np.searchsorted(decided, opens))
     value, ones, start = density(bits, first)
     window = sinc3_weights().size
     stop = decided[start + window - 1] + SLOT_S
-    power = mean_power(time, column(table, "energy"), decided[start], stop)
 
-    return {
+    # power of each pin over the window
+    powers = {pin: mean_power(time, column(table, f"energy_{pin}"), decided[start], stop)
+              for pin in POWER_PINS}
+    supply = mean_power(time, column(table, "energy"), decided[start], stop)
+    total = supply + sum(powers[pin] for pin in POWER_PINS if pin != "input")
+
+    # integrator state as the loop starts
+    held = {}
+    for stage in ("1", "2"):
+        plus = np.interp(enable, time, column(table, f"out{stage}p"))
+        minus = np.interp(enable, time, column(table, f"out{stage}n"))
+        held[f"out{stage}_enable_v"] = plus - minus
+        held[f"out{stage}_cm_enable_mv"] = (0.5 * (plus + minus) - info["vcm"]) * 1e3
+
+    result = {
         "density": value,
         "ones": ones,
         "window_bits": window,
         "window_start_us": decided[start] * 1e6,
         "density_error_pct": abs(value - info["xin"]) * 100.0,
+        "enable_us": enable * 1e6,
+        "loop_start_us": strobes[0] * 1e6,
         "startup_us": startup * 1e6,
-        "power_mw": power * 1e3,
+        "power_mw": supply * 1e3,
     }
+    result.update(held)
+    for pin in POWER_PINS:
+        result[f"power_{pin}_mw"] = powers[pin] * 1e3
+    result["power_total_mw"] = total * 1e3
+    return result
 
 
 def main(argv):

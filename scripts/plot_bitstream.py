@@ -25,7 +25,7 @@ def main(argv):
         time = density.column(table, "time")
         clocks = [density.column(table, f"ck{n}") for n in range(density.PATHS)]
         outputs = [density.column(table, f"y{n}") for n in range(density.PATHS)]
-        bits, decided = density.bitstream(time, clocks, outputs, info["vdd"])
+        bits, decided, _ = density.bitstream(time, clocks, outputs, info["vdd"])
     except density.RunError as error:
         print(f"plot_bitstream.py: {error}", file=sys.stderr)
         return 1

@@ -104,9 +104,10 @@ def synthetic_paths(bits, step=25e-12):
 def test_bitstream_order():
     bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0]
     time, clocks, outputs = synthetic_paths(bits)
-    got, decided = density.bitstream(time, clocks, outputs, VDD)
+    got, decided, strobes = density.bitstream(time, clocks, outputs, VDD)
     assert list(got) == bits
     assert np.diff(decided) == pytest.approx(density.SLOT_S, rel=0.02)
+    assert strobes - decided == pytest.approx(2.5 * density.SLOT_S, rel=0.02)
 
 
 def test_cut_first_clock_pulse_is_skipped():
@@ -114,7 +115,7 @@ def test_cut_first_clock_pulse_is_skipped():
     time, clocks, outputs = synthetic_paths(bits)
     cut = (time >= 0.5 * density.SLOT_S) & (time < 1.5 * density.SLOT_S)
     clocks[7][cut] = VDD
-    got, _ = density.bitstream(time, clocks, outputs, VDD)
+    got, _, _ = density.bitstream(time, clocks, outputs, VDD)
     assert list(got) == bits
 
 
@@ -146,6 +147,35 @@ def test_startup_takes_the_later_common_mode(first, second):
     modes = [settling(time, first), settling(time, second)]
     value = density.startup_time(time, modes, 0.6, 0.1e-6)
     assert value == pytest.approx(0.12e-6 + density.SLOT_S, abs=1e-9)
+
+
+@pytest.mark.parametrize("settle, loop_start, expected", [
+    (0.15e-6, 0.30e-6, 0.20e-6),
+    (0.30e-6, 0.15e-6, 0.20e-6 + density.SLOT_S),
+])
+def test_startup_ends_no_earlier_than_the_loop_start(settle, loop_start, expected):
+    time = np.linspace(0, 1e-6, 10001)
+    value = density.startup_time(time, [settling(time, settle)], 0.6, 0.1e-6, loop_start)
+    assert value == pytest.approx(expected, abs=1e-9)
+
+
+def test_enable_time_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    enable = np.clip((time - 40e-9) / 100e-12, 0, 1) * VDD
+    assert density.enable_time(time, enable, VDD) == pytest.approx(40.05e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("shape", ["never", "twice", "falls"])
+def test_enable_that_does_not_rise_once_fails(shape):
+    time = np.linspace(0, 100e-9, 1001)
+    if shape == "never":
+        enable = np.zeros(time.size)
+    elif shape == "twice":
+        enable = np.where((time > 20e-9) & (time < 30e-9) | (time > 60e-9), VDD, 0.0)
+    else:
+        enable = np.where(time > 20e-9, 0.0, VDD)
+    with pytest.raises(density.RunError):
+        density.enable_time(time, enable, VDD)
 
 
 def test_startup_ignores_a_kickback_spike():
@@ -189,12 +219,21 @@ def test_mean_power_known_answer():
 # Files
 # ------------------------------------------------------------------------------
 
-def write_run(folder, bits, xin, energy_rate=4e-3, info=True):
+PIN_RATES = {"vrefp": 0.5e-3, "vrefn": -0.2e-3, "vcm": 0.05e-3, "ibias": 0.012e-3,
+             "input": 0.3e-3}
+
+
+def write_run(folder, bits, xin, energy_rate=4e-3, info=True, enable_at=0.5 * density.SLOT_S):
     time, clocks, outputs = synthetic_paths(bits)
     names = ["time"] + [f"v(ck{n})" for n in range(8)] + [f"v(y{n})" for n in range(8)]
-    names += ["v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "energy"]
+    names += ["v(en)", "v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)", "energy"]
+    names += [f"energy_{pin}" for pin in PIN_RATES]
     cm = np.full(time.size, 0.6)
-    data = np.column_stack([time, *clocks, *outputs, cm, cm, cm, cm, energy_rate * time])
+    out1p, out1n = cm + 0.05, cm - 0.03
+    enable = np.where(time > enable_at, VDD, 0.0)
+    pins = [rate * time for rate in PIN_RATES.values()]
+    data = np.column_stack([time, *clocks, *outputs, enable, out1p, out1n, cm, cm,
+                            energy_rate * time, *pins])
     with open(os.path.join(folder, "modulator.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.9e")
@@ -209,7 +248,26 @@ def test_figures_of_a_run(tmp_path):
     assert result["density"] == pytest.approx(0.5, abs=0.01)
     assert result["density_error_pct"] < 1.0
     assert result["power_mw"] == pytest.approx(4.0, rel=1e-3)
-    assert result["startup_us"] == pytest.approx(0.0)
+    assert result["power_vrefp_mw"] == pytest.approx(0.5, rel=1e-3)
+    assert result["power_vrefn_mw"] == pytest.approx(-0.2, rel=1e-3)
+    assert result["power_vcm_mw"] == pytest.approx(0.05, rel=1e-3)
+    assert result["power_ibias_mw"] == pytest.approx(0.012, rel=1e-3)
+    assert result["power_input_mw"] == pytest.approx(0.3, rel=1e-3)
+    assert result["power_total_mw"] == pytest.approx(4.362, rel=1e-3)
+    assert result["out1_enable_v"] == pytest.approx(0.08)
+    assert result["out1_cm_enable_mv"] == pytest.approx(10.0)
+    assert result["out2_enable_v"] == pytest.approx(0.0)
+    assert result["enable_us"] == pytest.approx(0.5 * density.SLOT_S * 1e6, abs=1e-4)
+    # the first full clock rises one slot in and lasts 2.5 slots
+    assert result["startup_us"] == pytest.approx(3.5 * density.SLOT_S * 1e6, abs=1e-4)
+    opens = (3.5 + density.GUARD_SLOTS) * density.SLOT_S * 1e6
+    assert opens <= result["window_start_us"] < opens + density.SLOT_S * 1e6
+
+
+def test_decision_before_the_enable_fails(tmp_path):
+    write_run(tmp_path, first_order(0.5, 260), 0.5, enable_at=2 * density.SLOT_S)
+    with pytest.raises(density.RunError):
+        density.figures(str(tmp_path))
 
 
 def test_figures_of_a_run_with_the_wrong_sign(tmp_path):
