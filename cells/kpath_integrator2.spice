@@ -64,16 +64,14 @@ xota     x y outp outn vcm ibias vdd vss kpath_ota
 
 * reset while the modulator is disabled
 * With en low no feedback flows, so the input would drive both outputs to the
-* rails and the loop would start from saturation. A TG across Rz and C2
-* holds each output at its summing node until en rises. At ss_cold the NMOS
-* barely conducts near VCM, so the PMOS carries the reset. Its well stays at
-* VDD because the outputs may swing past VCM by more than a junction drop.
-* Each TG puts 16 fF on its summing node when off, against
-* about 40 fF there already.
-xrstin  enb    en     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ local enable inverter
-xrstip  enb    en     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ local enable inverter
-xrstpn  x      enb    outn   vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ low half of the range
-xrstpp  x      en     outn   vdd  sg13_lv_pmos w=16u  l=0.13u ng=4  $ 4.2 kohm at 0.6 V, at most 7.1 kohm at ss_cold
-xrstnn  y      enb    outp   vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ low half of the range
-xrstnp  y      en     outp   vdd  sg13_lv_pmos w=16u  l=0.13u ng=4  $ 4.2 kohm at 0.6 V, at most 7.1 kohm at ss_cold
+* rails and the loop would start from saturation. A small TG across Rz and C2
+* holds each output at its summing node until en rises. It stays small,
+* because every 10 fF on the summing node moves the gain ratio by about
+* -0.4 % (tt), and the first integrator's reset keeps this input near zero.
+xrstin  enb    en     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ local enable inverter
+xrstip  enb    en     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1  $ local enable inverter
+xrstpn  x      enb    outn   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ 2 fF with its PMOS on the summing node
+xrstpp  x      en     outn   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ 3 to 6 kohm at tt, tens of kohm at ss_cold
+xrstnn  y      enb    outp   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ 2 fF with its PMOS on the summing node
+xrstnp  y      en     outp   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ 3 to 6 kohm at tt, tens of kohm at ss_cold
 .ends kpath_integrator2
