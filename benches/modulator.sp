@@ -116,7 +116,9 @@ save vdd i(vsupply) vrefp i(vrefp_source) vrefn i(vrefn_source) vcm i(vcm_source
 + y0 y1 y2 y3 y4 y5 y6 y7
 + xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n
-tran 20p 400n 0 1n
+* The step stays under 100 ps. With trtol at 7 and 1 ns allowed, the ss_cold
+* run stopped with 'timestep too small' 5.6 ns into the supply edge.
+tran 20p 400n 0 100p
 rusage all
 
 * pin energies
