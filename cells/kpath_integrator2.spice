@@ -70,11 +70,13 @@ xota     x y outp outn vcm ibias vdd vss kpath_ota rc_length=23.08u
 * reset while the modulator is disabled
 * With en low no feedback flows, so the input would drive both outputs to the
 * rails and the loop would start from saturation. A small TG across Rz and C2
-* holds each output at its summing node until en rises.
+* holds each output at its summing node until en rises. It stays small,
+* because every 10 fF on the summing node moves the gain ratio by about
+* -0.4 % (tt), and the first integrator's reset keeps this input near zero.
 xrstin  enb    en     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ local enable inverter
 xrstip  enb    en     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1  $ local enable inverter
-xrstpn  x      enb    outn   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ some kohm, far below the 20 kohm input
-xrstpp  x      en     outn   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ some kohm, far below the 20 kohm input
-xrstnn  y      enb    outp   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ some kohm, far below the 20 kohm input
-xrstnp  y      en     outp   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ some kohm, far below the 20 kohm input
+xrstpn  x      enb    outn   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ 2 fF with its PMOS on the summing node
+xrstpp  x      en     outn   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ 3 to 6 kohm at tt, tens of kohm at ss_cold
+xrstnn  y      enb    outp   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ 2 fF with its PMOS on the summing node
+xrstnp  y      en     outp   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  $ 3 to 6 kohm at tt, tens of kohm at ss_cold
 .ends kpath_integrator2
