@@ -60,38 +60,46 @@ rq7      q7src   q7      50
 ren      ensrc   en      50
 
 * ------------------------------------------------------------------------------
-* Phase generator and loads
+* Phase generator and array
 * ------------------------------------------------------------------------------
 
 xdut clk en q0 q1 q2 q3 q4 q5 q6 q7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 vdd 0 kpath_phase_generator
 
-* Stand-ins until the array is connected: a StrongARM clock input is 30 fF of
-* gates and 50 fF of wire, a steering input 20 fF of gates and 50 fF of wire.
-cck0     ck0     0       80f
-cck1     ck1     0       80f
-cck2     ck2     0       80f
-cck3     ck3     0       80f
-cck4     ck4     0       80f
-cck5     ck5     0       80f
-cck6     ck6     0       80f
-cck7     ck7     0       80f
-cw0      w0      0       70f
-cw1      w1      0       70f
-cw2      w2      0       70f
-cw3      w3      0       70f
-cw4      w4      0       70f
-cw5      w5      0       70f
-cw6      w6      0       70f
-cw7      w7      0       70f
-cwb0     wb0     0       70f
-cwb1     wb1     0       70f
-cwb2     wb2     0       70f
-cwb3     wb3     0       70f
-cwb4     wb4     0       70f
-cwb5     wb5     0       70f
-cwb6     wb6     0       70f
-cwb7     wb7     0       70f
+* The array is the load of every clock and window line. Its input sits 20 mV
+* above zero, so every path decides and steers its up gates in each window.
+xa inp inn ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
++ w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
++ vrefp vrefn dac1p dac1n dac2p dac2n y0 y1 y2 y3 y4 y5 y6 y7 vdd 0 kpath_array
+
+* references
+vrefpsrc vrefps  0       0.85
+vrefnsrc vrefns  0       0.35
+rrefp    vrefps  vrefp   10
+rrefn    vrefns  vrefn   10
+
+* integrator virtual grounds behind the DAC resistors
+vvg      vg      0       0.6
+rd1p     dac1p   vg      10k
+rd1n     dac1n   vg      10k
+rd2p     dac2p   vg      91.14k
+rd2n     dac2n   vg      91.14k
+
+* second integrator output
+vinpsrc  inps    0       0.61
+vinnsrc  inns    0       0.59
+rinp     inps    inp     100
+rinn     inns    inn     100
+
+* output register inputs and their routing
+cy0      y0      0       10f
+cy1      y1      0       10f
+cy2      y2      0       10f
+cy3      y3      0       10f
+cy4      y4      0       10f
+cy5      y5      0       10f
+cy6      y6      0       10f
+cy7      y7      0       10f
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -11,8 +11,7 @@ CROSSINGS_BENCHES := integrator1_dc integrator2_dc integrator1_loop integrator2_
 
 MISMATCH_CONFIG   := corners/mismatch.toml
 MISMATCH_DIR      := build/mismatch
-MISMATCH_BENCHES  := window_mismatch array_offset
-MISMATCH_CORNERS  := tt ss_cold
+MISMATCH_SAMPLES  ?= 30
 
 .PHONY: crossings crossings-modulator mismatch
 
@@ -43,3 +42,18 @@ crossings-modulator: all
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) modulator --corner ss_rc_fast_cold --at xin=0,0.5 \
 	    --samples 0 -j 1 --out $(CROSSINGS_DIR)/modulator > $(CROSSINGS_DIR)/modulator.log 2>&1; exit 0
 	$(PYTHON) scripts/corner_figures.py crossings $(CROSSINGS_DIR)
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+# Each bench runs its samples at tt and ss_cold, two simulations at a time.
+# The table is printed even when a sigma misses its budget, and make then
+# fails with signoff's status.
+mismatch: all
+	mkdir -p $(MISMATCH_DIR)
+	$(SIGNOFF) sim $(MISMATCH_CONFIG) window_mismatch array_offset --corner tt,ss_cold \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_DIR) > $(MISMATCH_DIR).log 2>&1; \
+	status=$$?; cat $(MISMATCH_DIR).log; \
+	$(PYTHON) scripts/corner_figures.py mismatch $(MISMATCH_DIR) | tee $(MISMATCH_DIR).txt; \
+	test -s $(MISMATCH_DIR).txt && exit $$status
