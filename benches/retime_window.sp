@@ -47,7 +47,8 @@ rq7      q7src   q7      50
 xdut clk en q0 q1 q2 q3 q4 q5 q6 q7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 vdd 0 kpath_phase_generator
 
-* Stand-ins until the array is connected, as in the phase generator bench.
+* Capacitors stand in for the array, whose loads the flip-flops under test never
+* see.
 cck0     ck0     0       80f
 cck1     ck1     0       80f
 cck2     ck2     0       80f

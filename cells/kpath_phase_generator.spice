@@ -8,19 +8,16 @@
 
 * Static master-slave flip-flop on the rising edge of clk, with d = nor(dn, enb)
 * so that en is captured like data and never times an output edge. The keepers
-* are clocked inverters, so neither TG ever fights its keeper.
+* are clocked inverters, so neither TG ever fights its keeper. clk and clkn
+* come from the shared spine drivers.
 
-.subckt kpath_phase_flop dn enb clk q vdd vss
+.subckt kpath_phase_flop dn enb clk clkn q vdd vss
 
 * data gate, d = nor(dn, enb)
 xgaten1  d      dn     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short data path keeps the capture window narrow
 xgaten2  d      enb    vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short data path keeps the capture window narrow
 xgatep1  gate   dn     vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ series pair, rises about as fast as it falls
 xgatep2  d      enb    gate   vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ series pair, rises about as fast as it falls
-
-* local inverted clock
-xclkn    clkn   clk    vss    vss    sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ four TG gates, one inverter delay of overlap
-xclkp    clkn   clk    vdd    vdd    sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ four TG gates, one inverter delay of overlap
 
 * master, transparent while clk is low
 xmin1    master clkn   d      vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ input TG, charges the master inverter quickly
@@ -41,10 +38,69 @@ xskeep3  slave  clkn   skeepn vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimu
 xskeep4  skeepn q      vss    vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper
 
 * output
-xoutn    q      slave  vss    vss    sg13_lv_nmos w=1.3u  l=0.13u ng=1  $ three gate inputs, ratio trims the window width
-xoutp    q      slave  vdd    vdd    sg13_lv_pmos w=1.9u  l=0.13u ng=1  $ three gate inputs, ratio trims the window width
+xoutn    q      slave  vss    vss    sg13_lv_nmos w=1.3u  l=0.13u ng=1  $ three gate inputs
+xoutp    q      slave  vdd    vdd    sg13_lv_pmos w=1.9u  l=0.13u ng=1  $ three gate inputs
 
 .ends kpath_phase_flop
+
+* The same flip-flop, wide, as the last stage of a window. Both window edges
+* come from its clock edges, so only its own devices and the drivers after it
+* set the width and the boundaries. Per-device clock inverters and a gate
+* between flop and line moved the edges by 3 to 9 ps rms under mismatch.
+
+.subckt kpath_phase_window_flop dn enb clk clkn q vdd vss
+
+* data gate, d = nor(dn, enb)
+xgaten1  d      dn     vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short data path keeps the capture window narrow
+xgaten2  d      enb    vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short data path keeps the capture window narrow
+xgatep1  gate   dn     vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ series pair, rises about as fast as it falls
+xgatep2  d      enb    gate   vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ series pair, rises about as fast as it falls
+
+* master, transparent while clk is low
+xmin1    master clkn   d      vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ input TG, charges the master inverter quickly
+xmin2    master clk    d      vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ input TG, charges the master inverter quickly
+xminvn1  masterb master vss    vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xminvn2  masterb master vss    vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xminvn3  masterb master vss    vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xminvn4  masterb master vss    vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xminvp1  masterb master vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xminvp2  masterb master vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xminvp3  masterb master vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xminvp4  masterb master vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xmkeep1  mkeepp masterb vdd   vdd    sg13_lv_pmos w=0.15u l=0.13u ng=1  $ minimum keeper
+xmkeep2  master clkn   mkeepp vdd    sg13_lv_pmos w=0.15u l=0.13u ng=1  $ minimum keeper, on while clk is high
+xmkeep3  master clk    mkeepn vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper, on while clk is high
+xmkeep4  mkeepn masterb vss   vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper
+
+* slave, transparent while clk is high
+xsinn1   slave  clk    masterb vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xsinn2   slave  clk    masterb vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xsinn3   slave  clk    masterb vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xsinn4   slave  clk    masterb vss    sg13_lv_nmos w=0.75u l=0.13u ng=1  $ edge-setting, wide for matching
+xsinp1   slave  clkn   masterb vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xsinp2   slave  clkn   masterb vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xsinp3   slave  clkn   masterb vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xsinp4   slave  clkn   masterb vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ edge-setting, wide for matching
+xskeep1  skeepp q      vdd    vdd    sg13_lv_pmos w=0.15u l=0.13u ng=1  $ minimum keeper
+xskeep2  slave  clk    skeepp vdd    sg13_lv_pmos w=0.15u l=0.13u ng=1  $ minimum keeper, on while clk is low
+xskeep3  slave  clkn   skeepn vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper, on while clk is low
+xskeep4  skeepn q      vss    vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper
+
+* output
+xoutn1   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn2   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn3   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn4   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn5   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn6   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp1   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp2   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp3   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp4   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp5   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp6   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+
+.ends kpath_phase_window_flop
 
 * ------------------------------------------------------------------------------
 * Window and clock gates
@@ -69,21 +125,56 @@ xnand6   y      b      vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ pull-u
 xnand    a      b      nand   vdd    vss    kpath_phase_nand
 xbufn    and    nand   vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ fanout of three
 xbufp    and    nand   vdd    vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ fanout of three
-xpren    pre    and    vss    vss    sg13_lv_nmos w=1.6u  l=0.13u ng=1  $ fanout of three
-xprep    pre    and    vdd    vdd    sg13_lv_pmos w=3.2u  l=0.13u ng=1  $ fanout of three
-xoutn    out    pre    vss    vss    sg13_lv_nmos w=4u    l=0.13u ng=2  $ 70 fF of switch load
-xoutp    out    pre    vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2  $ 70 fF of switch load
-xpassn   preb   vdd    and    vss    sg13_lv_nmos w=1.6u  l=0.13u ng=1  $ always on, delay matched to the pre inverter
-xpassp   preb   vss    and    vdd    sg13_lv_pmos w=4.5u  l=0.13u ng=1  $ always on, passes the rising edge as fast as pre falls
-xoutbn   outb   preb   vss    vss    sg13_lv_nmos w=4u    l=0.13u ng=2  $ 70 fF of switch load
-xoutbp   outb   preb   vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2  $ 70 fF of switch load
+xdrive   and    out    outb   vdd    vss    kpath_phase_driver
 .ends kpath_phase_window
 
-* input stage of a gate, as a load on the even phases
+* out = a, outb its complement, both onto the array lines
+.subckt kpath_phase_driver a out outb vdd vss
+xpren    pre    a      vss    vss    sg13_lv_nmos w=1.6u  l=0.13u ng=1  $ fanout of three
+xprep    pre    a      vdd    vdd    sg13_lv_pmos w=3.2u  l=0.13u ng=1  $ fanout of three
+xoutn    out    pre    vss    vss    sg13_lv_nmos w=4u    l=0.13u ng=2  $ array gates and 200 um of line
+xoutp    out    pre    vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2  $ array gates and 200 um of line
+xpassn   preb   vdd    a      vss    sg13_lv_nmos w=1.6u  l=0.13u ng=1  $ always on, delay matched to the pre inverter
+xpassp   preb   vss    a      vdd    sg13_lv_pmos w=4.5u  l=0.13u ng=1  $ always on, passes the rising edge as fast as pre falls
+xoutbn   outb   preb   vss    vss    sg13_lv_nmos w=4u    l=0.13u ng=2  $ array gates and 200 um of line
+xoutbp   outb   preb   vdd    vdd    sg13_lv_pmos w=8u    l=0.13u ng=2  $ array gates and 200 um of line
+.ends kpath_phase_driver
+
+* The window driver, wide, since its devices set both window edges.
+.subckt kpath_phase_window_driver a out outb vdd vss
+xpren1   pre    a      vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ edge-setting, wide for matching
+xpren2   pre    a      vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ edge-setting, wide for matching
+xpren3   pre    a      vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ edge-setting, wide for matching
+xpren4   pre    a      vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ edge-setting, wide for matching
+xprep1   pre    a      vdd    vdd    sg13_lv_pmos w=2.4u  l=0.13u ng=1  $ edge-setting, wide for matching
+xprep2   pre    a      vdd    vdd    sg13_lv_pmos w=2.4u  l=0.13u ng=1  $ edge-setting, wide for matching
+xprep3   pre    a      vdd    vdd    sg13_lv_pmos w=2.4u  l=0.13u ng=1  $ edge-setting, wide for matching
+xprep4   pre    a      vdd    vdd    sg13_lv_pmos w=2.4u  l=0.13u ng=1  $ edge-setting, wide for matching
+xoutn1   out    pre    vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutn2   out    pre    vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutn3   out    pre    vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutn4   out    pre    vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutp1   out    pre    vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutp2   out    pre    vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutp3   out    pre    vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutp4   out    pre    vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xpassn   preb   vdd    a      vss    sg13_lv_nmos w=4.8u  l=0.13u ng=2  $ always on, delay matched to the pre inverter
+xpassp   preb   vss    a      vdd    sg13_lv_pmos w=13.5u l=0.13u ng=4  $ always on, passes the rising edge as fast as pre falls
+xoutbn1  outb   preb   vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutbn2  outb   preb   vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutbn3  outb   preb   vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutbn4  outb   preb   vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ array gates and 200 um of line
+xoutbp1  outb   preb   vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutbp2  outb   preb   vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutbp3  outb   preb   vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+xoutbp4  outb   preb   vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ array gates and 200 um of line
+.ends kpath_phase_window_driver
+
+* input stage of a gate, as a load on the odd phases
 .subckt kpath_phase_dummy a b vdd vss
 xnand    a      b      nand   vdd    vss    kpath_phase_nand
-xbufn    and    nand   vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ as in the window gate
-xbufp    and    nand   vdd    vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ as in the window gate
+xbufn    and    nand   vss    vss    sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ as in the clock gate
+xbufp    and    nand   vdd    vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ as in the clock gate
 .ends kpath_phase_dummy
 
 * ------------------------------------------------------------------------------
@@ -95,31 +186,26 @@ xbufp    and    nand   vdd    vdd    sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ as in 
 
 * Wire estimates take 0.2 fF per um of routing.
 
-* clock buffer and tree
+* Clock buffer and spine. Every flop hangs on one clk and one clkn line, so
+* the mismatch of their drivers moves all phases alike and no window width
+* or boundary sees it.
 xclk1n   clk1   clk    vss    vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ small load on the 50 ohm clock input
 xclk1p   clk1   clk    vdd    vdd    sg13_lv_pmos w=1u    l=0.13u ng=1  $ small load on the 50 ohm clock input
-xclk2n   clk2   clk1   vss    vss    sg13_lv_nmos w=1u    l=0.13u ng=1  $ fanout of three
-xclk2p   clk2   clk1   vdd    vdd    sg13_lv_pmos w=2u    l=0.13u ng=1  $ fanout of three
-xclk3n   trunk  clk2   vss    vss    sg13_lv_nmos w=2u    l=0.13u ng=1  $ four branch inverters and the trunk wire
-xclk3p   trunk  clk2   vdd    vdd    sg13_lv_pmos w=4u    l=0.13u ng=2  $ four branch inverters and the trunk wire
-xbr0n    branch0 trunk vss    vss    sg13_lv_nmos w=1u    l=0.13u ng=1  $ four flops and the branch wire
-xbr0p    branch0 trunk vdd    vdd    sg13_lv_pmos w=2u    l=0.13u ng=1  $ four flops and the branch wire
-xbr1n    branch1 trunk vss    vss    sg13_lv_nmos w=1u    l=0.13u ng=1  $ four flops and the branch wire
-xbr1p    branch1 trunk vdd    vdd    sg13_lv_pmos w=2u    l=0.13u ng=1  $ four flops and the branch wire
-xbr2n    branch2 trunk vss    vss    sg13_lv_nmos w=1u    l=0.13u ng=1  $ four flops and the branch wire
-xbr2p    branch2 trunk vdd    vdd    sg13_lv_pmos w=2u    l=0.13u ng=1  $ four flops and the branch wire
-xbr3n    branch3 trunk vss    vss    sg13_lv_nmos w=1u    l=0.13u ng=1  $ four flops and the branch wire
-xbr3p    branch3 trunk vdd    vdd    sg13_lv_pmos w=2u    l=0.13u ng=1  $ four flops and the branch wire
+xclk2n   clk2   clk1   vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ fanout of three
+xclk2p   clk2   clk1   vdd    vdd    sg13_lv_pmos w=3u    l=0.13u ng=1  $ fanout of three
+xclk3n   clk3   clk2   vss    vss    sg13_lv_nmos w=5u    l=0.13u ng=2  $ fanout of three
+xclk3p   clk3   clk2   vdd    vdd    sg13_lv_pmos w=10u   l=0.13u ng=4  $ fanout of three
+xspinen  spine  clk3   vss    vss    sg13_lv_nmos w=16u   l=0.13u ng=4  $ twenty-four flops, the clkn driver and the spine wire
+xspinep  spine  clk3   vdd    vdd    sg13_lv_pmos w=32u   l=0.13u ng=8  $ twenty-four flops, the clkn driver and the spine wire
+xspinebn spineb spine  vss    vss    sg13_lv_nmos w=12u   l=0.13u ng=4  $ twenty-four slave PMOS gates, one inverter delay of overlap
+xspinebp spineb spine  vdd    vdd    sg13_lv_pmos w=24u   l=0.13u ng=8  $ twenty-four slave PMOS gates, one inverter delay of overlap
 cclk     clk    vss    5f                                                $ pin to first inverter, 25 um
-ctrunk   trunk  vss    15f                                               $ trunk to the four branches, 75 um
-cbranch0 branch0 vss   10f                                               $ branch along four flops, 50 um
-cbranch1 branch1 vss   10f                                               $ branch along four flops, 50 um
-cbranch2 branch2 vss   10f                                               $ branch along four flops, 50 um
-cbranch3 branch3 vss   10f                                               $ branch along four flops, 50 um
+cspine   spine  vss    70f                                               $ along twenty-four flops, 350 um
+cspineb  spineb vss    70f                                               $ along twenty-four flops, 350 um
 
 * counter inputs
-xenn     enb    en     vss    vss    sg13_lv_nmos w=2u    l=0.13u ng=1  $ sixteen gate inputs and the enable wire
-xenp     enb    en     vdd    vdd    sg13_lv_pmos w=4u    l=0.13u ng=2  $ sixteen gate inputs and the enable wire
+xenn     enb    en     vss    vss    sg13_lv_nmos w=2u    l=0.13u ng=1  $ twenty-four gate inputs and the enable wire
+xenp     enb    en     vdd    vdd    sg13_lv_pmos w=4u    l=0.13u ng=2  $ twenty-four gate inputs and the enable wire
 xqb0n    qb0    q0     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ one data gate input, fast for a narrow window
 xqb0p    qb0    q0     vdd    vdd    sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ one data gate input, fast for a narrow window
 xqb1n    qb1    q1     vss    vss    sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ one data gate input, fast for a narrow window
@@ -148,22 +234,22 @@ cq6      q6     vss    20f                                               $ route
 cq7      q7     vss    20f                                               $ route from the sequencer, 100 um
 
 * retiming flip-flops, theta_j follows q_j and theta_(j+8) follows not q_j
-xff0     qb0    enb    branch0 theta0  vdd vss kpath_phase_flop
-xff8     q0     enb    branch0 theta8  vdd vss kpath_phase_flop
-xff1     qb1    enb    branch0 theta1  vdd vss kpath_phase_flop
-xff9     q1     enb    branch0 theta9  vdd vss kpath_phase_flop
-xff2     qb2    enb    branch1 theta2  vdd vss kpath_phase_flop
-xff10    q2     enb    branch1 theta10 vdd vss kpath_phase_flop
-xff3     qb3    enb    branch1 theta3  vdd vss kpath_phase_flop
-xff11    q3     enb    branch1 theta11 vdd vss kpath_phase_flop
-xff4     qb4    enb    branch2 theta4  vdd vss kpath_phase_flop
-xff12    q4     enb    branch2 theta12 vdd vss kpath_phase_flop
-xff5     qb5    enb    branch2 theta5  vdd vss kpath_phase_flop
-xff13    q5     enb    branch2 theta13 vdd vss kpath_phase_flop
-xff6     qb6    enb    branch3 theta6  vdd vss kpath_phase_flop
-xff14    q6     enb    branch3 theta14 vdd vss kpath_phase_flop
-xff7     qb7    enb    branch3 theta7  vdd vss kpath_phase_flop
-xff15    q7     enb    branch3 theta15 vdd vss kpath_phase_flop
+xff0     qb0    enb    spine  spineb theta0  vdd vss kpath_phase_flop
+xff8     q0     enb    spine  spineb theta8  vdd vss kpath_phase_flop
+xff1     qb1    enb    spine  spineb theta1  vdd vss kpath_phase_flop
+xff9     q1     enb    spine  spineb theta9  vdd vss kpath_phase_flop
+xff2     qb2    enb    spine  spineb theta2  vdd vss kpath_phase_flop
+xff10    q2     enb    spine  spineb theta10 vdd vss kpath_phase_flop
+xff3     qb3    enb    spine  spineb theta3  vdd vss kpath_phase_flop
+xff11    q3     enb    spine  spineb theta11 vdd vss kpath_phase_flop
+xff4     qb4    enb    spine  spineb theta4  vdd vss kpath_phase_flop
+xff12    q4     enb    spine  spineb theta12 vdd vss kpath_phase_flop
+xff5     qb5    enb    spine  spineb theta5  vdd vss kpath_phase_flop
+xff13    q5     enb    spine  spineb theta13 vdd vss kpath_phase_flop
+xff6     qb6    enb    spine  spineb theta6  vdd vss kpath_phase_flop
+xff14    q6     enb    spine  spineb theta14 vdd vss kpath_phase_flop
+xff7     qb7    enb    spine  spineb theta7  vdd vss kpath_phase_flop
+xff15    q7     enb    spine  spineb theta15 vdd vss kpath_phase_flop
 ctheta0  theta0  vss   10f                                               $ phase to three gates, 50 um
 ctheta1  theta1  vss   10f                                               $ phase to three gates, 50 um
 ctheta2  theta2  vss   10f                                               $ phase to three gates, 50 um
@@ -181,8 +267,8 @@ ctheta13 theta13 vss   10f                                               $ phase
 ctheta14 theta14 vss   10f                                               $ phase to three gates, 50 um
 ctheta15 theta15 vss   10f                                               $ phase to three gates, 50 um
 
-* Comparator clocks, ck_n = theta_2n and theta_(2n+13). They use the window
-* gate, so clocks and windows share one delay, and their complements stay open.
+* Comparator clocks, ck_n = theta_2n and theta_(2n+13). Their complements stay
+* open.
 xck0     theta0  theta13 ck0 ckb0 vdd vss kpath_phase_window
 xck1     theta2  theta15 ck1 ckb1 vdd vss kpath_phase_window
 xck2     theta4  theta1  ck2 ckb2 vdd vss kpath_phase_window
@@ -192,26 +278,46 @@ xck5     theta10 theta7  ck5 ckb5 vdd vss kpath_phase_window
 xck6     theta12 theta9  ck6 ckb6 vdd vss kpath_phase_window
 xck7     theta14 theta11 ck7 ckb7 vdd vss kpath_phase_window
 
-* feedback windows, w_n = theta_(2n+1) and theta_(2n+11)
-xw0      theta1  theta11 w0  wb0  vdd vss kpath_phase_window
-xw1      theta3  theta13 w1  wb1  vdd vss kpath_phase_window
-xw2      theta5  theta15 w2  wb2  vdd vss kpath_phase_window
-xw3      theta7  theta1  w3  wb3  vdd vss kpath_phase_window
-xw4      theta9  theta3  w4  wb4  vdd vss kpath_phase_window
-xw5      theta11 theta5  w5  wb5  vdd vss kpath_phase_window
-xw6      theta13 theta7  w6  wb6  vdd vss kpath_phase_window
-xw7      theta15 theta9  w7  wb7  vdd vss kpath_phase_window
+* Feedback windows. The NAND of theta_2n and theta_(2n+10) is captured by a
+* window flop one clock edge later, so w_n = theta_(2n+1) and theta_(2n+11) as
+* before, with both of its edges timed by the spine.
+xwn0     theta0  theta10 wnand0 vdd vss kpath_phase_nand
+xwn1     theta2  theta12 wnand1 vdd vss kpath_phase_nand
+xwn2     theta4  theta14 wnand2 vdd vss kpath_phase_nand
+xwn3     theta6  theta0  wnand3 vdd vss kpath_phase_nand
+xwn4     theta8  theta2  wnand4 vdd vss kpath_phase_nand
+xwn5     theta10 theta4  wnand5 vdd vss kpath_phase_nand
+xwn6     theta12 theta6  wnand6 vdd vss kpath_phase_nand
+xwn7     theta14 theta8  wnand7 vdd vss kpath_phase_nand
 
-* Dummy windows on the even phases, theta_2n and theta_(2n+10). An odd phase
-* feeds one clock gate and two window gates, an even phase only one clock gate,
+xwf0     wnand0 enb spine spineb wq0 vdd vss kpath_phase_window_flop
+xwf1     wnand1 enb spine spineb wq1 vdd vss kpath_phase_window_flop
+xwf2     wnand2 enb spine spineb wq2 vdd vss kpath_phase_window_flop
+xwf3     wnand3 enb spine spineb wq3 vdd vss kpath_phase_window_flop
+xwf4     wnand4 enb spine spineb wq4 vdd vss kpath_phase_window_flop
+xwf5     wnand5 enb spine spineb wq5 vdd vss kpath_phase_window_flop
+xwf6     wnand6 enb spine spineb wq6 vdd vss kpath_phase_window_flop
+xwf7     wnand7 enb spine spineb wq7 vdd vss kpath_phase_window_flop
+
+xwd0     wq0 w0 wb0 vdd vss kpath_phase_window_driver
+xwd1     wq1 w1 wb1 vdd vss kpath_phase_window_driver
+xwd2     wq2 w2 wb2 vdd vss kpath_phase_window_driver
+xwd3     wq3 w3 wb3 vdd vss kpath_phase_window_driver
+xwd4     wq4 w4 wb4 vdd vss kpath_phase_window_driver
+xwd5     wq5 w5 wb5 vdd vss kpath_phase_window_driver
+xwd6     wq6 w6 wb6 vdd vss kpath_phase_window_driver
+xwd7     wq7 w7 wb7 vdd vss kpath_phase_window_driver
+
+* Dummy gates on the odd phases, theta_(2n+1) and theta_(2n+11). An even phase
+* feeds one clock gate and two window NANDs, an odd phase only one clock gate,
 * so these give every flip-flop the same load and the same switching pattern.
-xdummy0  theta0  theta10 vdd vss kpath_phase_dummy
-xdummy1  theta2  theta12 vdd vss kpath_phase_dummy
-xdummy2  theta4  theta14 vdd vss kpath_phase_dummy
-xdummy3  theta6  theta0  vdd vss kpath_phase_dummy
-xdummy4  theta8  theta2  vdd vss kpath_phase_dummy
-xdummy5  theta10 theta4  vdd vss kpath_phase_dummy
-xdummy6  theta12 theta6  vdd vss kpath_phase_dummy
-xdummy7  theta14 theta8  vdd vss kpath_phase_dummy
+xdummy0  theta1  theta11 vdd vss kpath_phase_dummy
+xdummy1  theta3  theta13 vdd vss kpath_phase_dummy
+xdummy2  theta5  theta15 vdd vss kpath_phase_dummy
+xdummy3  theta7  theta1  vdd vss kpath_phase_dummy
+xdummy4  theta9  theta3  vdd vss kpath_phase_dummy
+xdummy5  theta11 theta5  vdd vss kpath_phase_dummy
+xdummy6  theta13 theta7  vdd vss kpath_phase_dummy
+xdummy7  theta15 theta9  vdd vss kpath_phase_dummy
 
 .ends kpath_phase_generator
