@@ -87,18 +87,18 @@ xskeep3  slave  clkn   skeepn vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimu
 xskeep4  skeepn q      vss    vss    sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum keeper
 
 * output
-xoutn1   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutn2   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutn3   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutn4   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutn5   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutn6   q      slave  vss    vss    sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp1   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp2   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp3   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp4   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp5   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
-xoutp6   q      slave  vdd    vdd    sg13_lv_pmos w=1.8u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn1   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn2   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn3   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn4   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn5   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutn6   q      slave  vss    vss    sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp1   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp2   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp3   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp4   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp5   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
+xoutp6   q      slave  vdd    vdd    sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ window driver input, ratio trims the window width
 
 .ends kpath_phase_window_flop
 
