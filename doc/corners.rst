@@ -20,7 +20,8 @@ inverters, with the phases from sixteen flip-flops on four clock branches,
 each flip-flop with its own clock inverter. Under mismatch the width of a
 window then rests on two different flip-flops, two branch inverters, two
 clock inverters and the rise against the fall of four gate stages, and its
-devices of 0.4 µm to 1.3 µm by 0.13 µm gave 9.0 ps σ of width at tt.
+devices of 0.4 µm to 1.3 µm by 0.13 µm gave 9.0 ps σ of width at tt (16
+paths of two samples, capacitors in place of the array).
 
 The phase generator now ends each window in a window flip-flop of its own. The
 NAND of theta_2n and theta_(2n+10) is its data, and the flip-flop captures it
@@ -50,6 +51,25 @@ driver, pre          4 × 1.2 µm / 0.13 µm        4 × 2.4 µm / 0.13 µm
 driver, w and wb     4 × 1.5 µm / 0.13 µm        4 × 3 µm / 0.13 µm
 spine, spineb        16 µm, 12 µm (shared)       32 µm, 24 µm (shared)
 ===================  ==========================  ===========================
+
+The phase generator meets its rows at the three corners of the limits file
+with the array as its load, as the table below gives. The power column is the
+whole bench supply, phase generator and array together, so the phase
+generator and the switch drivers stay under the 1.3 mW of the architecture at
+tt. The phase generator alone drew 0.90 mW at tt with capacitors standing in
+for the array, against 0.50 mW in the first cut.
+
+=======  ===========  ===========  ========  =========  =========  ==========
+Corner   Width error  Boundary     Disabled  Setup      Hold       Power
+         (%Ts)        spread (ps)  lines     (ns)       (ns)       (mW)
+=======  ===========  ===========  ========  =========  =========  ==========
+tt       0.222        0.120        0         0.093      0.176      1.125
+ss_cold  0.348        0.125        0         0.143      0.301      0.879
+ff_hot   0.012        0.075        0         0.030      0.132      1.470
+=======  ===========  ===========  ========  =========  =========  ==========
+
+The figures come from ``signoff sim signoff/kpath.toml phase_generator``
+and ``retime_window`` at each corner, on commit 4fbde03 and the schematics.
 
 2. Benches
 ==========
@@ -109,9 +129,151 @@ ff_rc_slow_hot      ff       1.32     105     wcs       bcs
 sf, fs              sf, fs   1.20     27      typical   typical
 ==================  =======  =======  ======  ========  ========
 
-RESULTS_CROSSINGS
+Each bench ran once at its six crossings with
+``signoff sim corners/crossings.toml BENCH --corner slow_cold,fast_hot_low,ss_rc_fast_cold,ss_rc_fast_hot,ff_rc_slow_cold,ff_rc_slow_hot --samples 0 -j 1``,
+and the integrator DC benches also with ``--corner sf,fs``, as make crossings
+does. The runs were made on this branch between commits 5575411 and 4fbde03,
+which change only the phase generator, its benches and the configurations,
+so the integrator, OTA and array netlists are those of commit 0bf74ce. The
+phase_generator and retime_window crossings ran on commit 4fbde03 and the
+modulator run on the phase generator of commit 063f691. Every figure below is
+the row's figure as signoff sim printed it, on the schematics.
+
+The first integrator meets its rows at every crossing (gain ratio within
+0.9983 to 0.9995, forward TG at most 0.977 %, feedback TG at most 0.862 %).
+
+The figures of integrator1_dc are given below, in % for the TG rows.
+
+=======================  =========  ============  ===========  ==========  ===========  ==========
+Row                      slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+=======================  =========  ============  ===========  ==========  ===========  ==========
+integrator1_gain_ratio   0.9983     0.9992        0.9992       0.9992      0.9995       0.9985
+integrator1_forward_tg   0.8431     0.1778        0.9769       0.4519      0.1197       0.09837
+integrator1_feedback_tg  0.7762     0.5069        0.8623       0.8394      0.4667       0.4581
+=======================  =========  ============  ===========  ==========  ===========  ==========
+
+=======================  ======  ======
+Row                      sf      fs
+=======================  ======  ======
+integrator1_gain_ratio   0.9993  0.9988
+integrator1_forward_tg   0.2127  0.265
+integrator1_feedback_tg  0.559   0.7268
+=======================  ======  ======
+
+The second integrator misses two rows. Its gain ratio error reaches −1.10 %
+at fast_hot_low and −1.25 % at ss_rc_fast_hot (limit ±1 %), and its forward
+TG reaches 1.04 % of R2 at ss_rc_fast_cold (limit 1 %). All three misses
+come at crossings with bcs resistors, whose lower R2 and Rd2 raise the share
+of the TG resistance.
+
+The figures of integrator2_dc are given below, in %.
+
+=======================  =========  ============  ===========  ==========  ===========  ==========
+Row                      slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+=======================  =========  ============  ===========  ==========  ===========  ==========
+integrator2_gain_ratio   -0.9865    -1.101        -0.9929      -1.254      -0.4001      -0.1091
+integrator2_forward_tg   0.9371     0.1098        1.041        0.3081      0.06476      0.05419
+integrator2_feedback_tg  0.7099     0.4449        0.7896       0.7366      0.4092       0.399
+=======================  =========  ============  ===========  ==========  ===========  ==========
+
+=======================  =======  =======
+Row                      sf       fs
+=======================  =======  =======
+integrator2_gain_ratio   -0.7126  -0.6841
+integrator2_forward_tg   0.1148   0.1415
+integrator2_feedback_tg  0.4906   0.6377
+=======================  =======  =======
+
+The array meets its rows at every crossing. Its bench has no poly resistor,
+so slow_cold and ss_rc_fast_cold give the same figures.
+
+The figures of array_decision are given below, delays in ns.
+
+================  =========  ============  ===========  ==========  ===========  ==========
+Row               slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+================  =========  ============  ===========  ==========  ===========  ==========
+comparator_delay  0.7202     0.4547        0.7202       0.6692      0.3129       0.3739
+clock_to_tg       1.095      0.6857        1.095        1.036       0.4685       0.5359
+decision_errors   0          0             0            0           0            0
+================  =========  ============  ===========  ==========  ===========  ==========
+
+CROSS_PG
+
+CROSS_LOOPS
+
+The modulator bench at ss_rc_fast_cold and xin = 0 did not finish within its
+40-minute limit (the bench's minutes = 40) on a machine shared by four
+workers, so it gave no figure. It was run once, with
+``signoff sim corners/crossings.toml modulator --corner ss_rc_fast_cold
+--at xin=0 --samples 0 -j 1``, and make crossings-modulator repeats it with
+xin = +0.5 as well.
+
 
 5. Mismatch
 ===========
 
-RESULTS_MISMATCH
+The mismatch runs were made on commit 4fbde03 with
+``signoff sim corners/mismatch.toml window_mismatch --corner tt,ss_cold --samples 3 -j 1``
+and the same for array_offset, and the tables below were printed by
+``python3 scripts/corner_figures.py mismatch OUT`` on their run folders. Only
+three samples of each corner could be run in the time the shared machine
+left, not the thirty that make mismatch runs, so each σ below rests on three
+values. The CI rows judge the rms of the eight paths in each sample, which
+rests on eight.
+
+5.1 Window widths and boundaries
+--------------------------------
+
+Every figure is a deviation from the mean of the eight paths in its own
+sample, so a mean is a systematic spread and a σ a random one. Pooled over
+the eight paths and three samples (24 values, 21 degrees of freedom), the
+width σ is 1.18 ps at tt and 2.31 ps at ss_cold, and the boundary σ is
+0.60 ps at tt and 1.43 ps at ss_cold. The first cut gave 9.0 ps of width σ at
+tt, in two samples with capacitors in place of the array. The boundaries meet the 2 ps budget at both corners. The widths meet it at
+tt and miss it at ss_cold, where the row window_width_mismatch reads 2.00,
+2.74 and 1.59 ps rms in the three samples, so two of them fail. The
+per-path σ of three samples scatters by about half of itself, so its worst
+path (7 for widths, 4 for boundaries) marks no weaker path.
+
+The next step is to widen the window flip-flop's output inverter and the
+driver's pre stage by about half and to draw their devices at L = 0.18 µm,
+which lowers the length term by a third. It costs power and delay and has
+not been simulated yet.
+
+The window widths per path are given below.
+
+====  ============  =================  =========  ==============
+Path  tt mean (ps)  ss_cold mean (ps)  tt σ (ps)  ss_cold σ (ps)
+====  ============  =================  =========  ==============
+0     -0.42         -0.80              0.54       1.96
+1     0.43          0.71               0.62       1.48
+2     -0.86         -2.11              1.03       1.31
+3     0.62          1.13               1.30       2.25
+4     0.46          0.87               0.78       1.62
+5     0.07          0.43               1.63       2.54
+6     0.20          0.77               0.99       1.60
+7     -0.51         -0.99              1.96       4.18
+====  ============  =================  =========  ==============
+
+The window boundaries per path are given below.
+
+====  ============  =================  =========  ==============
+Path  tt mean (ps)  ss_cold mean (ps)  tt σ (ps)  ss_cold σ (ps)
+====  ============  =================  =========  ==============
+0     -0.23         -0.16              0.15       0.81
+1     0.19          0.60               0.55       1.19
+2     -0.57         -1.31              0.26       1.09
+3     -0.05         -0.15              0.17       0.66
+4     0.03          -0.11              1.29       2.60
+5     -0.18         -0.69              0.31       0.14
+6     0.48          0.97               0.54       2.06
+7     0.32          0.86               0.29       0.46
+====  ============  =================  =========  ==============
+
+5.2 Comparator offsets
+----------------------
+
+OFFSET_SUMMARY
+
+OFFSET_TABLES
+
