@@ -197,7 +197,22 @@ clock_to_tg       1.095      0.6857        1.095        1.036       0.4685      
 decision_errors   0          0             0            0           0            0
 ================  =========  ============  ===========  ==========  ===========  ==========
 
-CROSS_PG
+The phase generator meets its rows at every crossing, as the table below
+gives. It holds no poly resistor or MIM capacitor, so slow_cold and
+ss_rc_fast_cold give the same figures, and ff_rc_slow_hot gives those of
+ff_hot.
+
+================  ===============  ==================  ========  ==========
+Corner            Width error      Boundary spread     Disabled  Power
+                  (%Ts)            (ps)                lines     (mW)
+================  ===============  ==================  ========  ==========
+slow_cold         0.348            0.125               0         0.879
+fast_hot_low      0.026            0.030               0         0.961
+ss_rc_fast_cold   0.348            0.125               0         0.879
+ss_rc_fast_hot    0.195            0.095               0         0.876
+ff_rc_slow_cold   0.108            0.120               0         1.411
+ff_rc_slow_hot    0.012            0.075               0         1.470
+================  ===============  ==================  ========  ==========
 
 CROSS_LOOPS
 
@@ -273,7 +288,30 @@ Path  tt mean (ps)  ss_cold mean (ps)  tt σ (ps)  ss_cold σ (ps)
 5.2 Comparator offsets
 ----------------------
 
-OFFSET_SUMMARY
+Every path meets the 10 mV budget at both corners. The σ of a path over
+the three samples is at most 7.15 mV at tt (path 6) and 5.21 mV at ss_cold
+(path 4), and the spread of all 24 offsets about the mean of each sample is
+5.07 mV at tt and 4.48 mV at ss_cold.
 
-OFFSET_TABLES
+The means do not scatter about zero as three samples of a 5 mV σ would. Path
+1 sits near +6 mV and path 0 near −5 mV in every sample at both corners, so
+part of each offset is systematic. It may come from the array (kickback of a
+neighbouring path onto the shared input, or its clock and window lines) or
+from this bench's input steps, which fall 1.5 ns before each path's clock
+edge while the path before it is still deciding. It has not been traced.
+
+The offsets per path are given below.
+
+====  ============  =================  =========  ==============
+Path  tt mean (mV)  ss_cold mean (mV)  tt σ (mV)  ss_cold σ (mV)
+====  ============  =================  =========  ==============
+0     -4.94         -4.19              2.26       1.75
+1     6.15          5.90               1.05       2.04
+2     -2.65         -2.48              2.62       1.66
+3     -3.27         -2.52              2.21       2.38
+4     0.85          1.31               4.80       5.21
+5     3.06          2.90               4.56       3.00
+6     -0.06         -0.85              7.15       4.98
+7     -3.69         -3.73              2.86       1.83
+====  ============  =================  =========  ==============
 
