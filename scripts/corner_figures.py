@@ -21,7 +21,6 @@ import sys
 # ------------------------------------------------------------------------------
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-ROW_LINE    = re.compile(r"^row (\S+), (.*?): (.*)$")
 SAMPLE_DIR  = re.compile(r"^(.+)_sample_([0-9]+)$")
 PATHS       = 8
 
@@ -90,13 +89,14 @@ def run_folders(out):
 
 
 def row_verdicts(text):
-    """{row: (verdict, detail)} from the lines signoff sim printed."""
-    verdicts = {}
+    """[(about, limit, worst, unit, where, status)] of a table.md from signoff sim."""
+    rows = []
     for line in text.splitlines():
-        match = ROW_LINE.match(line.strip())
-        if match:
-            verdicts.setdefault(match.group(1), []).append((match.group(2), match.group(3)))
-    return verdicts
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] == "Row" or set(cells[0]) <= set("-"):
+            continue
+        rows.append((cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]))
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -125,6 +125,24 @@ def path_statistics(samples, pattern):
         mean, sigma = mean_sigma(values)
         result.append((path, mean, sigma))
     return result
+
+
+def pooled_sigma(samples, pattern):
+    """Sigma of every path about the mean of its own sample, pooled."""
+    squares = 0.0
+    count = 0
+    for index, figures in enumerate(samples):
+        names = [pattern.format(n=path) for path in range(PATHS)]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RunError(f"sample {index + 1} lacks {missing[0]}")
+        values = [figures[name] for name in names]
+        mean = sum(values) / PATHS
+        squares += sum((value - mean) ** 2 for value in values)
+        count += PATHS - 1
+    if count == 0:
+        raise RunError("no samples")
+    return math.sqrt(squares / count)
 
 
 def worst_path(statistics):
@@ -181,6 +199,8 @@ def mismatch_tables(out):
             lines.append(f"{bench} {corner}, {label} over {len(samples)} samples "
                          f"(sigma budget {budget:g} {unit}): worst path {path}, "
                          f"sigma {sigma:.3g} {unit}, {status}")
+            lines.append(f"  pooled over paths and samples, about each sample's mean: "
+                         f"sigma {pooled_sigma(samples, pattern):.3g} {unit}")
             lines.append(f"  {'path':>4} {'mean':>9} {'sigma':>8}")
             for path, mean, sigma in statistics:
                 lines.append(f"  {path:>4} {mean:>9.3f} {sigma:>8.3f}")
@@ -204,11 +224,9 @@ def main(argv):
                     lines, count = crossings_table(folder)
                     failed += count
                     print("\n".join(lines))
-                    log = folder + ".log"
-                    if os.path.isfile(log):
-                        for row, entries in row_verdicts(read_log(log)).items():
-                            for verdict, detail in entries:
-                                print(f"  row {row}: {verdict}: {detail}")
+                    table = os.path.join(folder, "spec", "table.md")
+                    for about, limit, worst, unit, where, status in row_verdicts(read_log(table)):
+                        print(f"  {status}: {about}: {worst} {unit} at {where} ({limit})")
             if failed:
                 print(f"error: {failed} runs printed no figures", file=sys.stderr)
                 return 1

@@ -93,7 +93,7 @@ def test_mismatch_table_known_answer(tmp_path):
     assert "worst path 7" in lines[0]
     assert f"sigma {6 * math.sqrt(2):.3g} mV" in lines[0]
     assert lines[0].endswith("met")
-    assert lines[2].split() == ["0", "2.000", f"{math.sqrt(2):.3f}"]
+    assert lines[3].split() == ["0", "2.000", f"{math.sqrt(2):.3f}"]
 
 
 def test_mismatch_table_missing_figure_fails(tmp_path):
@@ -119,3 +119,19 @@ def test_crossings_count_failed_runs(tmp_path):
     lines, failed = corner_figures.crossings_table(str(tmp_path))
     assert failed == 1
     assert "failed" in lines[0]
+
+
+def test_row_verdicts_read_table():
+    text = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+            "|---|---|---|---|---|---|---|---|\n"
+            "| gain | at most 1 | 1.25 | % | ss_rc_fast_hot | 0.1 | 1.25 | missed on the schematic |\n")
+    rows = corner_figures.row_verdicts(text)
+    assert rows == [("gain", "at most 1", "1.25", "%", "ss_rc_fast_hot", "missed on the schematic")]
+
+
+def test_pooled_sigma_known_answer():
+    # deviations of +-1 about each sample's mean, 7 degrees of freedom a sample
+    first = {f"offset{n}_mv": 10.0 + (1 if n % 2 else -1) for n in range(8)}
+    second = {f"offset{n}_mv": -3.0 + (2 if n % 2 else -2) for n in range(8)}
+    sigma = corner_figures.pooled_sigma([first, second], "offset{n}_mv")
+    assert sigma == pytest.approx(math.sqrt((8 * 1 + 8 * 4) / 14))
