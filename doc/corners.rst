@@ -245,8 +245,9 @@ the eight paths and three samples (24 values, 21 degrees of freedom), the
 width σ is 1.18 ps at tt and 2.31 ps at ss_cold, and the boundary σ is
 0.60 ps at tt and 1.43 ps at ss_cold (make mismatch prints these pooled
 figures beside each per-path table). The first cut gave 9.0 ps of width σ at
-tt, in two samples with capacitors in place of the array. The boundaries meet the 2 ps budget at both corners
-when pooled, although path 4 reads 2.60 ps at ss_cold from its three samples. The widths meet it at
+tt, in two samples with capacitors in place of the array. The boundaries
+meet the 2 ps budget at both corners when pooled, although path 4 reads
+2.60 ps at ss_cold from its three samples. The widths meet it at
 tt and miss it at ss_cold, where the row window_width_mismatch reads 2.00,
 2.74 and 1.59 ps rms in the three samples, so two of them fail. The
 per-path σ of three samples scatters by about half of itself, so its worst
