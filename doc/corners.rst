@@ -132,12 +132,14 @@ sf, fs              sf, fs   1.20     27      typical   typical
 Each bench ran once at its six crossings with
 ``signoff sim corners/crossings.toml BENCH --corner slow_cold,fast_hot_low,ss_rc_fast_cold,ss_rc_fast_hot,ff_rc_slow_cold,ff_rc_slow_hot --samples 0 -j 1``,
 and the integrator DC benches also with ``--corner sf,fs``, as make crossings
-does. The runs were made on this branch between commits 5575411 and 4fbde03,
-which change only the phase generator, its benches and the configurations,
+does. The runs were made on this branch from commit 5575411 on, whose later
+commits change only the phase generator, its benches, the scripts and the
+configurations,
 so the integrator, OTA and array netlists are those of commit 0bf74ce. The
 phase_generator and retime_window crossings ran on commit 4fbde03 and the
 modulator run on the phase generator of commit 063f691. Every figure below is
-the row's figure as signoff sim printed it, on the schematics.
+the row's figure as signoff sim printed it, on the schematics. In the tables
+ss_rcf stands for ss_rc_fast and ff_rcs for ff_rc_slow.
 
 The first integrator meets its rows at every crossing (gain ratio within
 0.9983 to 0.9995, forward TG at most 0.977 %, feedback TG at most 0.862 %).
@@ -214,7 +216,24 @@ ff_rc_slow_cold   0.108            0.120               0         1.411
 ff_rc_slow_hot    0.012            0.075               0         1.470
 ================  ===============  ==================  ========  ==========
 
-CROSS_LOOPS
+Both integrator loops keep their phase margins above 55° at every crossing.
+The lowest are the first integrator's common-mode margin, 56.9° at
+ss_rc_fast_hot, and its differential margin, 60.4° at ff_rc_slow_cold. The
+margins in degrees are given below, the first integrator above the second.
+
+===========================  =========  ============  ===========  ==========  ===========  ==========
+Row                          slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+===========================  =========  ============  ===========  ==========  ===========  ==========
+integrator1_phase_margin     63.11      62.43         60.73        63.7        60.38        66.83
+integrator1_cm_phase_margin  62.03      58.97         57.68        56.95       68.46        67.45
+===========================  =========  ============  ===========  ==========  ===========  ==========
+
+===========================  =========  ============  ===========  ==========  ===========  ==========
+Row                          slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+===========================  =========  ============  ===========  ==========  ===========  ==========
+integrator2_phase_margin     66.89      64.85         62.33        65.05       74.92        75.2
+integrator2_cm_phase_margin  69.35      67.1          65.34        65.09       76.2         75.03
+===========================  =========  ============  ===========  ==========  ===========  ==========
 
 The modulator bench at ss_rc_fast_cold and xin = 0 did not finish within its
 40-minute limit (the bench's minutes = 40) on a machine shared by four
