@@ -216,6 +216,16 @@ ff_rc_slow_cold   0.108            0.120               0         1.411
 ff_rc_slow_hot    0.012            0.075               0         1.470
 ================  ===============  ==================  ========  ==========
 
+The retiming flip-flops meet their setup and hold rows at every crossing.
+The figures in ns are given below.
+
+============  =========  ============  ===========  ==========  ===========  ==========
+Row           slow_cold  fast_hot_low  ss_rcf_cold  ss_rcf_hot  ff_rcs_cold  ff_rcs_hot
+============  =========  ============  ===========  ==========  ===========  ==========
+retime_setup  0.1429     0.07407       0.1429       0.1428      0.02406      0.0303
+retime_hold   0.3009     0.1884        0.3009       0.3009      0.1134       0.1322
+============  =========  ============  ===========  ==========  ===========  ==========
+
 Both integrator loops keep their phase margins above 55° at every crossing.
 The lowest are the first integrator's common-mode margin, 56.9° at
 ss_rc_fast_hot, and its differential margin, 60.4° at ff_rc_slow_cold. The
