@@ -28,12 +28,12 @@ crossings: $(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_DIR)/$(bench).log) \
 $(CROSSINGS_DIR)/%.skewed.log: all
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $(CROSSINGS_SKEWED) --samples 0 -j 1 \
-	    --out $(CROSSINGS_DIR)/$*.skewed > $@.part 2>&1; status=$$?; mv $@.part $@; exit 0
+	    --out $(CROSSINGS_DIR)/$*.skewed > $@.part 2>&1; mv $@.part $@
 
 $(CROSSINGS_DIR)/%.log: all
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* --corner $(CROSSINGS_CORNERS) --samples 0 -j 1 \
-	    --out $(CROSSINGS_DIR)/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit 0
+	    --out $(CROSSINGS_DIR)/$* > $@.part 2>&1; mv $@.part $@
 
 # Fast RC with slow comparators, the hardest case for the continuous-time loop.
 # It takes 10 to 30 CPU-minutes for each input.
