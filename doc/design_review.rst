@@ -12,7 +12,7 @@ Design review
 The architecture was reviewed before design work by readers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the architecture and the specification added cases S1 and
-S2. Each line below gives the failing case, its severity, the fix now in the
+S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. Each line below gives the failing case, its severity, the fix now in the
 design, and the test or run that covers it. Severity is serious where a row of
 the specification or the customer's purpose is lost, minor otherwise.
 
@@ -122,3 +122,74 @@ the specification or the customer's purpose is lost, minor otherwise.
        capture window that retime_window measures.
      - retime_window bench (setup and hold at the phase generator's clock
        pin). Flow constraints pending with sequencer_flow.
+   * - C1
+     - The modulator bench took 31 CPU-minutes at ss_cold and the whole CI
+       run 299 CPU-minutes, because every XSPICE device makes ngspice lower
+       trtol to 1 for the whole circuit and the run began with a 100 ns ramp.
+     - serious
+     - ``set xtrtol=7`` and KLU in the modulator deck, a 10 ns supply edge,
+       400 ns runs and a 100 ps step limit. Device evaluation is 92 % of
+       what is left.
+     - Modulator CPU time at ss_cold and the clean-clone CI time in the
+       README. Both still miss their budgets (signoff/pending).
+   * - C2
+     - The integrator loop benches loaded the second integrator with a
+       220 fF capacitor and 100 Ω resistors in place of the array.
+     - serious
+     - benches/loop_load.spice: the array itself (the extraction), three
+       comparator clocks high, path 0's gates on, references at VCM.
+     - integrator1_loop and integrator2_loop at every corner.
+   * - C3
+     - The phase generator bench drove equal 70 fF stand-ins.
+     - minor
+     - The array as its load.
+     - phase_generator and window_mismatch benches.
+   * - C4
+     - The start-up figure ended before the enable, after a 100 ns ramp
+       that the common-mode loops followed.
+     - minor
+     - A 10 ns supply edge with the reset held. The figure ends no earlier
+       than the first full comparator clock after the enable, and the
+       density window opens 32 slots later.
+     - startup_time at every corner with mismatch, doc/modulator_startup.png.
+   * - C5
+     - The power row counted VDD alone.
+     - minor
+     - The modulator bench prints the power of VREFP, VREFN, VCM and IBIAS
+       and their total beside the row.
+     - modulator at tt.
+   * - C6
+     - No bench ran the phase generator with mismatch. Its minimum devices
+       were estimated at 3 to 5 ps σ of window width against 2 ps.
+     - serious
+     - One shared clock spine, a window flip-flop that sets both edges of
+       each window, and wide edge-setting devices split into single-finger
+       instances.
+     - window_width_mismatch and window_boundary_mismatch (three samples,
+       every corner), make mismatch (doc/corners.rst).
+   * - C7
+     - The integrator reset gates were tens of kΩ at ss_cold, so the first
+       integrator sat near 1.8 units with its common mode 60 mV low.
+     - minor
+     - First integrator's gates 24 µm and 8 µm (at most 5.9 kΩ at
+       ss_cold). The second integrator keeps its small gates, whose
+       capacitance on the summing node would break its gain ratio row.
+     - modulator at ss_cold, xin = ±0.5: first integrator at 0.34 units at
+       the enable.
+   * - C8
+     - The transistor loop burst with runs of eight at +0.5 of full scale,
+       and the first integrator spanned 0.78 V against 0.40 V. The step
+       across Rz arrives late, delayed by Rz·Cz and the OTA2 loop.
+     - serious
+     - k0, k1 and k2 fitted to the measured lags (doc/loop_design.rst), with
+       R2, C2, Rd2, Rz and Cz resized.
+     - scripts/loop_design.py --lags and tests/test_loop_design.py, the
+       modulator at ±0.5 and 0.
+   * - C9
+     - The integrator DC benches found their operating point only by the
+       transient fallback, and the DAC nodes were still settling when read.
+     - minor
+     - Every bench source ramps from zero with the supply, the stimulus
+       starts at 300 ns, and the summing-node drift is printed.
+     - integrator1_dc and integrator2_dc (summing_drift_uv).
+
