@@ -347,3 +347,59 @@ Path  tt mean (mV)  ss_cold mean (mV)  tt σ (mV)  ss_cold σ (mV)
 7     -3.69         -3.73              2.86       1.83
 ====  ============  =================  =========  ==============
 
+
+6. Window width, resizing trials
+================================
+
+Four resizings of the window flip-flop and window driver were simulated at
+ss_cold on the schematic of commit 0af51da, each with
+``signoff sim signoff/kpath.toml window_mismatch --corner ss_cold --samples N -j J``.
+Every added device is one more single-finger instance of the finger beside
+it, at L = 0.13 µm. None of them lowered the width rms, so the cell keeps
+the sizes of section 1.
+
+The trials are listed below.
+
+=====  ===================================================================
+Trial  Change against section 1
+=====  ===================================================================
+A      flip-flop output, driver pre, w and wb stages and pass gates doubled
+B      as A, and the slave gate doubled
+C      master inverter NMOS and slave gate NMOS doubled, nothing else
+D      every edge-setting stage doubled (A, B and the master inverter)
+=====  ===================================================================
+
+The cell of section 1 reads 2.00, 2.74 and 1.59 ps of width rms in samples
+1 to 3. The figures of each trial are given below, in ps. The mean width is the
+mean of the eight windows, so its shift from Ts = 3125 ps shows a systematic
+change.
+
+=====  ======  ===========  ==============  ==========
+Trial  Sample  Width rms    Boundary rms    Mean width
+=====  ======  ===========  ==============  ==========
+A      2       3.38         1.95            3123.91
+B      1       2.44         1.63            3149.13
+C      1       4.04         1.58            3171.72
+C      2       1.95         0.89            3170.85
+D      1       70.92        35.78           2746.72
+D      2       46.48        22.26           2801.19
+=====  ======  ===========  ==============  ==========
+
+Trial D breaks the window flip-flop. The mean width falls by about 350 ps
+and the widths scatter by up to 150 ps, so an edge no longer comes from a
+clean clock edge. Trial B loads spineb exactly as D does and works, so the
+doubled master inverter is what breaks it. The likely cause is data racing
+through the faster master into the slave while both latches are
+transparent, but this has not been traced on waveforms. Trials B and C move
+the mean width 24 ps and 46 ps above Ts (0.8 %Ts and 1.5 %Ts), so they
+would need the output ratio retrimmed before window_width_error could be
+met.
+
+Note that a fixed seed does not give the same draws once instances are
+added. ngspice draws the deviations instance by instance in netlist order, so every
+window device after the first added one takes a new draw, and a trial's
+sample n is a fresh sample rather than the draw of section 1 on a new size.
+With eight paths a sample's rms scatters by about a quarter of itself, so a
+trial needs all three samples, preferably more, before it can be judged.
+Even so, the widths did not fall as the device areas rose, which suggests
+that the width spread is not set by the area of these devices alone.
