@@ -396,10 +396,11 @@ would need the output ratio retrimmed before window_width_error could be
 met.
 
 Note that a fixed seed does not give the same draws once instances are
-added. ngspice draws the deviations instance by instance in netlist order, so every
-window device after the first added one takes a new draw, and a trial's
-sample n is a fresh sample rather than the draw of section 1 on a new size.
-With eight paths a sample's rms scatters by about a quarter of itself, so a
-trial needs all three samples, preferably more, before it can be judged.
+added. ngspice draws the deviations instance by instance in netlist order,
+so every window device after the first added one takes a new draw, and a
+trial's sample n is a fresh sample rather than the draw of section 1 on a
+new size. With eight paths a sample's rms scatters by about a quarter of
+itself, so a trial needs all three samples, preferably more, before it can
+be judged.
 Even so, the widths did not fall as the device areas rose, which suggests
 that the width spread is not set by the area of these devices alone.
