@@ -381,6 +381,7 @@ A      2       3.38         1.95            3123.91
 B      1       2.44         1.63            3149.13
 C      1       4.04         1.58            3171.72
 C      2       1.95         0.89            3170.85
+C      3       2.47         1.18            3172.32
 D      1       70.92        35.78           2746.72
 D      2       46.48        22.26           2801.19
 =====  ======  ===========  ==============  ==========
