@@ -36,8 +36,7 @@ GATE_SIDE = 0.60     # gate contact beyond the outer diffusion column
 DEVICE_GAP = 0.60    # gate contact to the next device
 PORT_SLOT = 0.60
 
-GLOBAL = ["vss", "inp", "inn", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
-PORTS  = ["clk", "w", "wb", "y"]
+GLOBAL = ["inp", "vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd", "inn"]
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -66,7 +65,7 @@ CENTRE = "centre"
 # The StrongARM pairs are interdigitated ABAB, each half with a dummy
 # finger at its outer end. The NMOS latch pair has no common source and
 # takes four diffusions, and the tail is drawn as two halves.
-NMOS_ROW = [
+COMPARATOR_NMOS = [
     mos(0.5, 0.13, 1, "qb", "y", "vss"),
     mos(0.5, 0.13, 1, "qb", "outp", "vss"),
     mos(3, 0.13, 2, "outp", "xn", "vss"),
@@ -86,6 +85,9 @@ NMOS_ROW = [
     mirrored(mos(3, 0.13, 2, "outn", "xp", "vss")),
     mirrored(mos(0.5, 0.13, 1, "y", "outn", "vss")),
     mirrored(mos(0.5, 0.13, 1, "y", "qb", "vss")),
+]
+
+STEERING_NMOS = [
     mos(1, 0.13, 1, "outpb", "outp", "vss"),
     mos(1, 0.13, 1, "outnb", "outn", "vss"),
     mos(4, 0.13, 2, "upb0", "w", "nandp"),
@@ -110,7 +112,7 @@ NMOS_ROW = [
     mos(6, 0.13, 2, "dac2n", "dn", "vrefn"),
 ]
 
-PMOS_ROW = [
+COMPARATOR_PMOS = [
     mos(1, 0.13, 1, "qb", "y", "qbs"),
     mos(1, 0.13, 1, "qbs", "outp", "vdd"),
     mos(1, 0.13, 1, "outp", "xn", "vdd"),
@@ -126,6 +128,9 @@ PMOS_ROW = [
     mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
     mirrored(mos(1, 0.13, 1, "qs", "outn", "vdd")),
     mirrored(mos(1, 0.13, 1, "y", "qb", "qs")),
+]
+
+STEERING_PMOS = [
     mos(2, 0.13, 1, "outpb", "outp", "vdd"),
     mos(2, 0.13, 1, "outnb", "outn", "vdd"),
     mos(5, 0.13, 2, "upb0", "w", "vdd"),
@@ -217,11 +222,10 @@ def footprint(kind, spec):
     return left + sum(boxes(device, "m1")[-1]) / 2 + GATE_SIDE + DEVICE_GAP
 
 
-def draw_row(cell, trans, kind, row, x, top_metal):
+def draw_row(cell, trans, kind, row, x, top_metal, tallest):
     """Draws a row of devices from x, their gate sides aligned on the channel
     side to keep the risers short. Returns the riser starts and the end."""
     starts, flipped = [], False
-    tallest = max(spec[0] for spec in row if spec != CENTRE)
     for spec in row:
         if spec == CENTRE:
             continue
@@ -303,129 +307,205 @@ def draw_device(canvas, kind, x, spec, top_metal):
 # Unit
 # ------------------------------------------------------------------------------
 
-# Each pair of latch nets runs between grounded tracks, and the
-# complementary tracks of a pair span the same length. The risers of these
-# pairs and of the inputs all end level with the farther track of the pair,
-# so that both sides of the comparator see the same wiring.
-CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn")]
-TRACKS = (
-    ["vss", "inp", "inn", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
-    + [name for index, pair in enumerate(CRITICAL) for name in (*pair, f"shield{index}")]
-    + ["tail", "clk", "w", "wb", "y", "qb", "qs", "qbs", "outpb", "outnb",
-       "upb0", "dnb0", "nandp", "nandn", "up", "dn", "up0", "dn0", "upb", "dnb",
-       "norp", "norn"]
-)
-LEVELLED = CRITICAL + [("inp", "inn")]
-SHIELD_X = 2.90
-PAIRS = [
-    ("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"),
+# The comparator has a channel of its own, between its NMOS devices and a
+# PMOS island in the space under the spines, so that its nets stay short
+# and never cross the spines. Each latch pair runs between grounded
+# tracks, and the complementary tracks of a pair span the same length. The
+# risers of these pairs and of the inputs all end level with the farther
+# track of the pair, so that both sides see the same wiring.
+CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn")]
+LOCAL_TRACKS = [
+    "inp", "shield3", "inn", "vss", "tail", "drainp", "drainn", "shield2",
+    "xn", "xp", "shield1", "outp", "outn", "shield0", "clk", "y", "qb", "qs", "qbs", "vdd",
+]
+STEERING_TRACKS = [
+    "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
+    "up0", "dn0", "upb", "dnb", "norp", "norn",
+]
+PAIRS = CRITICAL + [
     ("outpb", "outnb"), ("upb0", "dnb0"), ("nandp", "nandn"), ("up", "dn"),
     ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
 ]
+NARROW = ["inp", "inn"]
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
 ROW_GAP  = 1.20      # channel to the nearest diffusion
 NTAP_GAP = 1.50      # PMOS diffusion edge to the well tap row
-ROW_X    = 4.00      # port and tap risers sit left of the devices
+ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
+
+# Left margin, one column per vertical
+CLK_X    = 0.60      # Metal3 port
+Y_X      = 1.20      # Metal3 port
+VSS_X    = 1.80      # Metal3, tap row to the local track and the spine
+INP_X    = 2.40      # Metal5, local track to the spine
+INN_X    = 3.00      # Metal5, local track to the spine
+SHIELD_X = 3.60      # Metal5, shields to the local ground
+VDD_X    = 4.20      # Metal5, well taps, local track and spine
+ISLAND_X = 3.60      # left edge of the comparator well
 
 
-def track_positions(bottom):
-    """Track centre and width of every net, from the channel bottom up."""
+def track_positions(bottom, names):
+    """Track centre and width of every net, from bottom up."""
     tracks, y = {}, bottom
-    for net in TRACKS:
-        width = SPINE if net in GLOBAL else STRAP
+    for net in names:
+        wide = net in GLOBAL and net not in NARROW
+        width = SPINE if wide else STRAP
         gap = SPINE_GAP if net in GLOBAL else TRACK - STRAP
         tracks[net] = (y + width / 2, width)
         y += width + gap
-    return tracks, y
+    return tracks, y - gap
 
 
-def riser(canvas, metal, net, x, y, tracks):
+def steering_positions(bottom, local):
+    """Steering tracks fill the free slots of the comparator channel, and
+    outp and outn keep their comparator tracks."""
+    tracks = {net: local[net] for net in ("outp", "outn")}
+    taken = {round(local[net][0], 3) for net in tracks}
+    y = bottom + STRAP / 2
+    for net in STEERING_TRACKS:
+        while round(y, 3) in taken:
+            y += TRACK
+        tracks[net] = (y, STRAP)
+        y += TRACK
+    return tracks, max(ty for ty, _ in tracks.values()) + STRAP / 2
+
+
+def riser(canvas, metal, net, x, y, tracks, end=None):
     track_y, _ = tracks[net]
-    level = [track_y] + [tracks[other][0] for pair in LEVELLED if net in pair for other in pair]
+    level = [track_y] + [tracks[other][0] for pair in CRITICAL if net in pair for other in pair]
     up = track_y > y
-    end = (max(level) if up else min(level)) + (CUT / 2 + 0.06) * (1 if up else -1)
+    if end is None:
+        end = (max(level) if up else min(level)) + (CUT / 2 + 0.06) * (1 if up else -1)
     canvas.rect(metal, x - PAD / 2, y, x + PAD / 2, end)
     via = "via3" if metal == "m3" else "via4"
     canvas.square(via, x, track_y, CUT)
 
 
+def tap_row(canvas, x1, x2, y):
+    canvas.rect("activ", x1 + 0.15, y, x2 - 0.15, y + 0.6)
+    canvas.rect("m1", x1, y + 0.08, x2, y + 0.52)
+    for index in range(int((x2 - x1 - 0.6) / 0.36) + 1):
+        canvas.square("cont", x1 + 0.3 + 0.36 * index, y + 0.3, 0.16)
+
+
+def draw_tracks(canvas, tracks, reach, metal="m4"):
+    for first, second in PAIRS:
+        if first in reach and second in reach and first in tracks:
+            span = reach[first] + reach[second]
+            reach[first] = reach[second] = [min(span), max(span)]
+    for net, xs in reach.items():
+        ty, tw = tracks[net]
+        canvas.rect(metal, min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2)
+
+
 def draw_unit(name, dummy_unit=False):
     cell = layout.create_cell(name)
     canvas = Canvas(cell)
-    top_n = NMOS_Y + max(spec[0] for spec in NMOS_ROW if spec != CENTRE)
-    channel = top_n + ROW_GAP
-    tracks, channel_top = track_positions(channel)
-    pmos_y = channel_top + ROW_GAP + max(spec[0] for spec in PMOS_ROW if spec != CENTRE)
-    reach = {}
+    rail = (lambda net, kind: ("vss" if kind == "nmos" else "vdd")) if dummy_unit else (lambda net, kind: net)
 
-    # Device rows, their centres aligned; NMOS risers go up on Metal3, PMOS
-    # risers down on Metal5, the PMOS row mirrored so that its gates face
-    # the channel
-    offsets = {"nmos": centre_offset("nmos", NMOS_ROW), "pmos": centre_offset("pmos", PMOS_ROW)}
+    # Vertical plan
+    tallest_n = max(spec[0] for spec in STEERING_NMOS)
+    tallest_cp = max(spec[0] for spec in COMPARATOR_PMOS if spec != CENTRE)
+    tallest_p = max(spec[0] for spec in STEERING_PMOS)
+    channel = NMOS_Y + tallest_n + ROW_GAP
+    local, local_top = track_positions(channel, LOCAL_TRACKS)
+    steering, steering_top = steering_positions(channel, local)
+    island_y = local_top + ROW_GAP + tallest_cp
+    island_tap_y = island_y + NTAP_GAP
+    spines, spine_top = track_positions(max(island_tap_y + 0.9, steering_top) + 0.6, GLOBAL)
+    pmos_y = spine_top + ROW_GAP + tallest_p
+    ntap_y = pmos_y + NTAP_GAP
+    main = {**steering, **spines}
+
+    # Comparator, its NMOS and PMOS halves centred on each other; NMOS
+    # risers go up on Metal3, PMOS risers down on Metal5
+    offsets = {"nmos": centre_offset("nmos", COMPARATOR_NMOS), "pmos": centre_offset("pmos", COMPARATOR_PMOS)}
     shift = max(offsets.values())
-    rows = [("nmos", NMOS_ROW, db.DTrans(0, NMOS_Y), "m3", "vss"),
-            ("pmos", PMOS_ROW, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", "vdd")]
-    width = 0
-    for kind, row, trans, metal, rail in rows:
+    local_reach, main_reach = {}, {}
+    comparator_end = 0
+    rows = [("nmos", COMPARATOR_NMOS, db.DTrans(0, NMOS_Y), "m3", tallest_n),
+            ("pmos", COMPARATOR_PMOS, db.DTrans(db.DTrans.M0, 0, island_y), "m5", tallest_cp)]
+    for kind, row, trans, metal, tallest in rows:
         x = ROW_X + shift - offsets[kind]
-        starts, end = draw_row(cell, trans, kind, row, x, int(metal[1]))
+        starts, end = draw_row(cell, trans, kind, row, x, int(metal[1]), tallest)
         for net, rx, ry in starts:
-            net = rail if dummy_unit else net
-            riser(canvas, metal, net, rx, ry, tracks)
-            reach.setdefault(net, []).append(rx)
+            net = rail(net, kind)
+            riser(canvas, metal, net, rx, ry, local)
+            local_reach.setdefault(net, []).append(rx)
+        comparator_end = max(comparator_end, end)
+
+    # Steering gates, drivers and switches, right of the port slots of w and wb
+    ports = {"clk": CLK_X, "y": Y_X,
+             "w": comparator_end + PORT_SLOT, "wb": comparator_end + 2 * PORT_SLOT}
+    start = comparator_end + 3 * PORT_SLOT + 0.6
+    rows = [("nmos", STEERING_NMOS, db.DTrans(0, NMOS_Y), "m3", tallest_n),
+            ("pmos", STEERING_PMOS, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", tallest_p)]
+    width = 0
+    for kind, row, trans, metal, tallest in rows:
+        starts, end = draw_row(cell, trans, kind, row, start, int(metal[1]), tallest)
+        for net, rx, ry in starts:
+            net = rail(net, kind)
+            riser(canvas, metal, net, rx, ry, main)
+            if net in steering:
+                main_reach.setdefault(net, []).append(rx)
         width = max(width, end)
     width = round(width + 1.0, 1)
 
-    # Tap rows and their risers to the supply tracks
+    # Tap rows, the comparator well and its tap
     # The taps are drawn without the kit's ptap1 and ntap1 cells, whose
     # labels make KLayout's LVS take them for devices rather than ties.
-    ntap_y = pmos_y + NTAP_GAP
-    for y in (PTAP_Y, ntap_y):
-        canvas.rect("activ", 0.15, y, width - 0.15, y + 0.6)
-        canvas.rect("m1", 0, y + 0.08, width, y + 0.52)
-        for index in range(int((width - 0.6) / 0.36) + 1):
-            canvas.square("cont", 0.3 + 0.36 * index, y + 0.3, 0.16)
+    tap_row(canvas, 0, width, PTAP_Y)
+    tap_row(canvas, 0, width, ntap_y)
+    tap_row(canvas, ISLAND_X + 0.3, comparator_end, island_tap_y)
     canvas.rect("psd", 0, PTAP_Y - 0.03, width, PTAP_Y + 0.63)
-    canvas.rect("nwell", -0.3, channel_top + 0.30, width + 0.3, ntap_y + 0.9)
-    tap_x = ROW_X - PORT_SLOT
-    canvas.square("via1", tap_x, PTAP_Y + 0.3, CUT)
-    via_stack(canvas, tap_x, PTAP_Y + 0.3, 2, 3)
-    riser(canvas, "m3", "vss", tap_x, PTAP_Y + 0.3, tracks)
-    canvas.square("via1", tap_x, ntap_y + 0.3, CUT)
-    via_stack(canvas, tap_x, ntap_y + 0.3, 2, 5)
-    riser(canvas, "m5", "vdd", tap_x, ntap_y + 0.3, tracks)
+    canvas.rect("nwell", -0.3, spine_top + 0.30, width + 0.3, ntap_y + 0.9)
+    canvas.rect("nwell", ISLAND_X, local_top + 0.30, comparator_end + 0.3, island_tap_y + 0.9)
 
-    # Port risers to the bottom edge
-    ports = {}
+    # Ground: substrate taps, local track and spine
+    canvas.square("via1", VSS_X, PTAP_Y + 0.3, CUT)
+    via_stack(canvas, VSS_X, PTAP_Y + 0.3, 2, 3)
+    riser(canvas, "m3", "vss", VSS_X, PTAP_Y + 0.3, spines)
+    canvas.square("via3", VSS_X, local["vss"][0], CUT)
+    local_reach.setdefault("vss", []).append(VSS_X)
+
+    # Supply: well taps, spine and local track
+    for tap_y in (island_tap_y, ntap_y):
+        canvas.square("via1", VDD_X, tap_y + 0.3, CUT)
+        via_stack(canvas, VDD_X, tap_y + 0.3, 2, 5)
+    riser(canvas, "m5", "vdd", VDD_X, ntap_y + 0.3, local)
+    canvas.square("via4", VDD_X, spines["vdd"][0], CUT)
+    local_reach.setdefault("vdd", []).append(VDD_X)
+
+    # Shields, tied to the local ground
+    shields = [local[net][0] for net in LOCAL_TRACKS if net.startswith("shield")]
+    for ty in shields:
+        canvas.square("via4", SHIELD_X, ty, CUT)
+        canvas.rect("m4", SHIELD_X - 0.3, ty - STRAP / 2, comparator_end, ty + STRAP / 2)
+    canvas.rect("m5", SHIELD_X - PAD / 2, min(shields) - 0.15, SHIELD_X + PAD / 2, max(shields) + 0.15)
+    canvas.square("via4", SHIELD_X, local["vss"][0], CUT)
+
+    # Inputs, local tracks up to their spines, and port risers
     if not dummy_unit:
-        for index, net in enumerate(PORTS):
-            px = PORT_SLOT * (index + 1)
-            riser(canvas, "m3", net, px, 0, tracks)
-            reach[net].append(px)
-            ports[net] = px
+        for net, x in (("inp", INP_X), ("inn", INN_X)):
+            riser(canvas, "m5", net, x, local[net][0] - 0.15, spines,
+                  end=spines[net][0] + CUT / 2 + 0.06)
+            canvas.square("via4", x, local[net][0], CUT)
+            local_reach[net].append(x)
+        for net, px in ports.items():
+            table = local if net in local else steering
+            riser(canvas, "m3", net, px, 0, table)
+            (local_reach if net in local else main_reach)[net].append(px)
 
-    # Channel tracks, the shared ones across the whole unit
-    for first, second in PAIRS:
-        if first in reach and second in reach:
-            span = reach[first] + reach[second]
-            reach[first] = reach[second] = [min(span), max(span)]
-    for net, (ty, tw) in tracks.items():
-        if net.startswith("shield"):
-            canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
-            canvas.square("via4", SHIELD_X, ty, CUT)
-        elif net in GLOBAL:
-            canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
-        elif net in reach:
-            xs = reach[net]
-            canvas.rect("m4", min(xs) - 0.3, ty - tw / 2, max(xs) + 0.3, ty + tw / 2)
-    shields = [ty for net, (ty, _) in tracks.items() if net.startswith("shield")]
-    canvas.rect("m5", SHIELD_X - PAD / 2, tracks["vss"][0] - 0.15, SHIELD_X + PAD / 2, max(shields) + 0.15)
-    canvas.square("via4", SHIELD_X, tracks["vss"][0], CUT)
-    unused = set(reach) - set(tracks)
-    assert not unused, unused
-    return cell, width, tracks, ports
+    # Tracks; outp and outn run on from the comparator to the steering gates
+    for net in ("outp", "outn"):
+        if net in local_reach:
+            main_reach[net] = main_reach.get(net, []) + local_reach.pop(net)
+    draw_tracks(canvas, local, local_reach)
+    draw_tracks(canvas, steering, main_reach)
+    for net, (ty, tw) in spines.items():
+        canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
+    return cell, width, spines, ports
 
 # ------------------------------------------------------------------------------
 # Array
