@@ -309,14 +309,15 @@ def draw_device(canvas, kind, x, spec, top_metal):
 
 # The comparator has a channel of its own, between its NMOS devices and a
 # PMOS island in the space under the spines, so that its nets stay short
-# and never cross the spines. Each latch pair runs between grounded
-# tracks, and the complementary tracks of a pair span the same length. The
-# risers of these pairs and of the inputs all end level with the farther
-# track of the pair, so that both sides see the same wiring.
+# and never cross the spines. Every net of a complementary pair runs
+# between two grounded tracks at a wider gap, so that it never couples
+# into its partner and both sides see the same wiring. The risers of a
+# pair end level with its farther track for the same reason.
 CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn")]
 LOCAL_TRACKS = [
-    "inp", "shield3", "inn", "vss", "tail", "drainp", "drainn", "shield2",
-    "xn", "xp", "shield1", "outp", "outn", "shield0", "clk", "y", "qb", "qs", "qbs", "vdd",
+    "vss", "inp", "shield0", "inn", "shield1", "drainp", "shield2", "drainn", "shield3",
+    "xn", "shield4", "xp", "shield5", "outp", "shield6", "outn", "shield7",
+    "tail", "clk", "y", "qb", "qs", "qbs", "vdd",
 ]
 STEERING_TRACKS = [
     "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
@@ -327,6 +328,8 @@ PAIRS = CRITICAL + [
     ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
 ]
 NARROW = ["inp", "inn"]
+WIDE_GAP = 0.56      # either side of a pair net
+OUTPUT_SHIELDS = ("shield5", "shield7")   # run on with outp and outn
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
@@ -348,10 +351,16 @@ ISLAND_X = 3.60      # left edge of the comparator well
 def track_positions(bottom, names):
     """Track centre and width of every net, from bottom up."""
     tracks, y = {}, bottom
-    for net in names:
+    paired = {net for pair in CRITICAL for net in pair}
+    for net, following in zip(names, names[1:] + [None]):
         wide = net in GLOBAL and net not in NARROW
         width = SPINE if wide else STRAP
-        gap = SPINE_GAP if net in GLOBAL else TRACK - STRAP
+        if net in GLOBAL:
+            gap = SPINE_GAP
+        elif paired & {net, following}:
+            gap = WIDE_GAP
+        else:
+            gap = TRACK - STRAP
         tracks[net] = (y + width / 2, width)
         y += width + gap
     return tracks, y - gap
@@ -361,11 +370,11 @@ def steering_positions(bottom, local):
     """Steering tracks fill the free slots of the comparator channel, and
     outp and outn keep their comparator tracks."""
     tracks = {net: local[net] for net in ("outp", "outn")}
-    taken = {round(local[net][0], 3) for net in tracks}
+    low, high = local[OUTPUT_SHIELDS[0]][0], local[OUTPUT_SHIELDS[1]][0]
     y = bottom + STRAP / 2
     for net in STEERING_TRACKS:
-        while round(y, 3) in taken:
-            y += TRACK
+        if low - TRACK < y < high + TRACK:
+            y = high + TRACK
         tracks[net] = (y, STRAP)
         y += TRACK
     return tracks, max(ty for ty, _ in tracks.values()) + STRAP / 2
@@ -437,8 +446,8 @@ def draw_unit(name, dummy_unit=False):
 
     # Steering gates, drivers and switches, right of the port slots of w and wb
     ports = {"clk": CLK_X, "y": Y_X,
-             "w": comparator_end + PORT_SLOT, "wb": comparator_end + 2 * PORT_SLOT}
-    start = comparator_end + 3 * PORT_SLOT + 0.6
+             "w": comparator_end + 2 * PORT_SLOT, "wb": comparator_end + 3 * PORT_SLOT}
+    start = comparator_end + 5 * PORT_SLOT
     rows = [("nmos", STEERING_NMOS, db.DTrans(0, NMOS_Y), "m3", tallest_n),
             ("pmos", STEERING_PMOS, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", tallest_p)]
     width = 0
@@ -478,11 +487,13 @@ def draw_unit(name, dummy_unit=False):
     local_reach.setdefault("vdd", []).append(VDD_X)
 
     # Shields, tied to the local ground
-    shields = [local[net][0] for net in LOCAL_TRACKS if net.startswith("shield")]
-    for ty in shields:
+    shields = [net for net in LOCAL_TRACKS if net.startswith("shield")]
+    for net in shields:
+        ty = local[net][0]
         canvas.square("via4", SHIELD_X, ty, CUT)
         canvas.rect("m4", SHIELD_X - 0.3, ty - STRAP / 2, comparator_end, ty + STRAP / 2)
-    canvas.rect("m5", SHIELD_X - PAD / 2, min(shields) - 0.15, SHIELD_X + PAD / 2, max(shields) + 0.15)
+    top = max(local[net][0] for net in shields)
+    canvas.rect("m5", SHIELD_X - PAD / 2, local["vss"][0] - 0.15, SHIELD_X + PAD / 2, top + 0.15)
     canvas.square("via4", SHIELD_X, local["vss"][0], CUT)
 
     # Inputs, local tracks up to their spines, and port risers
@@ -503,6 +514,11 @@ def draw_unit(name, dummy_unit=False):
             main_reach[net] = main_reach.get(net, []) + local_reach.pop(net)
     draw_tracks(canvas, local, local_reach)
     draw_tracks(canvas, steering, main_reach)
+    if "outp" in main_reach:
+        end = max(main_reach["outp"]) + 0.3
+        for net in OUTPUT_SHIELDS + ("shield6",):
+            ty = local[net][0]
+            canvas.rect("m4", comparator_end - 0.3, ty - STRAP / 2, end, ty + STRAP / 2)
     for net, (ty, tw) in spines.items():
         canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
     return cell, width, spines, ports
