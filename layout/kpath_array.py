@@ -313,11 +313,11 @@ def draw_device(canvas, kind, x, spec, top_metal):
 # between two grounded tracks at a wider gap, so that it never couples
 # into its partner and both sides see the same wiring. The risers of a
 # pair end level with its farther track for the same reason.
-CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn")]
+CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn"), ("y", "qb")]
 LOCAL_TRACKS = [
-    "vss", "inp", "shield0", "inn", "shield1", "drainp", "shield2", "drainn", "shield3",
+    "tail", "vss", "inp", "shield0", "inn", "shield1", "drainp", "shield2", "drainn", "shield3",
     "xn", "shield4", "xp", "shield5", "outp", "shield6", "outn", "shield7",
-    "tail", "clk", "y", "qb", "qs", "qbs", "vdd",
+    "clk", "qs", "y", "shield8", "qb", "qbs", "vdd",
 ]
 STEERING_TRACKS = [
     "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
@@ -328,7 +328,8 @@ PAIRS = CRITICAL + [
     ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
 ]
 NARROW = ["inp", "inn"]
-WIDE_GAP = 0.56      # either side of a pair net
+PORTS  = ["clk", "w", "wb", "y"]
+WIDE_GAP = 0.42      # either side of a pair net
 OUTPUT_SHIELDS = ("shield5", "shield7")   # run on with outp and outn
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
@@ -339,8 +340,8 @@ ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
 
 # Left margin, one column per vertical
 CLK_X    = 0.60      # Metal3 port
-Y_X      = 1.20      # Metal3 port
-VSS_X    = 1.80      # Metal3, tap row to the local track and the spine
+VSS_X    = 1.20      # Metal3, tap row to the local track and the spine
+Y_X      = 1.80      # Metal3 port
 INP_X    = 2.40      # Metal5, local track to the spine
 INN_X    = 3.00      # Metal5, local track to the spine
 SHIELD_X = 3.60      # Metal5, shields to the local ground
@@ -366,18 +367,30 @@ def track_positions(bottom, names):
     return tracks, y - gap
 
 
-def steering_positions(bottom, local):
-    """Steering tracks fill the free slots of the comparator channel, and
-    outp and outn keep their comparator tracks."""
+def terminals(row, net):
+    return sum(net in spec[2] + spec[3] for spec in row if spec != CENTRE)
+
+
+def steering_positions(bottom, ceiling, local):
+    """Steering tracks fill the free slots of the comparator channel, those
+    with more PMOS terminals from the ceiling down and the others from the
+    bottom up. outp and outn keep their comparator tracks."""
     tracks = {net: local[net] for net in ("outp", "outn")}
-    low, high = local[OUTPUT_SHIELDS[0]][0], local[OUTPUT_SHIELDS[1]][0]
+    low, high = local[OUTPUT_SHIELDS[0]][0] - TRACK, local[OUTPUT_SHIELDS[1]][0] + TRACK
+    upper = [net for net in STEERING_TRACKS
+             if terminals(STEERING_PMOS, net) > terminals(STEERING_NMOS, net) + (net in PORTS)]
     y = bottom + STRAP / 2
-    for net in STEERING_TRACKS:
-        if low - TRACK < y < high + TRACK:
-            y = high + TRACK
+    for net in [net for net in STEERING_TRACKS if net not in upper]:
+        y = high if low < y < high else y
         tracks[net] = (y, STRAP)
         y += TRACK
-    return tracks, max(ty for ty, _ in tracks.values()) + STRAP / 2
+    floor, y = y - TRACK, ceiling - STRAP / 2
+    for net in upper:
+        y = low if low < y < high else y
+        tracks[net] = (y, STRAP)
+        y -= TRACK
+    assert y + TRACK - floor >= TRACK - 1e-6, "steering tracks overlap"
+    return tracks
 
 
 def riser(canvas, metal, net, x, y, tracks, end=None):
@@ -419,10 +432,10 @@ def draw_unit(name, dummy_unit=False):
     tallest_p = max(spec[0] for spec in STEERING_PMOS)
     channel = NMOS_Y + tallest_n + ROW_GAP
     local, local_top = track_positions(channel, LOCAL_TRACKS)
-    steering, steering_top = steering_positions(channel, local)
     island_y = local_top + ROW_GAP + tallest_cp
     island_tap_y = island_y + NTAP_GAP
-    spines, spine_top = track_positions(max(island_tap_y + 0.9, steering_top) + 0.6, GLOBAL)
+    steering = steering_positions(channel, island_tap_y + 0.9, local)
+    spines, spine_top = track_positions(island_tap_y + 1.5, GLOBAL)
     pmos_y = spine_top + ROW_GAP + tallest_p
     ntap_y = pmos_y + NTAP_GAP
     main = {**steering, **spines}
