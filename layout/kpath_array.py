@@ -59,15 +59,16 @@ def mirrored(spec):
 CENTRE = "centre"
 
 
-# The comparator is placed symmetric about CENTRE: every device right of it
-# is the mirror image of its counterpart on the left, with the sides of the
-# latch exchanged, so that both sides see the same junctions and wiring.
-# The StrongARM pairs are interdigitated ABAB, each half with a dummy
-# finger at its outer end. The NMOS latch pair has no common source and
-# takes four diffusions, and the tail is drawn as two halves.
+# The StrongARM and its inverters are placed symmetric about CENTRE: every
+# device right of it is the mirror image of its counterpart on the left,
+# with the sides of the latch exchanged, so that both sides see the same
+# junctions and wiring. The StrongARM pairs are interdigitated ABAB, each
+# half with a dummy finger at its outer end. The NMOS latch pair has no
+# common source and takes four diffusions, and the tail is drawn as two
+# halves. The SR latch sits in one group at the right end, where outp and
+# outn both pass on their way to the steering gates, so that y and qb stay
+# short.
 COMPARATOR_NMOS = [
-    mos(0.5, 0.13, 1, "qb", "y", "vss"),
-    mos(0.5, 0.13, 1, "qb", "outp", "vss"),
     mos(3, 0.13, 2, "outp", "xn", "vss"),
     dummy(2, 0.25, "vss"),
     (2, 0.25, ["drainp", "xn"], ["xp"]),
@@ -83,8 +84,10 @@ COMPARATOR_NMOS = [
     mirrored((2, 0.25, ["drainn", "xp"], ["xn"])),
     mirrored(dummy(2, 0.25, "vss")),
     mirrored(mos(3, 0.13, 2, "outn", "xp", "vss")),
-    mirrored(mos(0.5, 0.13, 1, "y", "outn", "vss")),
-    mirrored(mos(0.5, 0.13, 1, "y", "qb", "vss")),
+    mos(0.5, 0.13, 1, "y", "outn", "vss"),
+    mos(0.5, 0.13, 1, "y", "qb", "vss"),
+    mos(0.5, 0.13, 1, "qb", "y", "vss"),
+    mos(0.5, 0.13, 1, "qb", "outp", "vss"),
 ]
 
 STEERING_NMOS = [
@@ -113,8 +116,6 @@ STEERING_NMOS = [
 ]
 
 COMPARATOR_PMOS = [
-    mos(1, 0.13, 1, "qb", "y", "qbs"),
-    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
     mos(1, 0.13, 1, "outp", "xn", "vdd"),
     mos(1, 0.13, 1, "drainp", "clk", "vdd"),
     mos(1, 0.13, 1, "xn", "clk", "vdd"),
@@ -126,8 +127,10 @@ COMPARATOR_PMOS = [
     mirrored(mos(1, 0.13, 1, "xp", "clk", "vdd")),
     mirrored(mos(1, 0.13, 1, "drainn", "clk", "vdd")),
     mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
-    mirrored(mos(1, 0.13, 1, "qs", "outn", "vdd")),
-    mirrored(mos(1, 0.13, 1, "y", "qb", "qs")),
+    mos(1, 0.13, 1, "qs", "outn", "vdd"),
+    mos(1, 0.13, 1, "y", "qb", "qs"),
+    mos(1, 0.13, 1, "qb", "y", "qbs"),
+    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
 ]
 
 STEERING_PMOS = [
@@ -341,7 +344,6 @@ ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
 # Left margin, one column per vertical
 CLK_X    = 0.60      # Metal3 port
 VSS_X    = 1.20      # Metal3, tap row to the local track and the spine
-Y_X      = 1.80      # Metal3 port
 INP_X    = 2.40      # Metal5, local track to the spine
 INN_X    = 3.00      # Metal5, local track to the spine
 SHIELD_X = 3.60      # Metal5, shields to the local ground
@@ -458,9 +460,9 @@ def draw_unit(name, dummy_unit=False):
         comparator_end = max(comparator_end, end)
 
     # Steering gates, drivers and switches, right of the port slots of w and wb
-    ports = {"clk": CLK_X, "y": Y_X,
-             "w": comparator_end + 2 * PORT_SLOT, "wb": comparator_end + 3 * PORT_SLOT}
-    start = comparator_end + 5 * PORT_SLOT
+    ports = {"clk": CLK_X, "y": comparator_end + 2 * PORT_SLOT,
+             "w": comparator_end + 4 * PORT_SLOT, "wb": comparator_end + 5 * PORT_SLOT}
+    start = comparator_end + 7 * PORT_SLOT
     rows = [("nmos", STEERING_NMOS, db.DTrans(0, NMOS_Y), "m3", tallest_n),
             ("pmos", STEERING_PMOS, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", tallest_p)]
     width = 0
