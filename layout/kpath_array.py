@@ -59,17 +59,15 @@ def mirrored(spec):
 CENTRE = "centre"
 
 
-# The StrongARM and its inverters are placed symmetric about CENTRE: every
-# device right of it is the mirror image of its counterpart on the left,
-# with the sides of the latch exchanged, so that both sides see the same
-# junctions and wiring. The StrongARM pairs are interdigitated ABAB, each
-# half with a dummy finger at its outer end. The NMOS latch pair has no
-# common source and takes four diffusions, and the tail is drawn as two
-# halves. The SR latch sits in one group at the right end, where outp and
-# outn both pass on their way to the steering gates, so that y and qb stay
-# short.
+# The StrongARM is placed symmetric about CENTRE: every device right of it
+# is the mirror image of its counterpart on the left, with the sides of the
+# latch exchanged, so that both sides see the same junctions and wiring.
+# The pairs are interdigitated ABAB, each half with a dummy finger at its
+# outer end. The NMOS latch pair has no common source and takes four
+# diffusions, and the tail is drawn as two halves. The output inverters, a
+# mirrored pair, and the SR latch follow in one group at the right end,
+# next to the steering gates, so that outp, outn, y and qb stay short.
 COMPARATOR_NMOS = [
-    mos(3, 0.13, 2, "outp", "xn", "vss"),
     dummy(2, 0.25, "vss"),
     (2, 0.25, ["drainp", "xn"], ["xp"]),
     (2, 0.25, ["xp", "drainn"], ["xn"]),
@@ -83,6 +81,7 @@ COMPARATOR_NMOS = [
     mirrored((2, 0.25, ["xn", "drainp"], ["xp"])),
     mirrored((2, 0.25, ["drainn", "xp"], ["xn"])),
     mirrored(dummy(2, 0.25, "vss")),
+    mos(3, 0.13, 2, "outp", "xn", "vss"),
     mirrored(mos(3, 0.13, 2, "outn", "xp", "vss")),
     mos(0.5, 0.13, 1, "y", "outn", "vss"),
     mos(0.5, 0.13, 1, "y", "qb", "vss"),
@@ -116,7 +115,6 @@ STEERING_NMOS = [
 ]
 
 COMPARATOR_PMOS = [
-    mos(1, 0.13, 1, "outp", "xn", "vdd"),
     mos(1, 0.13, 1, "drainp", "clk", "vdd"),
     mos(1, 0.13, 1, "xn", "clk", "vdd"),
     dummy(2.5, 0.25, "vdd"),
@@ -126,6 +124,7 @@ COMPARATOR_PMOS = [
     mirrored(dummy(2.5, 0.25, "vdd")),
     mirrored(mos(1, 0.13, 1, "xp", "clk", "vdd")),
     mirrored(mos(1, 0.13, 1, "drainn", "clk", "vdd")),
+    mos(1, 0.13, 1, "outp", "xn", "vdd"),
     mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
     mos(1, 0.13, 1, "qs", "outn", "vdd"),
     mos(1, 0.13, 1, "y", "qb", "qs"),
@@ -333,7 +332,7 @@ PAIRS = CRITICAL + [
 NARROW = ["inp", "inn"]
 PORTS  = ["clk", "w", "wb", "y"]
 WIDE_GAP = 0.42      # either side of a pair net
-OUTPUT_SHIELDS = ("shield5", "shield7")   # run on with outp and outn
+OUTPUT_SHIELDS = ("shield5", "shield6", "shield7")   # run on with outp and outn
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
@@ -378,7 +377,7 @@ def steering_positions(bottom, ceiling, local):
     with more PMOS terminals from the ceiling down and the others from the
     bottom up. outp and outn keep their comparator tracks."""
     tracks = {net: local[net] for net in ("outp", "outn")}
-    low, high = local[OUTPUT_SHIELDS[0]][0] - TRACK, local[OUTPUT_SHIELDS[1]][0] + TRACK
+    low, high = local[OUTPUT_SHIELDS[0]][0] - TRACK, local[OUTPUT_SHIELDS[-1]][0] + TRACK
     upper = [net for net in STEERING_TRACKS
              if terminals(STEERING_PMOS, net) > terminals(STEERING_NMOS, net) + (net in PORTS)]
     y = bottom + STRAP / 2
@@ -531,7 +530,7 @@ def draw_unit(name, dummy_unit=False):
     draw_tracks(canvas, steering, main_reach)
     if "outp" in main_reach:
         end = max(main_reach["outp"]) + 0.3
-        for net in OUTPUT_SHIELDS + ("shield6",):
+        for net in OUTPUT_SHIELDS:
             ty = local[net][0]
             canvas.rect("m4", comparator_end - 0.3, ty - STRAP / 2, end, ty + STRAP / 2)
     for net, (ty, tw) in spines.items():
