@@ -311,14 +311,16 @@ def draw_device(canvas, kind, x, spec, top_metal):
 
 # The comparator has a channel of its own, between its NMOS devices and a
 # PMOS island in the space under the spines, so that its nets stay short
-# and never cross the spines. Every net of a complementary pair runs
-# between two grounded tracks at a wider gap, so that it never couples
-# into its partner and both sides see the same wiring. The risers of a
-# pair end level with its farther track for the same reason.
+# and never cross the spines. Every net of a complementary pair inside the
+# StrongARM and the SR latch runs between two grounded tracks at a wider
+# gap, so that it never couples into its partner and both sides see the
+# same wiring. outp and outn only get a wide gap, because the output that
+# stays low during a decision acts as ground anyway. The risers of a pair
+# end level with its farther track for the same reason.
 CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn"), ("y", "qb")]
 LOCAL_TRACKS = [
     "tail", "vss", "inp", "shield0", "inn", "shield1", "drainp", "shield2", "drainn", "shield3",
-    "xn", "shield4", "xp", "shield5", "outp", "shield6", "outn", "shield7",
+    "xn", "shield4", "xp", "shield5", "outp", "outn", "shield6",
     "clk", "qs", "y", "shield8", "qb", "qbs", "vdd",
 ]
 STEERING_TRACKS = [
@@ -332,7 +334,7 @@ PAIRS = CRITICAL + [
 NARROW = ["inp", "inn"]
 PORTS  = ["clk", "w", "wb", "y"]
 WIDE_GAP = 0.42      # either side of a pair net
-OUTPUT_SHIELDS = ("shield5", "shield6", "shield7")   # run on with outp and outn
+OUTPUT_GAP = 1.00    # either side of outp and outn, which need no shield
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
@@ -359,6 +361,8 @@ def track_positions(bottom, names):
         width = SPINE if wide else STRAP
         if net in GLOBAL:
             gap = SPINE_GAP
+        elif {"outp", "outn"} & {net, following}:
+            gap = OUTPUT_GAP
         elif paired & {net, following}:
             gap = WIDE_GAP
         else:
@@ -377,7 +381,8 @@ def steering_positions(bottom, ceiling, local):
     with more PMOS terminals from the ceiling down and the others from the
     bottom up. outp and outn keep their comparator tracks."""
     tracks = {net: local[net] for net in ("outp", "outn")}
-    low, high = local[OUTPUT_SHIELDS[0]][0] - TRACK, local[OUTPUT_SHIELDS[-1]][0] + TRACK
+    low = local["outp"][0] - OUTPUT_GAP - STRAP
+    high = local["outn"][0] + OUTPUT_GAP + STRAP
     upper = [net for net in STEERING_TRACKS
              if terminals(STEERING_PMOS, net) > terminals(STEERING_NMOS, net) + (net in PORTS)]
     y = bottom + STRAP / 2
@@ -528,11 +533,6 @@ def draw_unit(name, dummy_unit=False):
             main_reach[net] = main_reach.get(net, []) + local_reach.pop(net)
     draw_tracks(canvas, local, local_reach)
     draw_tracks(canvas, steering, main_reach)
-    if "outp" in main_reach:
-        end = max(main_reach["outp"]) + 0.3
-        for net in OUTPUT_SHIELDS:
-            ty = local[net][0]
-            canvas.rect("m4", comparator_end - 0.3, ty - STRAP / 2, end, ty + STRAP / 2)
     for net, (ty, tw) in spines.items():
         canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
     return cell, width, spines, ports
