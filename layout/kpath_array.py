@@ -346,8 +346,8 @@ ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
 CLK_X    = 0.60      # Metal3 port
 VSS_X    = 1.20      # Metal3, tap row to the local track and the spine
 INP_X    = 2.40      # Metal5, local track to the spine
-INN_X    = 3.00      # Metal5, local track to the spine
-SHIELD_X = 3.60      # Metal5, shields to the local ground
+SHIELD_X = 3.00      # Metal5, shields to the local ground, between the inputs
+INN_X    = 3.60      # Metal5, local track to the spine
 VDD_X    = 4.20      # Metal5, well taps, local track and spine
 ISLAND_X = 3.60      # left edge of the comparator well
 
