@@ -14,8 +14,10 @@ integrator2_dc testbench
 * differential, from 300 ns to 320 ns. From 310 ns the DAC drives full scale
 * of the opposite sign as well, so the summing nodes see both currents at
 * once. The feedback slope is the difference of the two phases' slopes, each
-* read between 4.5 ns and 9.5 ns into its phase, once the step across Rz and
-* the finite-bandwidth error have settled (about 3 ns at tt). The forward
+* read between 6.5 ns and 9.5 ns into its phase, once the step across Rz and
+* the finite-bandwidth error have settled. The second phase's slope is the
+* small difference of two currents, and at ss_cold its settling still moved
+* the ratio by 3 % when read from 4.5 ns. The forward
 * phase comes first because a DAC node left floating after its window keeps
 * feeding the integrator through Rd2 for about 12 ns. A last phase of
 * 0.02 V differential reads the dummy TGs with both ends at vcm.
@@ -126,12 +128,12 @@ let summing_drift_uv = (summing_late - summing_early) * 1e6
 
 * output slopes
 let out_diff = v(out2p) - v(out2n)
-meas tran fwd_a find out_diff at=304.5n
+meas tran fwd_a find out_diff at=306.5n
 meas tran fwd_b find out_diff at=309.5n
-meas tran both_a find out_diff at=314.5n
+meas tran both_a find out_diff at=316.5n
 meas tran both_b find out_diff at=319.5n
-let residual_slope = (both_b - both_a) / 5e-9
-let forward_slope = (fwd_b - fwd_a) / 5e-9
+let residual_slope = (both_b - both_a) / 3e-9
+let forward_slope = (fwd_b - fwd_a) / 3e-9
 let feedback_slope = residual_slope - forward_slope
 let gain_ratio = abs(forward_slope / feedback_slope)
 let ideal_ratio = 0.9585

@@ -140,4 +140,47 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - Rd2 lowered to 70 kΩ, where the array's DAC2 gates stay below 1 % of
        it at ss_cold (0.84 %), which keeps R2 at 29 kΩ and the crossover at
        266 to 308 MHz.
-
+   * - kpath_ota
+     - integrator2 had 51° of differential margin at tt and 54° at ff_hot with the first drawn array as its load.
+     - The array's input spines ran 1060 µm long side by side, with 177 fF from inp to inn, which a differential signal sees twice, and the second pole of OTA2 fell.
+     - inp and inn parted in the layout (6 fF between them), and Rc of OTA2 raised from 3 kΩ to 6 kΩ through a parameter of kpath_ota. 6 kΩ on OTA1 lifted its crossover to 600 MHz with 52° of margin, so OTA1 keeps 3 kΩ.
+   * - integrator2_dc bench
+     - integrator2_gain_ratio read −2.4 % at ss_cold once Rc of OTA2 was 6 kΩ.
+     - The slope of the phase with both currents is their small difference, and it was still settling 4.5 ns into the phase at ss_cold.
+     - Slopes read from 6.5 ns to 9.5 ns into each phase (+0.6 % at ss_cold on the same run).
+   * - integrator DC benches
+     - The operating point converged only through ngspice's transient fallback at ss_cold, and the DAC nodes were still settling when read.
+     - VCM, the references and the inputs started at their levels with VDD at zero, and the summing-node common mode settles only through Rin.
+     - Every source ramps from zero with the supply, the stimulus starts at 300 ns, and the summing-node drift is printed.
+   * - kpath_integrator1
+     - The first integrator sat near 1.8 units with its common mode 60 mV low when the enable rose at ss_cold.
+     - Its reset gates were 26 to 84 kΩ at ss_cold.
+     - Reset gates of 24 µm PMOS and 8 µm NMOS, at most 5.9 kΩ at ss_cold. The output is 0.34 units at the enable.
+   * - kpath_integrator2
+     - Reset gates of a few kΩ moved integrator2_gain_ratio to −1.25 %.
+     - Their 16 fF sit on the summing node.
+     - The small gates are kept, and the case is listed in signoff/pending.
+   * - modulator bench
+     - The run at ss_cold and −0.5 of full scale stopped with 'timestep too small' in the supply edge.
+     - xtrtol=7 with a 1 ns step limit.
+     - A step limit of 100 ps, which costs no iterations.
+   * - kpath_phase_generator
+     - Window widths spread by 9.0 ps σ under mismatch at tt.
+     - Each width rested on two flip-flops, two clock branch inverters, two clock inverters and four gate stages of minimum devices.
+     - One shared clock spine, a window flip-flop that sets both edges, and split edge-setting devices (1.18 ps at tt, 2.31 ps at ss_cold, still listed).
+   * - kpath_phase_generator
+     - Doubling every edge-setting stage of the window flip-flop cut the windows 350 ps short.
+     - A faster master inverter let data race into the slave while both latches were transparent, most likely (not traced on waveforms).
+     - Dropped, and the sizes of the second attempt kept.
+   * - kpath_array layout
+     - Magic and netgen and KLayout's LVS failed on the first drawing in turn.
+     - Same net names in the comparator and the switch, ideal wire capacitors in the schematic, inline comments and x-lines that KLayout's reader takes for nets and subcircuits, and the kit's tap cells, which KLayout takes for devices.
+     - Distinct net names, the estimate section removed, a cleaned copy of the schematic for KLayout, and taps drawn by hand.
+   * - kpath_array layout
+     - A systematic comparator offset of 2 to 5 mV on the extraction.
+     - The ABBA pairs left up to 6 fF of imbalance between the sides.
+     - ABAB pairs, the comparator mirrored about its centre with the sides exchanged, and levelled, shielded latch tracks.
+   * - kpath_array layout
+     - The extracted comparator decided in 1.76 ns at ss_cold, with 8 wrong decisions, against 0.72 ns on the schematic.
+     - About 49 fF on each latch node and 52 fF on each output from risers into one channel of 40 tracks along the unit.
+     - The comparator wired on a local channel of its own, the SR latch grouped and shielded (1.33 ns, no wrong decision). The rest is the risers into that channel, and the row stays listed.

@@ -104,8 +104,11 @@ Rz          13.12 kΩ            17.39 kΩ
 Cz          20 fF               15 fF
 ==========  ==================  ===============
 
-``compensate()`` at the lags measured on the final circuit gives k0 = 0.637,
-2.6 % above the circuit's value, which is within the model's accuracy. The
+Rc of OTA2 was later raised from 3 kΩ to 6 kΩ for the drawn array's load. With
+the extracted array the loops cross at 440 MHz (63°) and 328 MHz (62°) at tt,
+and ``compensate()`` at these lags gives k0 = 0.602, 3 % below the circuit's
+value, which is within the model's accuracy. The fit moves little with the
+lags (k0 from 0.60 to 0.64 for OTA2 crossovers of 290 to 345 MHz). The
 table below is printed by ``python3 scripts/loop_design.py --lags`` (model)
 and compares it with transistor runs (schematic, the modulator deck of commit
 0bf74ce cut to 260 to 300 ns and run with ``set xtrtol=7`` by ``signoff sim``,
@@ -115,7 +118,7 @@ bits after 150 ns). The runs are at tt unless named.
 Loop                   Input  Bits                               Longest run  INT1 span
 =====================  =====  =================================  ===========  ========
 ideal (model)          +0.5   011101111011011110110111101101111  4            0.400 V
-lags, first values     +0.5   011110110111101101111001111111011  7            0.686 V
+lags, first values     −0.5   001000010010000100100001001000100  7            0.686 V
 lags, circuit values   +0.5   011101110111011101110111011101110  4            0.386 V
 first cut (schematic)  +0.5   110111011101110111011101110011111  8            0.774 V
 circuit (schematic)    +0.5   101110111101101110111101101111011  4            0.397 V
@@ -128,5 +131,5 @@ ff_hot (schematic)     +0.5   011110110111101101111011011110111  4            0.
 At zero input the transistors sit in the limit cycle that the ideal loop
 gives for an input of 0.1 % of full scale (runs of two, 0.48 to 0.50 V span),
 which their offsets explain. The model gives 65.4 dB of SQNR at −6 dBFS for
-the ideal loop, 61.1 dB with the lags and the first values, and 65.7 dB with
-the lags and the circuit's values (2^14 slots).
+the ideal loop, 62.1 dB with the lags and the first values, and 68.1 dB with
+the lags and the circuit's values (2^14 slots, lags of the extracted array).

@@ -34,12 +34,13 @@ RD2        = 70e3
 CZ         = 15e-15
 
 # Loop lags of the circuit, from integrator1_loop and integrator2_loop at tt
-# with the array as load (unity loop-gain frequency and phase margin).
-LAGS = {"ota1_hz": 439.5e6, "ota1_pm": 62.7, "ota2_hz": 291.7e6, "ota2_pm": 66.8, "cz": CZ}
+# with the extracted array as load (unity loop-gain frequency and margin).
+LAGS = {"ota1_hz": 439.6e6, "ota1_pm": 62.8, "ota2_hz": 327.8e6, "ota2_pm": 62.5, "cz": CZ}
 
-# Coefficients of the circuit, fitted by compensate() in two passes. The
-# lags above were measured on the circuit built from them, and compensate(LAGS)
-# now gives k0 about 2.5 % higher, which is within the model's accuracy.
+# Coefficients of the circuit, fitted by compensate() in two passes on the
+# schematic array with Rc of OTA2 at 3 kohm (OTA2 at 292 MHz and 67 deg).
+# With the extracted array and 6 kohm, compensate(LAGS) gives k0 = 0.602,
+# 3 % below the circuit's, which is within the model's accuracy.
 CIRCUIT_K  = (0.6209, 0.8224, 0.2178)
 
 

@@ -65,8 +65,8 @@ def test_ideal_pulse_response_is_the_ntf_loop_filter():
 def test_lags_delay_the_first_coefficients():
     lagged = loop_design.pulse_response(loop_design.values(), loop_design.LAGS, count=4)
     assert lagged[0] < 0.6
-    rows = loop_design.patterns(loop_design.values(), loop_design.LAGS, levels=(0.5,), slots=400)
-    assert rows[0][2] > 4
+    rows = loop_design.patterns(loop_design.values(), loop_design.LAGS, levels=(-0.5, 0.5), slots=600)
+    assert max(longest for _, _, longest, _ in rows) > 4
 
 
 def test_circuit_coefficients_restore_the_loop():

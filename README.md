@@ -23,70 +23,89 @@ acts as one 320 MHz NRZ DAC while every comparator runs at 40 MHz.
 
 ## 1 Results
 
-The table below gives the figures of the rows of the specification and of the
-project's own rows. Every figure comes from the schematic (transistor level
-with estimated wire loads) unless it says otherwise, and names the bench that
-made it. Corners are tt (1.20 V, 27 °C), ss_cold (ss, 1.08 V, −40 °C) and
-ff_hot (ff, 1.32 V, 105 °C).
+Corners are tt (1.20 V, 27 °C), ss_cold (ss, 1.08 V, −40 °C, resistors and
+capacitors wcs) and ff_hot (ff, 1.32 V, 105 °C, bcs). The array kpath_array is
+drawn (layout/kpath_array.py, 1174.6 µm by 54.2 µm) and every bench that
+holds it simulates its capacitance-only extraction. The integrators, the phase
+generator and the bias are schematics with estimated wire loads.
 
-Rows of the specification (locked) come first, then the project's own rows.
-Block figures are from the CI run of commit aa76ec3, modulator figures from
-the CI run of commit b4edc17. Where three corners were run, the worst corner is
-named.
+![array layout](doc/kpath_array.png)
 
-| Row | Limit | Figure | Bench, corner |
+### 1.1 Rows
+
+The figures of every row come from `signoff run` in the clean-clone CI run
+named in section 1.5, worst corner and sample first. Rows that are not met
+are listed in signoff/pending with their figures and reasons.
+
+`signoff run` leaves the table of every row with its figure at each corner in
+build/signoff/kpath/spec/table.md and build/signoff/array/spec/table.md.
+
+### 1.2 Loop
+
+The first transistor loop burst with runs of eight bits, because the step
+across Rz reached the comparator late (design review C8). The loop
+coefficients are now fitted to the measured loop lags, and the transistor
+bitstreams and integrator swings follow the loop design. The table below
+compares the model of `python3 scripts/loop_design.py --lags` with
+transistor runs on the schematic at +0.5 of full scale and tt, with the lags
+of the extracted array in the model. Section 4 of
+doc/loop_design.rst gives all inputs and corners.
+
+| Loop | Bits after the start | Longest run | First integrator span |
 |---|---|---|---|
-| density_typical, transistors, typical | ≤ 1.5 %FS | 0.043 % (density −0.49986, −0.00043, +0.49986) | modulator, tt, xin = −0.5, 0, +0.5 |
-| density_zero_mismatch | ≤ 2.5 %FS | 0.87 % (tt sample 2), 0.22 to 0.87 % over the nine runs | modulator, 3 corners × 3 samples |
-| startup_time | ≤ 0.3 µs | 0.011 µs (ss_cold sample 1), common mode averaged over one slot | modulator, 3 corners × 3 samples |
-| power | ≤ 9 mW | 3.17 mW | modulator, tt, xin = 0 |
-| integrator1_phase_margin | ≥ 55° | 62.3° | integrator1_loop, ff_hot |
-| integrator1_cm_phase_margin | ≥ 55° | 59.3° | integrator1_loop, ff_hot |
-| integrator2_phase_margin | ≥ 55° | 65.9° | integrator2_loop, ff_hot |
-| integrator2_cm_phase_margin | ≥ 55° | 67.7° | integrator2_loop, ff_hot |
-| comparator_delay (schematic until the array is drawn) | ≤ 1.2 ns | 0.720 ns | array_decision, ss_cold |
-| sequencer_reset, unknown outputs | 0 | 0 | sequencer_reset (Icarus) |
-| sequencer_reset_cycles | ≥ 100 | 2360 | sequencer_reset (Icarus) |
-| model rows, sequencer bench and flow rows | | not built | signoff/pending |
-| clock_to_tg | ≤ 1.40 ns | 1.095 ns | array_decision, ss_cold |
-| decision_errors | 0 | 0 | array_decision, every corner |
-| window_width_error | ≤ 1 %Ts | 0.244 %Ts | phase_generator, ff_hot |
-| window_boundary_spread | ≤ 2 ps | 0.225 ps | phase_generator, ss_cold |
-| windows_disabled | 0 | 0 | phase_generator, every corner |
-| integrator1_gain_ratio | 0.99 to 1.01 | 0.9977 | integrator1_dc, ss_cold |
-| integrator2_gain_ratio | ±1 % | −0.77 % | integrator2_dc, ff_hot |
-| integrator1_forward_tg, feedback_tg | ≤ 1 % | 0.73 %, 0.71 % | integrator1_dc, ss_cold |
-| integrator2_forward_tg, feedback_tg | ≤ 1 % | 0.85 %, 0.64 % | integrator2_dc, ss_cold |
-| retime_setup | ≤ 0.38 ns | 0.143 ns | retime_window, ss_cold |
-| retime_hold | ≤ 0.78 ns | 0.395 ns | retime_window, ss_cold |
+| ideal loop, model | 011101111011011110110111101101111 | 4 | 0.400 V |
+| first coefficients with the lags, model (−0.5) | 001000010010000100100001001000100 | 7 | 0.686 V |
+| first cut, schematic | 110111011101110111011101110011111 | 8 | 0.774 V |
+| compensated, schematic | 101110111101101110111101101111011 | 4 | 0.397 V |
 
-The bitstream below and its sinc3 output (three 24-bit boxcars) are from the
-modulator run of that CI run at tt with +0.5 of full scale, on the schematic,
-drawn by scripts/plot_bitstream.py. `make demo` draws the same plot for +0.25.
+The model gives 65.4 dB of SQNR at −6 dBFS on the ideal loop, 62.1 dB with
+the lags and the first coefficients, and 68.1 dB with the compensated ones.
 
-![bitstream](doc/modulator_tt.png)
+### 1.3 Start-up and power
 
-The modulator bench takes 31 CPU-minutes (1,877 s) at ss_cold, run alone with
-`signoff sim signoff/kpath.toml modulator --corner ss_cold --at xin=0.0
---samples 0` on commit b4edc17, against the 7 CPU-minute
-budget of the architecture (section 7). Its run was cut from 0.94 µs to
-0.46 µs and its density window from a sinc3 of three 48-bit boxcars to three
-24-bit boxcars (70 bits), which still has a null at every multiple of 40 MHz.
-On the ideal loop (`python3 scripts/loop_design.py --window`) that window reads a DC input to
-within 0.29 % of full scale, against 0.67 % for 16-bit boxcars, which left too
-little of the 1.5 % row on transistors. The circuit has about 1,330 PSP devices
-where the architecture counted 770, and in a 130 ns run with the reset held
-the sequencer's events in d_cosim nearly doubled the time points, which is
-why the budget is missed. The misses of this bench and of the whole CI run are listed in
-signoff/pending.
+The modulator starts from a 10 ns supply edge with the reset held. The
+start-up figure ends at the end of the first full comparator clock after the
+enable, once both common modes stay within 30 mV of VCM, and the density
+window opens 32 slots later. The plot below, drawn by scripts/plot_startup.py
+(`make startup-plot`), is a run at ss_cold with zero input on the schematic
+before the loop coefficients were compensated.
+
+![start-up](doc/modulator_startup.png)
+
+Beside the power row, the modulator bench prints the power drawn from VREFP,
+VREFN, VCM and IBIAS and their total. At ss_cold with zero input and the
+first drawn array extracted, VDD drew 2.57 mW, VREFP 0.18 mW, VREFN
+−0.08 mW (the IP sinks current into it), VCM and IBIAS under 0.01 mW, in all
+2.68 mW (`signoff sim signoff/kpath.toml modulator --corner ss_cold --at
+xin=0.0 --samples 0`).
+
+### 1.4 Simulation time
+
+`set xtrtol=7` and KLU in the modulator deck halve its time points. On the
+schematic at tt, 400 ns, the same circuit gave −0.50289, +0.00014 and
++0.50289 with them (749 s, 640 s and 748 s) and −0.49363, −0.00058 and
++0.49870 without (1,331 s, 1,723 s and 1,714 s). The zero input agrees within
+0.072 % of full scale. At ±0.5 the first 40 bits after the enable are the
+same, and the two runs then drift apart by a few bits in the bursts of the
+first coefficients, so the densities differ by 0.42 % and 0.93 % of full
+scale, inside the 1.5 % row both ways. The modulator bench took 8.6 to 11.7
+CPU-minutes at ss_cold on the schematic and 25.4 CPU-minutes with the first
+drawn array extracted, against the 7 of the architecture (listed in
+signoff/pending).
+
+### 1.5 Clean-clone CI
+
+The clean-clone CI run of the commit that drew the compact comparator was
+not finished when this section was written.
 
 ## 2 Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the array schematic (build/cells/kpath_array.spice) and the sequencer's Verilator library for d_cosim |
+| `make` | builds its Python environment (build/venv), the array schematic and GDS (build/gds/kpath_array.gds) and the sequencer's Verilator library for d_cosim |
 | `make demo` | runs the modulator at tt with a DC input of +0.25 of full scale and writes build/demo/modulator_tt.png |
-| `make check` | runs pytest and `signoff run` on every configuration in signoff/ |
+| `make check` | runs pytest, the kit's KLayout LVS on the array and `signoff run` on every configuration in signoff/ |
+| `make crossings`, `make mismatch` | block benches at the corner crossings and mismatch samples (doc/corners.rst), outside CI |
 
 `.ci/run` installs what the checks use and runs `make check` on a clean clone,
 then prints signoff/pending and the CPU time of the run.
@@ -94,8 +113,9 @@ then prints signoff/pending and the CPU time of the run.
 ## 3 Tools
 
 The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator,
-Icarus Verilog, Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and the `signoff` command. `signoff run` is the project's
+Icarus Verilog, KLayout's Python module ($PYTHON_EXE), Python 3 (make installs
+numpy, pytest and matplotlib from requirements.txt into build/venv), the IHP
+SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff run` is the project's
 sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -106,8 +126,10 @@ that everything that failed is listed in signoff/pending.
 | cells/ | one SPICE subcircuit file per block |
 | benches/ | ngspice testbenches, one per bench of signoff/kpath.toml |
 | rtl/ | the phase sequencer in SystemVerilog |
-| mk/ | make rules of the sequencer |
+| mk/ | make rules of the sequencer, layout, crossings, mismatch and plots |
+| layout/ | the klayout.db script that draws kpath_array |
+| corners/ | configurations of the crossings and mismatch runs, outside CI |
 | scripts/ | density, start-up and power of a modulator run, loop filter values, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the sequencer's Icarus test, planted faults |
-| doc/ | loop filter values, design review, design failures |
+| doc/ | loop filter values, corners and mismatch, design review, design failures |
