@@ -405,3 +405,34 @@ itself, so a trial needs all three samples, preferably more, before it can
 be judged.
 Even so, the widths did not fall as the device areas rose, which suggests
 that the width spread is not set by the area of these devices alone.
+
+7. Second integrator after the loop compensation
+================================================
+
+The second integrator was resized for the loop lags (R2 29.2 kΩ, Rd2 70 kΩ,
+Rz 17.4 kΩ, C2 491 fF, Cz 15 fF) and OTA2's Rc raised to 6 kΩ after the
+crossings of section 4 ran. Its two benches were rerun at the crossings with
+the first drawn array extracted (``make build/crossings/integrator2_dc.log
+build/crossings/integrator2_loop.log``, then the sf and fs run), with the
+integrator2_dc slopes still read from 4.5 ns into each phase. The table
+below gives the figures.
+
+================  ============  ============  ===========  ============
+Corner            Gain ratio    Forward TG    Feedback TG  Differential
+                  error (%)     (%)           (%)          margin (°)
+================  ============  ============  ===========  ============
+slow_cold         −0.82         0.64          0.93         54.4
+fast_hot_low      0.33          0.08          0.58         53.1
+ss_rc_fast_cold   −0.16         0.71          **1.03**     49.5
+ss_rc_fast_hot    0.94          0.21          0.96         53.7
+ff_rc_slow_cold   0.61          0.04          0.53         58.8
+ff_rc_slow_hot    0.84          0.04          0.52         63.5
+fs                0.35          0.10          0.83         not run
+================  ============  ============  ===========  ============
+
+The feedback TG row misses at ss_rc_fast_cold, where slow switches meet the
+low Rd2 of bcs resistors, and the margins miss at five crossings on that
+array, whose inp and inn spines ran side by side with 177 fF between them.
+With the spines parted on a trial of the same drawing, integrator2_loop read
+56.9° at ss_rc_fast_cold and 60.0° at fast_hot_low. The final array was
+not run at the crossings. Both cases are listed in signoff/pending.
