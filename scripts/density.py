@@ -232,17 +232,23 @@ def column(table, name):
     raise RunError(f"no column {name}")
 
 
-def figures(folder):
+def read_run(folder):
+    """Info, table, time axis, bits, decision and strobe times of one run folder."""
     info = read_info(os.path.join(folder, "modulator_info.txt"))
     table = read_table(os.path.join(folder, "modulator.txt"))
     time = column(table, "time")
     clocks = [column(table, f"ck{path}") for path in range(PATHS)]
     outputs = [column(table, f"y{path}") for path in range(PATHS)]
+    bits, decided, strobes = bitstream(time, clocks, outputs, info["vdd"])
+    return info, table, time, bits, decided, strobes
+
+
+def figures(folder):
+    info, table, time, bits, decided, strobes = read_run(folder)
     common_modes = [0.5 * (column(table, "out1p") + column(table, "out1n")),
                     0.5 * (column(table, "out2p") + column(table, "out2n"))]
 
     enable = enable_time(time, column(table, "en"), info["vdd"])
-    bits, decided, strobes = bitstream(time, clocks, outputs, info["vdd"])
     if decided[0] < enable:
         raise RunError("a comparator decided before the enable rose")
     startup = startup_time(time, common_modes, info["vcm"], info["ramp_end"], strobes[0])

@@ -20,12 +20,7 @@ def main(argv):
         return 2
     folder, output = argv[1], argv[2]
     try:
-        info = density.read_info(os.path.join(folder, "modulator_info.txt"))
-        table = density.read_table(os.path.join(folder, "modulator.txt"))
-        time = density.column(table, "time")
-        clocks = [density.column(table, f"ck{n}") for n in range(density.PATHS)]
-        outputs = [density.column(table, f"y{n}") for n in range(density.PATHS)]
-        bits, decided, _ = density.bitstream(time, clocks, outputs, info["vdd"])
+        info, table, time, bits, decided, _ = density.read_run(folder)
     except density.RunError as error:
         print(f"plot_bitstream.py: {error}", file=sys.stderr)
         return 1

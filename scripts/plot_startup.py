@@ -22,13 +22,8 @@ def main(argv):
         return 2
     folder, output = argv[1], argv[2]
     try:
-        info = density.read_info(os.path.join(folder, "modulator_info.txt"))
-        table = density.read_table(os.path.join(folder, "modulator.txt"))
-        time = density.column(table, "time")
-        clocks = [density.column(table, f"ck{n}") for n in range(density.PATHS)]
-        outputs = [density.column(table, f"y{n}") for n in range(density.PATHS)]
+        info, table, time, bits, decided, _ = density.read_run(folder)
         enable = density.enable_time(time, density.column(table, "en"), info["vdd"])
-        bits, decided, _ = density.bitstream(time, clocks, outputs, info["vdd"])
         result = density.figures(folder)
         waves = {name: density.column(table, name) for name in ("out1p", "out1n", "out2p", "out2n")}
     except density.RunError as error:

@@ -67,8 +67,10 @@ The modulator starts from a 10 ns supply edge with the reset held. The
 start-up figure ends at the end of the first full comparator clock after the
 enable, once both common modes stay within 30 mV of VCM, and the density
 window opens 32 slots later. The plot below, drawn by scripts/plot_startup.py
-(`make startup-plot`), is a run at ss_cold with zero input on the schematic
-before the loop coefficients were compensated.
+(`make startup-plot` redraws it from a new run), is the run of section 1.3's
+power figures: ss_cold, zero input, compensated loop, first drawn array
+extracted. The common-mode dip before the enable is listed in
+signoff/pending.
 
 ![start-up](doc/modulator_startup.png)
 
