@@ -2,7 +2,7 @@
 # layout.mk : array layout and its KLayout LVS
 # ==============================================================================
 
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 LVS_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 LVS_DIR    := build/klayout_lvs
 
