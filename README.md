@@ -18,7 +18,7 @@ acts as one 320 MHz NRZ DAC while every comparator runs at 40 MHz.
                 +-- feedback switch n (steering + TGs to VREFP/VREFN) <-- decided outputs -- StrongARM n --> SR latch n --> Y[n]
                                    ^ W_n                                                     ^ CK_n          (n = 0..7)
  CLK 640 MHz --+--> sequencer (self-correcting Johnson counter, SV, falling edge) -- q[7:0], en --+
-               +--> phase generator (16 retiming flip-flops, window and clock gates) <------------+--> W[7:0], CK[7:0]
+               +--> phase generator (16 retiming and 8 window flip-flops, clock gates) <-----------+--> W[7:0], CK[7:0]
 ```
 
 ## 1 Results
