@@ -97,8 +97,16 @@ signoff/pending).
 
 ### 1.5 Clean-clone CI
 
-The clean-clone CI run of the commit that drew the compact comparator was
-not finished when this section was written.
+The clean-clone CI run of commit 6ab3e7e (`bash .ci/run` with an empty HOME)
+took 69 minutes on eight cores and 489 CPU-minutes, against the 30-minute aim
+(listed in signoff/pending). array.toml ended SIGNOFF OPEN, with DRC, LVS and
+the layout fault passed and comparator_delay_extracted open. kpath.toml ended
+SIGNOFF FAIL on one line only: the pending row of window_width_mismatch had
+nothing failing under it, because that row's samples run at tt in CI. The
+row was moved to the project's own list, and every other failure was
+pending. In that run every modulator row was met on the extracted array:
+density_typical 0.072 % of full scale, density_zero_mismatch 1.06 % (ss_cold
+sample 1), startup_time 0.040 µs and power 3.63 mW at tt.
 
 ## 2 Commands
 
