@@ -8,11 +8,21 @@ LVS_DIR    := build/klayout_lvs
 
 .PHONY: klayout-lvs
 
-all: build/gds/kpath_array.gds
+all: build/gds/kpath_array.gds build/pex/kpath_array.spice
 check: klayout-lvs
 
 build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py
 	$(PYTHON_EXE) layout/kpath_array.py build/gds/kpath_array.gds doc/kpath_array.png
+
+# Extraction for the benches
+# Magic's capacitance-only extraction with its parallel fingers merged, which
+# both configurations name as the array's extracted netlist.
+build/extracted/kpath_array.spice: build/gds/kpath_array.gds build/cells/kpath_array.spice
+	$(SIGNOFF) extract signoff/array.toml kpath_array
+
+build/pex/kpath_array.spice: build/extracted/kpath_array.spice scripts/merge_fingers.py
+	mkdir -p $(@D)
+	python3 scripts/merge_fingers.py $< $@
 
 # KLayout LVS
 # The kit's reader takes an inline $ comment for more nets and an X line for
