@@ -47,10 +47,19 @@ demo: all
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the array's few runs would
+# otherwise leave most cores idle ahead of the modulator's. Each log is
+# printed whole once its run ends.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/signoff.$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	  wait $$pid || status=1; \
+	  echo "== $(SIGNOFF) run $$config"; cat build/logs/signoff.$$name.log; \
 	done; exit $$status
 
 check: all test signoff

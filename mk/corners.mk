@@ -47,13 +47,23 @@ crossings-modulator: all
 # Mismatch
 # ------------------------------------------------------------------------------
 
-# Each bench runs its samples at tt and ss_cold, two simulations at a time.
-# The table is printed even when a sigma misses its budget, and make then
-# fails with signoff's status.
+# Each bench runs its samples at tt and ss_cold in its own folder, the two
+# benches side by side with MISMATCH_JOBS simulations each. The table is
+# printed even when a sigma misses its budget, and make then fails with
+# signoff's status.
+MISMATCH_BENCHES := window_mismatch array_offset
+MISMATCH_JOBS    ?= 1
+
 mismatch: all
 	mkdir -p $(MISMATCH_DIR)
-	$(SIGNOFF) sim $(MISMATCH_CONFIG) window_mismatch array_offset --corner tt,ss_cold \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_DIR) > $(MISMATCH_DIR).log 2>&1; \
-	status=$$?; cat $(MISMATCH_DIR).log; \
-	$(PYTHON) scripts/corner_figures.py mismatch $(MISMATCH_DIR) | tee $(MISMATCH_DIR).txt; \
+	status=0; pids=""; \
+	for bench in $(MISMATCH_BENCHES); do \
+	  $(SIGNOFF) sim $(MISMATCH_CONFIG) $$bench --corner tt,ss_cold \
+	      --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_DIR)/$$bench \
+	      > $(MISMATCH_DIR)/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach bench,$(MISMATCH_BENCHES),$(MISMATCH_DIR)/$(bench).log); \
+	$(PYTHON) scripts/corner_figures.py mismatch $(foreach bench,$(MISMATCH_BENCHES),$(MISMATCH_DIR)/$(bench)) \
+	    | tee $(MISMATCH_DIR).txt; \
 	test -s $(MISMATCH_DIR).txt && exit $$status

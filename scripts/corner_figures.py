@@ -177,10 +177,11 @@ def crossings_table(out):
     return lines, failed
 
 
-def mismatch_tables(out):
+def mismatch_tables(*outs):
     """Lines of per-path mean and sigma for each bench, figure and corner."""
     groups = {}
-    for bench, corner, sample, folder in run_folders(out):
+    folders = [entry for out in outs for entry in run_folders(out)]
+    for bench, corner, sample, folder in folders:
         if bench not in PATH_FIGURES:
             continue
         if sample is None:
@@ -188,7 +189,7 @@ def mismatch_tables(out):
         figures = parse_figures(read_log(os.path.join(folder, "run.log")))
         groups.setdefault((bench, corner), []).append(figures)
     if not groups:
-        raise RunError(f"no mismatch benches in {out}")
+        raise RunError(f"no mismatch benches in {', '.join(outs)}")
 
     lines = []
     for (bench, corner), samples in sorted(groups.items()):
@@ -212,8 +213,9 @@ def mismatch_tables(out):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("crossings", "mismatch"):
-        print("usage: corner_figures.py crossings|mismatch OUT", file=sys.stderr)
+    if len(argv) < 3 or argv[1] not in ("crossings", "mismatch") \
+            or (argv[1] == "crossings" and len(argv) != 3):
+        print("usage: corner_figures.py crossings OUT | mismatch OUT...", file=sys.stderr)
         return 2
     try:
         if argv[1] == "crossings":
@@ -231,7 +233,7 @@ def main(argv):
                 print(f"error: {failed} runs printed no figures", file=sys.stderr)
                 return 1
         else:
-            print("\n".join(mismatch_tables(argv[2])))
+            print("\n".join(mismatch_tables(*argv[2:])))
     except (RunError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
