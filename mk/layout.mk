@@ -17,8 +17,8 @@ build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py
 # Extraction for the benches
 # Magic's capacitance-only extraction with its parallel fingers merged, which
 # both configurations name as the array's extracted netlist.
-build/extracted/kpath_array.spice: build/gds/kpath_array.gds build/cells/kpath_array.spice
-	$(SIGNOFF) extract signoff/array.toml kpath_array
+build/extracted/kpath_array.spice: build/gds/kpath_array.gds build/cells/kpath_array.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml kpath_array
 
 build/pex/kpath_array.spice: build/extracted/kpath_array.spice scripts/merge_fingers.py
 	mkdir -p $(@D)
