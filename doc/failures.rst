@@ -184,3 +184,11 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - The extracted comparator decided in 1.76 ns at ss_cold, with 8 wrong decisions, against 0.72 ns on the schematic.
      - About 49 fF on each latch node and 52 fF on each output from risers into one channel of 40 tracks along the unit.
      - The comparator wired on a local channel of its own, the SR latch grouped and shielded (1.33 ns, no wrong decision). The rest is the risers into that channel, and the row stays listed.
+   * - kpath_comparator
+     - Two resizings on the drawn array did not bring the extracted decision under 1.2 ns at ss_cold: the NMOS latch pair doubled to 8 µm gave 1.297 ns (loser peak 11.6 % of vdd), the tail doubled to 16 µm gave 1.289 ns, against 1.332 ns.
+     - On the extraction at ss_cold, xn and xp fall to half the supply 488 ps after the clock, separate by half the supply about 630 ps later, and the output inverter needs about 210 ps more. Each latch node carries 30.8 fF of wiring (11.9 fF to ground, mostly the shield tracks, and 7.2 fF to its partner, which counts twice in regeneration), so a larger device adds its own capacitance to what it drives.
+     - Both dropped. The wiring of xn, xp, outp and outn has to be shortened in the drawing, and the row stays listed.
+   * - kpath_array extraction
+     - The modulator bench took 25.4 CPU-minutes at ss_cold on the extracted array, against 8.6 to 11.7 on the schematic.
+     - Magic writes every finger as its own transistor, 1,600 PSP devices against 552 parallel groups. Merging them into one device with ng fingers was 5 % fast on the decision delay, because PSP then takes a gate-edge junction length of W/ng and lost 12 % of a drain's junction capacitance.
+     - scripts/merge_fingers.py merges identical fingers into m copies with the mean junction area and perimeter on each net, which PSP's linear junction model sums exactly (decision delay 1.33215 ns against 1.33259 ns, 1.9 against 5 to 6 CPU-minutes; modulator 16.4 CPU-minutes at ss_cold).
