@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_table.py : datasheet table of every row from a signoff run
+# ==============================================================================
+"""Writes the datasheet's table of rows, limits and worst figures per corner.
+
+Reads the [[spec]] rows of the given configurations (with their included
+limits files) and the values.csv that `signoff run` leaves beside each
+one's table.md, and prints an RST list-table, one line per row, with the
+worst figure of every corner and sample at each corner.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config):
+    """[[spec]] rows of a configuration and the files it includes, in order."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config}: {error}") from error
+    rows = []
+    include = data.get("include")
+    for name in [include] if isinstance(include, str) else include or []:
+        rows += rows_of(name)
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """{row: [(where, value, netlist)]} from a values.csv."""
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: not a values.csv of signoff")
+            for record in reader:
+                try:
+                    number = float(record["value"])
+                except ValueError as error:
+                    raise TableError(f"{path}: unreadable value {record['value']!r}") from error
+                values.setdefault(record["row"], []).append(
+                    (record["where"], number, record["netlist"]))
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from error
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def worst(row, figures):
+    """The figure farthest on the wrong side of the row's limits."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise TableError(f"row {row['name']} has no limit")
+
+    def shortfall(value):
+        margins = []
+        if high is not None:
+            margins.append(value - high)
+        if low is not None:
+            margins.append(low - value)
+        return max(margins)
+
+    return max(figures, key=shortfall)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def source(row, netlists):
+    bench = row["figure"].split(".")[0]
+    if bench.startswith("model"):
+        return "model"
+    if bench.startswith("sequencer"):
+        return "logic"
+    if netlists == {"layout"}:
+        return "extracted array"
+    return "transistors"
+
+
+def table(configs, value_files):
+    values = {}
+    for path in value_files:
+        for name, figures in read_values(path).items():
+            values.setdefault(name, []).extend(figures)
+
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 12 12 12 20", "",
+             "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += ["     - Source"]
+    for config in configs:
+        for row in rows_of(config):
+            figures = values.get(row["name"], [])
+            cells = []
+            for corner in CORNERS:
+                here = [value for where, value, _ in figures if where.split()[0] == corner]
+                if here:
+                    cells.append(f"{worst(row, here):.4g}")
+                else:
+                    cells.append("—")
+            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            lines += [f"   * - {label}", f"     - {limit_text(row)}"]
+            lines += [f"     - {cell}" for cell in cells]
+            netlists = {netlist for _, _, netlist in figures}
+            lines += [f"     - {source(row, netlists) if figures else 'not measured'}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", action="append", required=True)
+    parser.add_argument("--values", action="append", required=True)
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.config, args.values)
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f".. generated by scripts/datasheet_table.py from {' and '.join(args.values)}")
+    print()
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
