@@ -1,0 +1,326 @@
+// =============================================================================
+// kpath_modulator.sv : real-number model of the eight-path modulator
+// =============================================================================
+
+`timescale 1ps / 1fs
+
+module kpath_modulator (
+    input  logic       clk,   // 640 MHz bench clock
+    input  logic       en,    // sequencer enable
+    input  logic [7:0] q,     // sequencer counter bits
+    input  real        vin,   // differential input, units of full scale
+    output logic [7:0] y,     // path decisions
+    output logic [7:0] ck,    // comparator clocks
+    output logic [7:0] w      // feedback windows
+);
+
+    // -------------------------------------------------------------------------
+    // Parameters
+    // -------------------------------------------------------------------------
+
+    // Defaults give the ideal loop of k0 = 0.360, k1 = 0.775, k2 = 0.2165.
+    // Every value can be replaced by a plusarg of the same name (+tz=8.5e-9).
+    real g1_forward  = 6.4e7;        // V/s per unit input
+    real g1_feedback = 6.4e7;        // V/s per unit feedback
+    real gain1       = 0.0;          // OTA1 DC gain, V/V, 0 for infinite
+    real leak_ratio1 = 2.0;          // Rin / Rd1
+    real fc1         = 0.0;          // OTA1 loop crossover, Hz, 0 for infinite
+    real g2_forward  = 6.928e7;      // 1/(R2 C2)
+    real g2_feedback = 7.601228e6;   // V/s per unit feedback
+    real gain2       = 0.0;
+    real leak_ratio2 = 0.219435;     // R2 / Rd2
+    real fc2         = 0.0;
+    real tz          = 9.472154e-9;  // Rz C2
+    real tlead       = 0.0;          // Rz Cz
+    real delay_1mv   = 0.0;          // clock edge to decision at 1 mV, s
+    real tau         = 0.0;          // regeneration time constant, s
+    real tg_delay    = 0.0;          // decision to TG gate, s
+    real jitter      = 0.0;          // rms on every window boundary, s
+    real noise_psd   = 0.0;          // input-referred, V^2/Hz differential
+    real full_scale  = 1.0;          // V differential
+    int  seed        = 1;
+    real offset     [8];             // comparator offsets, V
+    real open_shift [8];             // window opening against its grid, s
+    real close_shift[8];             // window closing against its grid, s
+
+    localparam real NEVER      = 1.0e30;
+    localparam real SLOT       = 3.125e-9;
+    localparam real STEP       = SLOT / 16.0;
+    localparam real HALF_CLOCK = SLOT / 4.0;
+    localparam real TWO_PI     = 6.283185307179586;
+
+    // -------------------------------------------------------------------------
+    // Random numbers
+    // -------------------------------------------------------------------------
+
+    // xorshift64* with Box-Muller, the same sequence in every simulator
+    longint unsigned random_state;
+
+    function automatic real uniform();
+        random_state = random_state ^ (random_state >> 12);
+        random_state = random_state ^ (random_state << 25);
+        random_state = random_state ^ (random_state >> 27);
+        return (real'((random_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gaussian();
+        real radius;
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        return radius * $cos(TWO_PI * uniform());
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Set-up
+    // -------------------------------------------------------------------------
+
+    function automatic real plusarg(input string name, input real fallback);
+        real given;
+        if ($value$plusargs({name, "=%f"}, given)) return given;
+        return fallback;
+    endfunction
+
+    initial begin
+        g1_forward = plusarg("g1_forward", g1_forward);
+        g1_feedback = plusarg("g1_feedback", g1_feedback);
+        gain1 = plusarg("gain1", gain1);
+        leak_ratio1 = plusarg("leak_ratio1", leak_ratio1);
+        fc1 = plusarg("fc1", fc1);
+        g2_forward = plusarg("g2_forward", g2_forward);
+        g2_feedback = plusarg("g2_feedback", g2_feedback);
+        gain2 = plusarg("gain2", gain2);
+        leak_ratio2 = plusarg("leak_ratio2", leak_ratio2);
+        fc2 = plusarg("fc2", fc2);
+        tz = plusarg("tz", tz);
+        tlead = plusarg("tlead", tlead);
+        delay_1mv = plusarg("delay_1mv", delay_1mv);
+        tau = plusarg("tau", tau);
+        tg_delay = plusarg("tg_delay", tg_delay);
+        jitter = plusarg("jitter", jitter);
+        noise_psd = plusarg("noise_psd", noise_psd);
+        full_scale = plusarg("full_scale", full_scale);
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        for (int n = 0; n < 8; n++) begin
+            offset[n] = plusarg($sformatf("offset%0d", n), 0.0);
+            open_shift[n] = plusarg($sformatf("open%0d", n), 0.0);
+            close_shift[n] = plusarg($sformatf("close%0d", n), 0.0);
+        end
+        random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+        repeat (4) void'(uniform());
+    end
+
+    // -------------------------------------------------------------------------
+    // Phase generator
+    // -------------------------------------------------------------------------
+
+    // theta_j follows q_j and theta_(j+8) follows not q_j on the rising edge
+    logic [15:0] theta;
+
+    always_ff @(posedge clk) begin
+        theta <= en ? {~q, q} : 16'd0;
+    end
+
+    always_comb begin
+        for (int n = 0; n < 8; n++) begin
+            ck[n] = theta[2 * n] & theta[(2 * n + 13) % 16];
+            w[n]  = theta[2 * n + 1] & theta[(2 * n + 11) % 16];
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Loop state
+    // -------------------------------------------------------------------------
+
+    real state1, output1;            // C1 voltage, OTA1 output
+    real state2, step_z, output2;    // C2 voltage, Rz step, OTA2 output
+    real held;                       // DAC node while no path conducts
+    real time_done;                  // end of the integrated time, s
+
+    real decision  [8];              // +1, -1, or 0 for none
+    real decided_at[8];
+    real gate_on   [8];              // TG gates driven
+    real window_on [8];
+    real window_off[8];
+    real conduct_on[8];              // later of gate_on and window_on
+    logic [7:0] sample_due;
+    logic [7:0] ck_last, w_last;
+
+    // feedback of the shared DAC node at time t
+    function automatic real dac_level(input real t);
+        int plus, minus;
+        plus = 0;
+        minus = 0;
+        for (int n = 0; n < 8; n++)
+            if (decision[n] != 0.0 && t >= conduct_on[n] && t < window_off[n]) begin
+                if (decision[n] > 0.0) plus++;
+                else minus++;
+            end
+        if (plus > 0 && minus > 0) return 0.0;   // unequal decisions short the node to VCM
+        if (plus > 0) return 1.0;
+        if (minus > 0) return -1.0;
+        return held;
+    endfunction
+
+    // exp(-x) and (1 - exp(-x)) / x
+    function automatic real decay(input real x);
+        return x > 700.0 ? 0.0 : $exp(-x);
+    endfunction
+
+    function automatic real mean_factor(input real x);
+        if (x < 1.0e-6) return 1.0 - 0.5 * x;
+        return (1.0 - decay(x)) / x;
+    endfunction
+
+    // One stretch of constant feedback and input. Each OTA lag takes its
+    // input at mid-stretch.
+    task automatic advance(input real dt, input real feedback, input real input_fs);
+        real leak1, leak2, start1, mid1, current2, target_z, before2, after2, mid2;
+        leak1 = gain1 > 0.0 ? g1_forward * (1.0 + leak_ratio1) / gain1 : 0.0;
+        leak2 = gain2 > 0.0 ? g2_forward * (1.0 + leak_ratio2) / gain2 : 0.0;
+
+        // first integrator
+        start1 = output1;
+        state1 = state1 * decay(leak1 * dt)
+               + (g1_forward * input_fs - g1_feedback * feedback) * dt * mean_factor(leak1 * dt);
+        if (fc1 > 0.0) output1 = state1 + (output1 - state1) * decay(TWO_PI * fc1 * dt);
+        else output1 = state1;
+        mid1 = 0.5 * (start1 + output1);
+
+        // second integrator, Rz in series with C2
+        current2 = g2_forward * mid1 - g2_feedback * feedback;
+        before2 = state2 + step_z;
+        state2 = state2 * decay(leak2 * dt) + current2 * dt * mean_factor(leak2 * dt);
+        target_z = tz * current2;
+        if (tlead > 0.0) step_z = target_z + (step_z - target_z) * decay(dt / tlead);
+        else step_z = target_z;
+        after2 = state2 + step_z;
+        mid2 = 0.5 * (before2 + after2);
+        if (fc2 > 0.0) output2 = mid2 + (output2 - mid2) * decay(TWO_PI * fc2 * dt);
+        else output2 = after2;
+    endtask
+
+    // Integrate to t_end in steps of Ts/16, each cut at every TG boundary
+    // inside it, so that the charge of every step is exact.
+    task automatic integrate(input real t_end);
+        real t, t_next, cut, level, noise;
+        while (time_done < t_end - 1.0e-18) begin
+            t = time_done;
+            t_next = t + STEP < t_end ? t + STEP : t_end;
+            noise = noise_psd > 0.0 ? gaussian() * $sqrt(noise_psd / (2.0 * (t_next - t))) : 0.0;
+            while (t < t_next) begin
+                cut = t_next;
+                for (int n = 0; n < 8; n++) begin
+                    if (conduct_on[n] > t && conduct_on[n] < cut) cut = conduct_on[n];
+                    if (window_off[n] > t && window_off[n] < cut) cut = window_off[n];
+                end
+                level = dac_level(0.5 * (t + cut));
+                advance(cut - t, level, vin + noise / full_scale);
+                held = level;
+                t = cut;
+            end
+            time_done = t_next;
+        end
+    endtask
+
+    // clock edge to decision, from the regeneration law
+    function automatic real decision_delay(input real v);
+        real magnitude;
+        magnitude = v < 0.0 ? -v : v;
+        if (magnitude > 0.1) magnitude = 0.1;    // the log law holds only near balance
+        if (magnitude == 0.0) return NEVER;
+        return delay_1mv + tau * $ln(1.0e-3 / magnitude);
+    endfunction
+
+    function automatic real later(input real a, input real b);
+        return a > b ? a : b;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Loop
+    // -------------------------------------------------------------------------
+
+    initial begin
+        state1 = 0.0;
+        output1 = 0.0;
+        state2 = 0.0;
+        step_z = 0.0;
+        output2 = 0.0;
+        held = 0.0;
+        time_done = 0.0;
+        sample_due = 8'd0;
+        ck_last = 8'd0;
+        w_last = 8'd0;
+        y = 8'd0;
+        for (int n = 0; n < 8; n++) begin
+            decision[n] = 0.0;
+            decided_at[n] = NEVER;
+            gate_on[n] = NEVER;
+            window_on[n] = NEVER;
+            window_off[n] = NEVER;
+            conduct_on[n] = NEVER;
+        end
+    end
+
+    // Every clock edge integrates up to itself, then samples and registers
+    // what the phase generator changed at the edge before. Boundaries are
+    // taken one clock period after that edge, and comparators sample at the
+    // same latency, so a boundary that mismatch or jitter moves early still
+    // lies ahead of the integrated time.
+    always @(clk) begin : loop
+        real now, v, delay;
+        now = $realtime * 1.0e-12;
+
+        if (en) begin
+            integrate(now);
+        end else begin
+            // integrators held in reset
+            state1 = 0.0;
+            output1 = 0.0;
+            state2 = 0.0;
+            step_z = 0.0;
+            output2 = 0.0;
+            held = 0.0;
+            time_done = now;
+        end
+
+        // comparators
+        for (int n = 0; n < 8; n++)
+            if (sample_due[n]) begin
+                v = output2 - offset[n];
+                delay = decision_delay(v);
+                // undecided when its clock falls 2.5 slots after the edge
+                if (delay > 2.5 * SLOT) begin
+                    decision[n] = 0.0;
+                    decided_at[n] = NEVER;
+                    gate_on[n] = NEVER;
+                end else begin
+                    decision[n] = v > 0.0 ? 1.0 : -1.0;
+                    decided_at[n] = now + delay;
+                    gate_on[n] = now + delay + tg_delay;
+                end
+                conduct_on[n] = later(gate_on[n], window_on[n]);
+                sample_due[n] = 1'b0;
+            end
+
+        // clock and window edges of the previous clock edge
+        for (int n = 0; n < 8; n++) begin
+            if (ck[n] === 1'b1 && ck_last[n] !== 1'b1) sample_due[n] = 1'b1;
+            if (w[n] === 1'b1 && w_last[n] !== 1'b1) begin
+                window_on[n] = now + HALF_CLOCK + open_shift[n] + jitter * gaussian();
+                window_off[n] = NEVER;
+                conduct_on[n] = later(gate_on[n], window_on[n]);
+            end
+            if (w[n] !== 1'b1 && w_last[n] === 1'b1)
+                window_off[n] = now + HALF_CLOCK + close_shift[n] + jitter * gaussian();
+        end
+        ck_last = ck;
+        w_last = w;
+
+        // latched outputs
+        for (int n = 0; n < 8; n++)
+            if (decided_at[n] <= now) begin
+                y[n] <= decision[n] > 0.0;
+                decided_at[n] = NEVER;
+            end
+    end
+
+endmodule
