@@ -29,6 +29,22 @@ module kpath_sequencer_bench;
 
     always #(HALF_PERIOD) clk = ~clk;
 
+    // Model, for the clocks, windows and decisions that follow the counter
+    real        vin = 0.0;
+    logic [7:0] y;
+    logic [7:0] ck;
+    logic [7:0] w;
+
+    kpath_modulator model (
+        .clk (clk),
+        .en  (en),
+        .q   (q),
+        .vin (vin),
+        .y   (y),
+        .ck  (ck),
+        .w   (w)
+    );
+
     // ========================================================================
     // Reference
     // ========================================================================
@@ -128,6 +144,129 @@ module kpath_sequencer_bench;
     endtask
 
     // ========================================================================
+    // Clocks and windows
+    // ========================================================================
+
+    // The model retimes the counter on the rising edge, and its clocks and
+    // windows are read on the falling edge, in units of h = Ts / 2. CK_n is
+    // high for 5 h and W_n for 2 h, from h after CK_n. Successive paths start
+    // 2 h apart, so exactly one window is open at a time. Pulses already under
+    // way at the enable start part of the way through and are not timed.
+    logic       phase_watch = 1'b0;
+    logic       enabled_edge;
+    int         enabled_cycles = 0;
+    int         phase_cycle = 0;
+    int         ck_rise[8];
+    int         w_rise[8];
+    int         last_ck = -1;
+    int         last_w = -1;
+    int         last_ck_cycle;
+    int         last_w_cycle;
+    logic [7:0] ck_before = '0;
+    logic [7:0] w_before = '0;
+    logic       recording = 1'b0;
+    int         bits = 0;
+    int         ones = 0;
+
+    always @(posedge clk)
+        enabled_edge = en;
+
+    task automatic clear_phases();
+        enabled_cycles = 0;
+        last_ck = -1;
+        last_w = -1;
+        for (int n = 0; n < 8; n++) begin
+            ck_rise[n] = -1;
+            w_rise[n] = -1;
+        end
+    endtask
+
+    always @(negedge clk) begin
+        phase_cycle++;
+        if (!phase_watch) begin
+            clear_phases();
+        end else if (enabled_edge !== 1'b1) begin
+            check(ck === 8'd0 && w === 8'd0,
+                  $sformatf("clocks %b and windows %b while the enable is low", ck, w));
+            clear_phases();
+        end else begin
+            enabled_cycles++;
+            check($countones(w) == 1 && !$isunknown(w),
+                  $sformatf("windows %b, expected exactly one open", w));
+            check(($countones(ck) == 2 || $countones(ck) == 3) && !$isunknown(ck),
+                  $sformatf("clocks %b, expected two or three high", ck));
+            for (int n = 0; n < 8; n++) begin
+                if (ck[n] === 1'b1 && ck_before[n] !== 1'b1 && enabled_cycles > 1) begin
+                    check(n == (last_ck < 0 ? 0 : (last_ck + 1) % 8),
+                          $sformatf("CK%0d rose after CK%0d", n, last_ck));
+                    if (last_ck >= 0)
+                        check(phase_cycle - last_ck_cycle == 2,
+                              $sformatf("CK%0d rose %0d h after CK%0d", n,
+                                        phase_cycle - last_ck_cycle, last_ck));
+                    ck_rise[n] = phase_cycle;
+                    last_ck = n;
+                    last_ck_cycle = phase_cycle;
+                    if (recording) begin
+                        bits++;
+                        ones += y[n];
+                    end
+                end
+                if (ck[n] !== 1'b1 && ck_before[n] === 1'b1 && ck_rise[n] >= 0)
+                    check(phase_cycle - ck_rise[n] == 5,
+                          $sformatf("CK%0d high for %0d h", n, phase_cycle - ck_rise[n]));
+                if (w[n] === 1'b1 && w_before[n] !== 1'b1 && enabled_cycles > 1) begin
+                    check(n == (last_w < 0 ? 0 : (last_w + 1) % 8),
+                          $sformatf("W%0d opened after W%0d", n, last_w));
+                    if (ck_rise[n] < 0)
+                        check(1'b0, $sformatf("W%0d opened with no timed CK%0d ahead of it", n, n));
+                    else
+                        check(phase_cycle - ck_rise[n] == 1,
+                              $sformatf("W%0d opened %0d h after CK%0d", n, phase_cycle - ck_rise[n], n));
+                    w_rise[n] = phase_cycle;
+                    last_w = n;
+                    last_w_cycle = phase_cycle;
+                end
+                if (w[n] !== 1'b1 && w_before[n] === 1'b1 && w_rise[n] >= 0)
+                    check(phase_cycle - w_rise[n] == 2,
+                          $sformatf("W%0d open for %0d h", n, phase_cycle - w_rise[n]));
+            end
+        end
+        ck_before = ck;
+        w_before = w;
+    end
+
+    // ========================================================================
+    // Decisions
+    // ========================================================================
+
+    // A rising CK_n reads the decision that path n latched eight slots
+    // before, so the bits are counted in serial order. The density of a DC
+    // input must have its sign and lie within 0.05 of it.
+    task automatic expect_density(input real level);
+        real density;
+
+        @(posedge clk);
+        #(HALF_PERIOD / 2);
+        vin = level;
+        recording = 1'b1;
+        bits = 0;
+        while (bits < 64)
+            @(negedge clk);
+        bits = 0;
+        ones = 0;
+        while (bits < 256)
+            @(negedge clk);
+        recording = 1'b0;
+
+        density = 2.0 * ones / bits - 1.0;
+        $display("density at %0.3f: %0.4f", level, density);
+        check((density > 0.0) == (level > 0.0),
+              $sformatf("density %0.4f against an input of %0.3f", density, level));
+        check(density - level < 0.05 && level - density < 0.05,
+              $sformatf("density %0.4f against an input of %0.3f", density, level));
+    endtask
+
+    // ========================================================================
     // Cases
     // ========================================================================
 
@@ -218,11 +357,13 @@ module kpath_sequencer_bench;
     // Stimulus
     // ========================================================================
 
-    int illegal_states;
+    int  illegal_states;
+    real levels[6] = '{0.5, -0.5, 0.25, -0.25, 0.05, -0.05};
 
     initial begin
         // every phase and the enable from reset
         reset_from_unknown();
+        phase_watch = 1'b1;
         watch_order(1'b1);
         expect_run(10 * STATES, "first run");
         watch_order(1'b0);
@@ -248,7 +389,8 @@ module kpath_sequencer_bench;
             reset_while_settling(cycles);
         end
 
-        // every illegal state
+        // every illegal state, where the model's clocks are not checked
+        phase_watch = 1'b0;
         illegal_states = 0;
         for (int state = 0; state < 256; state++)
             if (state_index(8'(state)) < 0) begin
@@ -257,6 +399,18 @@ module kpath_sequencer_bench;
             end
         check(illegal_states == 240, $sformatf("%0d illegal states, expected 240", illegal_states));
 
+        // decisions of the model on DC inputs of either sign
+        #(HALF_PERIOD / 3);
+        rst_n = 1'b0;
+        #1;
+        expect_cleared("reset before the model's run");
+        @(posedge clk);
+        rst_n = 1'b1;
+        phase_watch = 1'b1;
+        expect_run(2 * STATES, "before the model's run");
+        foreach (levels[index])
+            expect_density(levels[index]);
+
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
@@ -264,8 +418,8 @@ module kpath_sequencer_bench;
 
     // Hang guard, by cycles
     initial begin
-        repeat (20000) @(posedge clk);
-        $display("error: the bench did not finish within 20000 cycles");
+        repeat (40000) @(posedge clk);
+        $display("error: the bench did not finish within 40000 cycles");
         $fatal(1);
     end
 

@@ -11,6 +11,7 @@ mkdir -p "$work"
 
 sources=(
     "$root/rtl/kpath_sequencer.sv"
+    "$root/model/kpath_modulator.sv"
     "$root/tests/sequencer/kpath_sequencer_bench.sv"
 )
 
