@@ -41,9 +41,10 @@ set_load 0.025 $outputs
 # Reset
 # ------------------------------------------------------------------------------
 
-# The reset is released on a rising edge, half a period from the falling edge
-# that the counter runs on.
+# The reset is released within 0.35 ns after a rising edge, away from the
+# falling edge that the counter runs on. The modulator bench releases it 0.31 to
+# 0.36 ns after one.
 set reset [get_ports {in[1]}]
-set_input_delay -clock clk -max 0.2 $reset
+set_input_delay -clock clk -max 0.35 $reset
 set_input_delay -clock clk -min 0.0 $reset
 set_driving_cell -lib_cell sg13g2_buf_4 $reset

@@ -1,22 +1,13 @@
 # ==============================================================================
-# post_cts.tcl : one-stage clock for the sequencer, then timing repair
+# post_cts.tcl : one-stage clock and reset for the sequencer, timing repair
 # ==============================================================================
 
-# The H-tree that CTS builds for thirteen registers has a root and a leaf
-# buffer ahead of the cloned clock inverters, 0.24 ns at the slow corner out of
-# the 0.64 ns that the retiming window leaves. The tree is replaced by clock
-# inverters straight from the port, at most eight registers each for the
-# Liberty fanout limit.
-
-set block      [ord::get_db_block]
-set clock_port [$block findBTerm {in[0]}]
-set clock_net  [$clock_port getNet]
-set inverter   [[ord::get_db] findMaster sg13g2_inv_8]
-set fanout     8
-
-# ------------------------------------------------------------------------------
-# Registers and the tree that drives them
-# ------------------------------------------------------------------------------
+# For thirteen registers, CTS builds a root and a leaf buffer ahead of the
+# cloned clock inverters (0.24 ns at the slow corner), and placement chains two
+# buffers on the reset. Both cost most of the 0.64 ns that the retiming window
+# leaves after the falling edge. Each net is therefore driven straight from its
+# port by one cell per eight registers (the Liberty fanout limit), of the
+# polarity that the removed tree had.
 
 proc driver_of { net } {
     foreach iterm [$net getITerms] {
@@ -25,6 +16,15 @@ proc driver_of { net } {
         }
     }
     return "NULL"
+}
+
+proc output_of { inst } {
+    foreach iterm [$inst getITerms] {
+        if { [$iterm isOutputSignal] } {
+            return $iterm
+        }
+    }
+    error "[$inst getName] has no output"
 }
 
 proc input_of { inst } {
@@ -36,77 +36,121 @@ proc input_of { inst } {
     error "[$inst getName] has no input"
 }
 
-set clock_pins {}
-set tree {}
-foreach inst [$block getInsts] {
-    if { ![[$inst getMaster] isSequential] } {
-        continue
-    }
-    set pin [$inst findITerm CLK]
-    lappend clock_pins $pin
-    set stage [driver_of [$pin getNet]]
-    while { $stage != "NULL" && [lsearch -exact $tree $stage] < 0 } {
-        if { ![regexp {^sg13g2_(buf|inv)_} [[$stage getMaster] getName]] } {
-            error "clock of [$inst getName] passes [$stage getName], not a buffer"
+# ------------------------------------------------------------------------------
+# Port to register pins in one stage
+# ------------------------------------------------------------------------------
+
+# The flow sources this file inside a procedure, so nothing here is global.
+proc drive_from_port { port pin_name prefix { fanout 8 } } {
+    set block    [ord::get_db_block]
+    set port_net [[$block findBTerm $port] getNet]
+
+    # registers and the buffers and inverters between them and the port
+    set pins   {}
+    set tree   {}
+    set parity {}
+    foreach inst [$block getInsts] {
+        if { ![[$inst getMaster] isSequential] } {
+            continue
         }
-        lappend tree $stage
-        set stage [driver_of [[input_of $stage] getNet]]
-    }
-}
-if { [llength $clock_pins] == 0 } {
-    error "no registers found on the clock"
-}
-
-# ------------------------------------------------------------------------------
-# Tree removed
-# ------------------------------------------------------------------------------
-
-foreach inst $tree {
-    foreach iterm [$inst getITerms] {
-        set net [$iterm getNet]
-        if { [$iterm isOutputSignal] && $net != "NULL" } {
-            foreach load [$net getITerms] {
-                $load disconnect
+        set pin [$inst findITerm $pin_name]
+        set net [$pin getNet]
+        set inversions 0
+        while { $net != $port_net } {
+            set stage [driver_of $net]
+            if { $stage == "NULL" } {
+                error "$pin_name of [$inst getName] is not driven from $port"
             }
-            odb::dbNet_destroy $net
+            set master [[$stage getMaster] getName]
+            if { ![regexp {^sg13g2_(buf|inv)_} $master] } {
+                error "$pin_name of [$inst getName] passes $master, not a buffer"
+            }
+            if { [string match sg13g2_inv_* $master] } {
+                incr inversions
+            }
+            if { [lsearch -exact $tree $stage] < 0 } {
+                lappend tree $stage
+            }
+            set net [[input_of $stage] getNet]
+        }
+        lappend pins $pin
+        lappend parity [expr { $inversions % 2 }]
+    }
+    if { [llength $pins] == 0 } {
+        error "no register pin $pin_name on $port"
+    }
+    if { [llength [lsort -unique $parity]] != 1 } {
+        error "$port reaches its registers with both polarities"
+    }
+    set cell [expr { [lindex $parity 0] ? "sg13g2_inv_8" : "sg13g2_buf_8" }]
+
+    # Tree removed, once it is known to drive nothing else. CTS hangs dummy
+    # loads (cells whose output is left open) on its leaves, and they go too.
+    set dummies {}
+    foreach inst $tree {
+        foreach load [[[output_of $inst] getNet] getITerms] {
+            if { ![$load isInputSignal] || [lsearch -exact $pins $load] >= 0
+                 || [lsearch -exact $tree [$load getInst]] >= 0 } {
+                continue
+            }
+            set other [$load getInst]
+            if { [[output_of $other] getNet] != "NULL" } {
+                error "[$inst getName] on $port also drives [$other getName]"
+            }
+            lappend dummies $other
         }
     }
-    odb::dbInst_destroy $inst
-}
-
-# ------------------------------------------------------------------------------
-# Clock inverters
-# ------------------------------------------------------------------------------
-
-# Registers are grouped in order of x, and each inverter sits at the mean
-# position of its group.
-set by_x [lsort -real -index 0 [lmap pin $clock_pins {
-    list [lindex [[$pin getInst] getLocation] 0] $pin
-}]]
-set group 0
-for { set first 0 } { $first < [llength $by_x] } { incr first $fanout } {
-    set members [lrange $by_x $first [expr { $first + $fanout - 1 }]]
-    set net  [odb::dbNet_create $block "clock_inverted_$group"]
-    $net setSigType CLOCK
-    set inst [odb::dbInst_create $block $inverter "clock_inverter_$group"]
-    [$inst findITerm A] connect $clock_net
-    [$inst findITerm Y] connect $net
-    set x 0
-    set y 0
-    foreach member $members {
-        set pin [lindex $member 1]
-        $pin connect $net
-        lassign [[$pin getInst] getLocation] px py
-        set x [expr { $x + $px }]
-        set y [expr { $y + $py }]
+    foreach inst $dummies {
+        odb::dbInst_destroy $inst
     }
-    set count [llength $members]
-    $inst setLocation [expr { $x / $count }] [expr { $y / $count }]
-    $inst setPlacementStatus PLACED
-    incr group
-}
-puts "clock tree replaced by $group inverters for [llength $clock_pins] registers"
+    foreach inst $tree {
+        set net [[output_of $inst] getNet]
+        foreach load [$net getITerms] {
+            $load disconnect
+        }
+        odb::dbInst_destroy $inst
+        odb::dbNet_destroy $net
+    }
 
+    # one cell per group of registers, in order of x, at the group's mean
+    set master [[ord::get_db] findMaster $cell]
+    set by_x [lsort -real -index 0 [lmap pin $pins {
+        list [lindex [[$pin getInst] getLocation] 0] $pin
+    }]]
+    set group 0
+    for { set first 0 } { $first < [llength $by_x] } { incr first $fanout } {
+        set members [lrange $by_x $first [expr { $first + $fanout - 1 }]]
+        set net  [odb::dbNet_create $block "${prefix}_$group"]
+        set inst [odb::dbInst_create $block $master "${prefix}_driver_$group"]
+        [$inst findITerm A] connect $port_net
+        [output_of $inst] connect $net
+        set x 0
+        set y 0
+        foreach member $members {
+            set pin [lindex $member 1]
+            $pin connect $net
+            lassign [[$pin getInst] getLocation] pin_x pin_y
+            set x [expr { $x + $pin_x }]
+            set y [expr { $y + $pin_y }]
+        }
+        set count [llength $members]
+        $inst setLocation [expr { $x / $count }] [expr { $y / $count }]
+        $inst setPlacementStatus PLACED
+        incr group
+    }
+    puts "$port drives [llength $pins] registers through $group $cell,\
+        [llength $tree] cells and [llength $dummies] dummy loads removed"
+    return [lsort -unique [lmap pin $pins { $pin getNet }]]
+}
+
+# ------------------------------------------------------------------------------
+# Clock and reset
+# ------------------------------------------------------------------------------
+
+foreach net [drive_from_port {in[0]} CLK clock] {
+    $net setSigType CLOCK
+}
+drive_from_port {in[1]} RESET_B reset
 detailed_placement
 
 # ------------------------------------------------------------------------------
