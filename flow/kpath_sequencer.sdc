@@ -42,8 +42,8 @@ set_load 0.025 $outputs
 # ------------------------------------------------------------------------------
 
 # The reset is released within 0.35 ns after a rising edge, away from the
-# falling edge that the counter runs on. The modulator bench releases it 0.31 to
-# 0.36 ns after one.
+# falling edge that the counter runs on. The modulator bench crosses mid-supply
+# 0.31 ns after one.
 set reset [get_ports {in[1]}]
 set_input_delay -clock clk -max 0.35 $reset
 set_input_delay -clock clk -min 0.0 $reset
