@@ -3,11 +3,11 @@
 # ==============================================================================
 
 # For thirteen registers, CTS builds a root and a leaf buffer ahead of the
-# cloned clock inverters (0.24 ns at the slow corner), and placement chains two
-# buffers on the reset. Both cost most of the 0.64 ns that the retiming window
-# leaves after the falling edge. Each net is therefore driven straight from its
-# port by one cell per eight registers (the Liberty fanout limit), of the
-# polarity that the removed tree had.
+# cloned clock inverters, 0.24 ns at the slow corner of the 0.64 ns that the
+# retiming window leaves after the falling edge. Repair chains two buffers on
+# the reset, which left its recovery check at the falling edge about 1 ps.
+# Each net is therefore driven straight from its port by one cell per eight
+# registers (the Liberty fanout limit), of the polarity of the removed tree.
 
 proc driver_of { net } {
     foreach iterm [$net getITerms] {
