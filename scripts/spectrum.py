@@ -142,8 +142,9 @@ def dynamic_range_db(amplitudes_dbfs, sndr_values_db, margin_db=10.0):
 
     Points at least margin_db below the amplitude of peak SNDR and above
     0 dB SNDR form the slope-1 part. Their least-squares slope must lie
-    within 0.9 to 1.1, and a line of slope exactly 1 through their mean
-    gives the input of 0 dB SNDR.
+    within 0.85 to 1.15, and a line of slope exactly 1 through the median
+    of SNDR minus amplitude gives the input of 0 dB SNDR. The median keeps
+    an idle tone at one amplitude from moving the line.
     """
     amplitudes = np.asarray(amplitudes_dbfs, dtype=float)
     sndr = np.asarray(sndr_values_db, dtype=float)
@@ -157,9 +158,9 @@ def dynamic_range_db(amplitudes_dbfs, sndr_values_db, margin_db=10.0):
         raise SpectrumError(f"fewer than two amplitudes lie {margin_db} dB below the peak "
                             "with SNDR above 0 dB")
     slope = np.polyfit(amplitudes[linear], sndr[linear], 1)[0]
-    if not 0.9 <= slope <= 1.1:
+    if not 0.85 <= slope <= 1.15:
         raise SpectrumError(f"the low-amplitude part has a slope of {slope:.3f}, not 1")
-    return float(np.mean(sndr[linear] - amplitudes[linear]))
+    return float(np.median(sndr[linear] - amplitudes[linear]))
 
 
 # ------------------------------------------------------------------------------

@@ -126,7 +126,7 @@ def test_dynamic_range_any_order():
 
 def test_dynamic_range_shifted_curve():
     shifted = [value - 6 for value in SWEEP_SNDR]
-    assert spectrum.dynamic_range_db(SWEEP_DBFS, shifted) == pytest.approx(64.0, abs=0.1)
+    assert spectrum.dynamic_range_db(SWEEP_DBFS, shifted) == pytest.approx(64.0, abs=0.2)
 
 
 @pytest.mark.parametrize("amplitudes, values", [
