@@ -12,7 +12,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROW_LIMIT_PCT = 1.5
-LINEAR_RANGE  = 0.5
 
 
 class PointError(Exception):
@@ -75,24 +74,22 @@ def main(argv=None):
 
     # plot
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    inside = [p for p in points if p["density"] is not None and abs(p["xin"]) <= LINEAR_RANGE + 1e-9]
-    outside = [p for p in points if p["density"] is not None and abs(p["xin"]) > LINEAR_RANGE + 1e-9]
+    measured = [p for p in points if p["density"] is not None]
     failed = [p for p in points if p["density"] is None]
-    measured = sorted(inside + outside, key=lambda p: p["xin"])
-    axes.plot([p["xin"] for p in measured],
-              [(p["density"] - p["xin"]) * 100.0 for p in measured],
-              color="C0", linewidth=0.8)
-    axes.plot([p["xin"] for p in inside], [(p["density"] - p["xin"]) * 100.0 for p in inside],
-              "o", color="C0", label="measured")
-    if outside:
-        axes.plot([p["xin"] for p in outside],
-                  [(p["density"] - p["xin"]) * 100.0 for p in outside],
-                  "s", color="C1", label=f"beyond ±{LINEAR_RANGE}")
+    errors = [(p["density"] - p["xin"]) * 100.0 for p in measured]
+    axes.plot([p["xin"] for p in measured], errors, "o-", color="C0", markersize=5,
+              linewidth=0.8, label="measured")
     if failed:
         axes.plot([p["xin"] for p in failed], [0.0] * len(failed), "x", color="C3",
-                  markersize=9, label="no density")
-    axes.axhspan(-ROW_LIMIT_PCT, ROW_LIMIT_PCT, color="grey", alpha=0.12,
-                 label=f"±{ROW_LIMIT_PCT} % of full scale")
+                  markersize=9, label="no density (run or window failed)")
+    span = max([0.25] + [1.3 * abs(error) for error in errors])
+    axes.set_ylim(-span, span)
+    if span > ROW_LIMIT_PCT:
+        axes.axhspan(-ROW_LIMIT_PCT, ROW_LIMIT_PCT, color="grey", alpha=0.12,
+                     label=f"±{ROW_LIMIT_PCT} % of full scale")
+    else:
+        axes.text(0.02, 0.04, f"density row limit ±{ROW_LIMIT_PCT} % of full scale (off scale)",
+                  transform=axes.transAxes, fontsize=7)
     axes.axhline(0.0, color="grey", linewidth=0.6)
     axes.set_xlabel("DC input (fraction of full scale)")
     axes.set_ylabel("density − input (% of full scale)")
