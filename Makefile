@@ -22,7 +22,10 @@ include mk/*.mk
 # ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------
+# pydsm builds from source against cblas.h (Debian's libopenblas-dev).
 $(VENV)/ready: requirements.txt
+	test -f /usr/include/x86_64-linux-gnu/cblas.h -o -f /usr/include/cblas.h \
+	    || { echo "pydsm needs cblas.h: apt-get install libopenblas-dev"; exit 1; }
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
