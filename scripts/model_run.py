@@ -1,0 +1,596 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_run.py : block benches, then the real-number model
+# ==============================================================================
+"""Command benches of the real-number model.
+
+Each bench simulates the blocks that set the model's parameters through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner and sample it runs at,
+then runs the model executable on those parameters and prints its figures.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import spectrum  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+ROOT       = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXECUTABLE = os.path.join(ROOT, "build", "model", "verilator", "Vkpath_modulator_tb")
+OSDI_DIR   = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                          "ngspice", "osdi")
+
+SLOT_S     = 3.125e-9
+FS         = 1.0 / SLOT_S
+BAND       = 2.5e6
+PATHS      = 8
+FIRST_NOISE_HZ = 2.5e6 / 10 ** 2.4    # the noise sweep's first point, 24 points below the band edge
+
+# integrator2's lead capacitor against C2, 15.01 fF and 491.05 fF drawn
+CZ_OVER_C2 = 15.01 / 491.05
+
+# sweep of the model bench
+SWEEP_DBFS    = (-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -12.0, -9.0, -6.0, -4.0, -3.0, -2.0)
+SWEEP_BITS    = 1 << 16
+SETTLE_BITS   = 1024
+TONE_HZ       = 600e3
+JITTER_S      = 1e-12
+
+# dead zone: ramp and its step limit
+RAMP_SPAN     = 2e-3        # full scale, from -RAMP_SPAN/2 to +RAMP_SPAN/2
+RAMP_BITS     = 1 << 18
+RAMP_BLOCK    = 4096        # bits a density point
+
+# idle tones
+IDLE_LEVELS   = (0.0, 1e-4, 1e-3, 5e-3)
+IDLE_BITS     = 1 << 16
+
+# ideal run
+IDEAL_BITS    = 1 << 14
+IDEAL_BIN     = 43
+
+
+class BenchError(Exception):
+    """A block run or model run that cannot give a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def parse_figures(text):
+    """name = number lines of a run log; a repeated name keeps its last value."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def extracted(netlist_path):
+    """True when the array in the netlist is an extraction with flat net names."""
+    with open(netlist_path) as handle:
+        return "xunit0_outp" in handle.read()
+
+
+def rename_inner_nets(text):
+    """Inner array nets as the extraction names them (xa.xunit0_xswitch_up)."""
+    text = re.sub(r"\b(x\w+)\.xunit(\d)\.xswitch\.(\w+)", r"\1.xunit\2_xswitch_\3", text)
+    return re.sub(r"\b(x\w+)\.xunit(\d)\.(\w+)", r"\1.xunit\2_\3", text)
+
+
+def make_deck(source, header, netlist, flat=False, edits=()):
+    """A deck of the project's benches/ with the run's models and cells.
+
+    edits are (old, new) pairs, each of which must be found.
+    """
+    path = os.path.join(ROOT, "benches", source)
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
+    for old, new in edits:
+        if old not in body:
+            raise BenchError(f"{source}: {old!r} not found")
+        body = body.replace(old, new)
+    if flat:
+        body = rename_inner_nets(body)
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+class Runner:
+    """Runs decks one after another in folders of one run, keeping CPU times."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.flat = extracted(netlist)
+        self.cpu = {}
+
+    def child_cpu(self):
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def run(self, name, source, edits=(), needed=()):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            for osdi in sorted(os.listdir(OSDI_DIR)):
+                if osdi.endswith(".osdi"):
+                    handle.write(f"osdi {os.path.join(OSDI_DIR, osdi)}\n")
+            handle.write("set num_threads=1\n")
+        deck = make_deck(source, self.header, self.netlist, self.flat, edits)
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(deck)
+        before = self.child_cpu()
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.cpu[name] = self.child_cpu() - before
+        with open(os.path.join(folder, "deck.log"), "w") as handle:
+            handle.write(result.stdout)
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {folder}/deck.log)")
+        figures = parse_figures(result.stdout)
+        missing = [item for item in needed if not math.isfinite(figures.get(item, math.nan))]
+        if missing:
+            raise BenchError(f"{name}: no figure {', '.join(missing)} (see {folder}/deck.log)")
+        return figures
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def integrator_parameters(runner):
+    """Gains, DC gains, bandwidths and the Rz step of both integrators."""
+    first = runner.run("integrator1", "model_integrator1.sp",
+                       needed=("forward_slope_v_per_us", "feedback_slope_v_per_us"))
+    second = runner.run("integrator2", "model_integrator2.sp",
+                        needed=("forward_slope_v_per_us", "feedback_slope_v_per_us",
+                                "r2_ohm", "rz_ohm", "rd2_ohm"))
+    loops = {}
+    for stage in ("1", "2"):
+        loops[stage] = runner.run(
+            f"integrator{stage}_loop", f"integrator{stage}_loop.sp",
+            edits=[("ac dec 20 1k 20g", "ac dec 8 1k 20g")],
+            needed=("crossover_mhz", "dc_gain_db"))
+    return derive_integrators(first, second, loops["1"], loops["2"])
+
+
+def derive_integrators(first, second, loop1, loop2):
+    """Model parameters from the integrator figures.
+
+    The first bench drives 1.0 V differential, the second 0.2 V, and both
+    DACs full scale. C2 follows from the forward slope and R2, and Rz C2
+    from that.
+    """
+    g2_forward = abs(second["forward_slope_v_per_us"]) * 1e6 / 0.2
+    c2 = 1.0 / (g2_forward * second["r2_ohm"])
+    return {
+        "g1_forward": abs(first["forward_slope_v_per_us"]) * 1e6,
+        "g1_feedback": abs(first["feedback_slope_v_per_us"]) * 1e6,
+        "leak_ratio1": 2.0,
+        "gain1": 10 ** (loop1["dc_gain_db"] / 20.0),
+        "fc1": loop1["crossover_mhz"] * 1e6,
+        "g2_forward": g2_forward,
+        "g2_feedback": abs(second["feedback_slope_v_per_us"]) * 1e6,
+        "leak_ratio2": second["r2_ohm"] / second["rd2_ohm"],
+        "gain2": 10 ** (loop2["dc_gain_db"] / 20.0),
+        "fc2": loop2["crossover_mhz"] * 1e6,
+        "tz": second["rz_ohm"] * c2,
+        "tlead": second["rz_ohm"] * c2 * CZ_OVER_C2,
+    }
+
+
+def comparator_parameters(runner, offset=0.0):
+    """Delay at 1 mV, regeneration time constant and decision to TG gate.
+
+    offset, in volts, is added to every input of the deck so that path 0
+    sees 1 mV and 0.1 mV of overdrive in a mismatch sample.
+    """
+    edits = []
+    if offset:
+        for index in range(6):
+            edits.append((f".param v{index} ", f".param v{index}_drive "))
+        edits.append((".param tstep1", "".join(
+            f".param v{index} = {{v{index}_drive + {offset:.6g}}}\n" for index in range(6))
+            + ".param tstep1"))
+    figures = runner.run("comparator", "model_comparator.sp", edits=edits,
+                         needed=("delay_ns", "delay_0p1mv_ns", "clk_to_tg_ns", "decision_errors"))
+    return derive_comparator(figures)
+
+
+def derive_comparator(figures):
+    # A 0.1 mV input may decide against its sign, since path 0 carries a
+    # systematic offset of several millivolts; only its delay is used.
+    delay = figures["delay_ns"] * 1e-9
+    slow = figures["delay_0p1mv_ns"] * 1e-9
+    if not slow > delay:
+        raise BenchError(f"comparator: 0.1 mV decides in {slow * 1e9:.3f} ns, "
+                         f"not later than 1 mV ({delay * 1e9:.3f} ns)")
+    return {"delay_1mv": delay, "tau": (slow - delay) / math.log(10.0),
+            "tg_delay": figures["clk_to_tg_ns"] * 1e-9 - delay}
+
+
+def noise_parameters(runner):
+    """Input-referred noise averaged over the band, from .noise."""
+    figures = runner.run("noise", "model_noise.sp", needed=("noise_points",))
+    folder = os.path.join(runner.folder, "noise")
+    with open(os.path.join(folder, "deck.log")) as handle:
+        sources = count_resistor_sources(handle.read())
+    return {"noise_psd": band_noise(os.path.join(folder, "input_noise.txt")),
+            "rppd_noise_sources": sources}, figures
+
+
+def count_resistor_sources(log):
+    """rppd devices of the first integrator that .noise lists a contribution for."""
+    names = set(re.findall(r"onoise_\w+\.xint1\.xnetwork\.(xr\w+)\.", log))
+    if len(names) < 6:
+        raise BenchError(f"noise: {len(names)} rppd devices of Rin and Rd1 in the noise summary, "
+                         "not 6; poly resistors must make noise")
+    return len(names)
+
+
+def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
+    """Mean power density from first to last of a wrdata file of V/sqrt(Hz)."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2 or not np.isfinite(data).all():
+        raise BenchError(f"{path}: no noise spectrum")
+    frequency, density = data[:, 0], data[:, 1]
+    if frequency[0] > first * 1.001 or frequency[-1] < last * 0.999:
+        raise BenchError(f"{path}: the spectrum does not span {first:.4g} to {last:.4g} Hz")
+    inside = (frequency >= first * 0.999) & (frequency <= last * 1.001)
+    power = np.trapezoid(density[inside] ** 2, frequency[inside])
+    return float(power / (frequency[inside][-1] - frequency[inside][0]))
+
+
+def offset_parameters(runner):
+    names = [f"offset{path}_mv" for path in range(PATHS)]
+    figures = runner.run("offsets", "array_offset.sp", needed=names)
+    return {f"offset{path}": figures[f"offset{path}_mv"] * 1e-3 for path in range(PATHS)}
+
+
+WINDOW_EDGES = "\n".join(
+    ["let opens_ps  = (opens - vector(8)*ts - frames*16*h)*1e12",
+     "let closes_ps = (closes - vector(8)*ts - frames*16*h)*1e12"]
+    + [f"let open{path}_ps = opens_ps[{path}]\necho \"open{path}_ps = $&open{path}_ps\"\n"
+       f"let close{path}_ps = closes_ps[{path}]\necho \"close{path}_ps = $&close{path}_ps\""
+       for path in range(PATHS)]
+    + [".endc"])
+
+
+def window_parameters(runner):
+    """Each window's opening and closing against the slot grid.
+
+    The common delay of all boundaries is removed, so the model keeps each
+    path's own shifts and the systematic width error.
+    """
+    names = [f"open{path}_ps" for path in range(PATHS)] + [f"close{path}_ps" for path in range(PATHS)]
+    figures = runner.run("windows", "window_mismatch.sp", edits=[(".endc", WINDOW_EDGES)],
+                         needed=names)
+    return derive_windows(figures)
+
+
+def derive_windows(figures):
+    opens = np.array([figures[f"open{path}_ps"] for path in range(PATHS)]) * 1e-12
+    closes = np.array([figures[f"close{path}_ps"] for path in range(PATHS)]) * 1e-12
+    common = opens.mean()
+    parameters = {}
+    for path in range(PATHS):
+        parameters[f"open{path}"] = float(opens[path] - common)
+        parameters[f"close{path}"] = float(closes[path] - common - SLOT_S)
+    return parameters
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def plusargs(parameters):
+    arguments = []
+    for name, value in parameters.items():
+        if name == "seed":
+            arguments.append(f"+seed={int(value)}")
+        else:
+            arguments.append(f"+{name}={value:.9g}")
+    return arguments
+
+
+MODEL_NAMES = ("g1_forward", "g1_feedback", "gain1", "leak_ratio1", "fc1", "g2_forward",
+               "g2_feedback", "gain2", "leak_ratio2", "fc2", "tz", "tlead", "delay_1mv", "tau",
+               "tg_delay", "jitter", "noise_psd", "seed") + tuple(
+    f"{kind}{path}" for kind in ("offset", "open", "close") for path in range(PATHS))
+
+
+class Model:
+    """The model executable, run once for each stimulus."""
+
+    def __init__(self, executable, folder, parameters):
+        if not os.access(executable, os.X_OK):
+            raise BenchError(f"{executable} is missing; make builds it")
+        unknown = sorted(set(parameters) - set(MODEL_NAMES))
+        if unknown:
+            raise BenchError(f"unknown model parameters {', '.join(unknown)}")
+        self.executable = executable
+        self.folder = folder
+        self.parameters = dict(parameters)
+        self.cpu = 0.0
+        self.runs = 0
+        os.makedirs(folder, exist_ok=True)
+
+    def bits(self, count, amplitude=0.0, frequency=0.0, level=0.0, slope=0.0, seed=None):
+        parameters = dict(self.parameters)
+        if seed is not None:
+            parameters["seed"] = seed
+        path = os.path.join(self.folder, f"bits{self.runs}.txt")
+        self.runs += 1
+        command = [self.executable, f"+count={count}", f"+settle={SETTLE_BITS}",
+                   f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}",
+                   f"+level={level:.12g}", f"+slope={slope:.12g}", f"+out={path}"]
+        command += plusargs(parameters)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(command, cwd=self.folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        if result.returncode != 0:
+            raise BenchError(f"model run failed: {result.stdout[-400:]}")
+        bits = read_model_bits(path)
+        os.remove(path)
+        if bits.size != count:
+            raise BenchError(f"model run gave {bits.size} bits, not {count}")
+        return bits
+
+
+def read_model_bits(path):
+    """One line of 0 and 1 characters."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as handle:
+        text = handle.read().strip()
+    if not text or set(text) - {"0", "1"}:
+        raise BenchError(f"{path} is not a line of bits")
+    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+
+
+def sine(model, level_dbfs, count=SWEEP_BITS, seed=None):
+    """Bits and signal bin of a coherent sine near TONE_HZ."""
+    signal_bin = spectrum.coherent_bin(count, FS, TONE_HZ)
+    frequency = signal_bin * FS / count
+    bits = model.bits(count, amplitude=10 ** (level_dbfs / 20.0), frequency=frequency, seed=seed)
+    return bits, signal_bin
+
+
+def sweep(model):
+    """SNDR at each amplitude of SWEEP_DBFS."""
+    results = []
+    for level in SWEEP_DBFS:
+        bits, signal_bin = sine(model, level)
+        results.append(spectrum.sndr_db(bits, FS, BAND, signal_bin))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Dead zone and idle tones
+# ------------------------------------------------------------------------------
+
+def ramp_densities(bits, block=RAMP_BLOCK):
+    """Density of each block of a ramp record."""
+    bits = np.asarray(bits, dtype=float)
+    blocks = bits.size // block
+    if blocks < 4:
+        raise BenchError("a ramp record of fewer than four blocks")
+    return 2.0 * bits[:blocks * block].reshape(blocks, block).mean(axis=1) - 1.0
+
+
+def ramp_error(densities, start, stop):
+    """Largest deviation, in full scale, of block densities from the ramp.
+
+    Block k averages the input over its own span, whose mean lies on a
+    straight line from start to stop. A dead zone holds the density at zero
+    while the input passes through it, which shows as a deviation of about
+    the zone's half width.
+    """
+    densities = np.asarray(densities, dtype=float)
+    count = densities.size
+    centres = start + (stop - start) * (np.arange(count) + 0.5) / count
+    return float(np.max(np.abs(densities - centres)))
+
+
+def idle_tone_db(bits, fs=FS, band=BAND):
+    """Largest in-band tone above the median noise bin, in dB.
+
+    Noise bins scatter by about 5.6 dB (chi-square of two degrees of
+    freedom, 99.9 % point over the median is 8.4 dB for one bin), so an
+    idle tone shows as a bin well above that.
+    """
+    values = spectrum.as_signal(bits)
+    power = spectrum.power_spectrum(values)
+    last = int(math.floor(band * values.size / fs))
+    inband = power[spectrum.DC_BINS:last + 1]
+    floor = float(np.median(inband))
+    if floor <= 0.0:
+        raise BenchError("no noise in the band")
+    return 10.0 * math.log10(float(inband.max()) / floor)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+
+
+def seed_of_run():
+    text = os.environ.get("SIGNOFF_SEED", "")
+    return int(text) if text.isdigit() else 1
+
+
+def nominal_parameters(runner):
+    parameters = integrator_parameters(runner)
+    parameters.update(comparator_parameters(runner))
+    noise, _ = noise_parameters(runner)
+    parameters["noise_psd"] = noise["noise_psd"]
+    parameters["jitter"] = JITTER_S
+    parameters["seed"] = seed_of_run()
+    return parameters, noise
+
+
+def bench_model(executable):
+    header, netlist, folder = environment()
+    runner = Runner(folder, header, netlist)
+    parameters, noise = nominal_parameters(runner)
+    parameters.update(window_parameters(runner))
+    model = Model(executable, os.path.join(folder, "model"), parameters)
+
+    started = time.process_time()
+    values = sweep(model)
+    peak = max(values)
+    figures = {"peak_sndr_db": peak,
+               "peak_level_dbfs": SWEEP_DBFS[int(np.argmax(values))],
+               "dynamic_range_db": spectrum.dynamic_range_db(SWEEP_DBFS, values)}
+    for level, value in zip(SWEEP_DBFS, values):
+        figures[f"sndr_{abs(level):g}dbfs_db"] = value
+
+    # dead zone on a slow ramp through zero
+    slope = RAMP_SPAN / ((RAMP_BITS + 0.0) * SLOT_S)
+    bits = model.bits(RAMP_BITS, level=-RAMP_SPAN / 2, slope=slope)
+    figures["ramp_error_pct"] = 100.0 * ramp_error(ramp_densities(bits), -RAMP_SPAN / 2,
+                                                   RAMP_SPAN / 2)
+
+    # idle tones of DC inputs near zero
+    tones = [idle_tone_db(model.bits(IDLE_BITS, level=level)) for level in IDLE_LEVELS]
+    figures["idle_tone_db"] = max(tones)
+
+    figures.update({name: value for name, value in parameters.items()})
+    figures["rppd_noise_sources"] = noise["rppd_noise_sources"]
+    for name, seconds in runner.cpu.items():
+        figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_model_s"] = model.cpu + (time.process_time() - started)
+    print_figures(figures)
+
+
+def bench_mismatch(executable):
+    header, netlist, folder = environment()
+    runner = Runner(folder, header, netlist)
+    parameters = integrator_parameters(runner)
+    offsets = offset_parameters(runner)
+    parameters.update(offsets)
+    parameters.update(comparator_parameters(runner, offset=offsets["offset0"]))
+    noise, _ = noise_parameters(runner)
+    parameters["noise_psd"] = noise["noise_psd"]
+    parameters.update(window_parameters(runner))
+    parameters["jitter"] = JITTER_S
+    parameters["seed"] = seed_of_run()
+    model = Model(executable, os.path.join(folder, "model"), parameters)
+
+    started = time.process_time()
+    bits, signal_bin = sine(model, -6.0)
+    figures = {"sfdr_dbc": spectrum.sfdr_dbc(bits, FS, BAND, signal_bin),
+               "sndr_db": spectrum.sndr_db(bits, FS, BAND, signal_bin)}
+    figures.update(parameters)
+    figures["rppd_noise_sources"] = noise["rppd_noise_sources"]
+    for name, seconds in runner.cpu.items():
+        figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_model_s"] = model.cpu + (time.process_time() - started)
+    print_figures(figures)
+
+
+def bench_agreement(executable, level=0.5):
+    header, netlist, folder = environment()
+    runner = Runner(folder, header, netlist)
+    parameters, noise = nominal_parameters(runner)
+    model = Model(executable, os.path.join(folder, "model"), parameters)
+    started = time.process_time()
+    bits = model.bits(SWEEP_BITS, level=level)
+    model_density = 2.0 * float(np.mean(bits)) - 1.0
+    model_cpu = model.cpu + (time.process_time() - started)
+
+    import density
+    runner.run("modulator", "modulator.sp",
+               edits=[(".param xin      = 0", f".param xin      = {level}")])
+    try:
+        transistor = density.figures(os.path.join(folder, "modulator"))
+    except density.RunError as error:
+        raise BenchError(f"modulator: {error}") from None
+
+    figures = {"density_difference_pct": 100.0 * abs(model_density - transistor["density"]),
+               "model_density": model_density,
+               "transistor_density": transistor["density"],
+               "transistor_density_error_pct": transistor["density_error_pct"]}
+    figures.update(parameters)
+    for name, seconds in runner.cpu.items():
+        figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_model_s"] = model_cpu
+    print_figures(figures)
+
+
+def bench_ideal(executable, folder):
+    """Ideal blocks at -6 dBFS against the Python loop of the same coefficients."""
+    import loop_design
+
+    model = Model(executable, folder, {})
+    frequency = IDEAL_BIN * FS / IDEAL_BITS
+    bits = model.bits(IDEAL_BITS, amplitude=0.5, frequency=frequency)
+    inputs = 0.5 * np.sin(2.0 * math.pi * IDEAL_BIN / IDEAL_BITS * np.arange(IDEAL_BITS))
+    python_bits = loop_design.run_loop(inputs, loop_design.values()).bits
+    print_figures({"sqnr_db": spectrum.sndr_db(bits, FS, BAND, IDEAL_BIN),
+                   "loop_design_sqnr_db": spectrum.sndr_db(python_bits, FS, BAND, IDEAL_BIN),
+                   "cpu_model_s": model.cpu})
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "model_mismatch", "model_agreement", "ideal"))
+    parser.add_argument("--executable", default=EXECUTABLE)
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model", "ideal"))
+    options = parser.parse_args(argv[1:])
+    try:
+        if options.bench == "model":
+            bench_model(options.executable)
+        elif options.bench == "model_mismatch":
+            bench_mismatch(options.executable)
+        elif options.bench == "model_agreement":
+            bench_agreement(options.executable)
+        else:
+            bench_ideal(options.executable, options.folder)
+    except (BenchError, spectrum.SpectrumError, OSError) as error:
+        print(f"model_run.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
