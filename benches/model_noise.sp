@@ -45,7 +45,8 @@ setplot noise1
 wrdata input_noise.txt inoise_spectrum
 * the per-device vectors show which devices make noise
 display
-echo "noise_points = $&length(frequency)"
+let points = length(frequency)
+echo "noise_points = $&points"
 .endc
 
 .end

@@ -50,9 +50,9 @@ TONE_HZ       = 600e3
 JITTER_S      = 1e-12
 
 # dead zone: ramp and its step limit
-RAMP_SPAN     = 2e-3        # full scale, from -RAMP_SPAN/2 to +RAMP_SPAN/2
+RAMP_SPAN     = 1e-2        # full scale, from -RAMP_SPAN/2 to +RAMP_SPAN/2
 RAMP_BITS     = 1 << 18
-RAMP_BLOCK    = 4096        # bits a density point
+RAMP_BLOCK    = 16384       # bits a density point, 2/16384 = 0.012 %FS apart
 
 # idle tones
 IDLE_LEVELS   = (0.0, 1e-4, 1e-3, 5e-3)
