@@ -6,7 +6,7 @@ MODEL_DIR     := build/model
 MODEL_SOURCES := model/kpath_modulator_tb.sv model/kpath_modulator.sv rtl/kpath_sequencer.sv
 MODEL_EXE     := $(MODEL_DIR)/verilator/Vkpath_modulator_tb
 
-.PHONY: model model-ideal model-test
+.PHONY: model model-ideal
 
 all: model
 
