@@ -332,7 +332,7 @@ class Model:
         unknown = sorted(set(parameters) - set(MODEL_NAMES))
         if unknown:
             raise BenchError(f"unknown model parameters {', '.join(unknown)}")
-        self.executable = executable
+        self.executable = os.path.abspath(executable)
         self.folder = folder
         self.parameters = dict(parameters)
         self.cpu = 0.0
