@@ -120,7 +120,7 @@ class Runner:
     """Runs decks one after another in folders of one run, keeping CPU times."""
 
     def __init__(self, folder, header, netlist):
-        self.folder = folder
+        self.folder = os.path.abspath(folder)
         self.header = header
         self.netlist = netlist
         self.flat = extracted(netlist)
@@ -333,11 +333,11 @@ class Model:
         if unknown:
             raise BenchError(f"unknown model parameters {', '.join(unknown)}")
         self.executable = os.path.abspath(executable)
-        self.folder = folder
+        self.folder = os.path.abspath(folder)
         self.parameters = dict(parameters)
         self.cpu = 0.0
         self.runs = 0
-        os.makedirs(folder, exist_ok=True)
+        os.makedirs(self.folder, exist_ok=True)
 
     def bits(self, count, amplitude=0.0, frequency=0.0, level=0.0, slope=0.0, seed=None):
         parameters = dict(self.parameters)
