@@ -13,7 +13,7 @@ all: model
 model: $(MODEL_EXE)
 
 # Verilator runs the model about 300 times faster than Icarus. Its C++ is
-# built with plain -O2, because -march=native is miscompiled on some hosts.
+# built with plain -O2 and no -march=native, so the executable suits any host.
 $(MODEL_EXE): $(MODEL_SOURCES) mk/model.mk
 	rm -rf $(MODEL_DIR)/verilator
 	mkdir -p $(MODEL_DIR)
