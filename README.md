@@ -116,6 +116,9 @@ sample 1), startup_time 0.040 µs and power 3.63 mW at tt.
 | `make demo` | runs the modulator at tt with a DC input of +0.25 of full scale and writes build/demo/modulator_tt.png |
 | `make check` | runs pytest, the kit's KLayout LVS on the array and `signoff run` on every configuration in signoff/ |
 | `make crossings`, `make mismatch` | block benches at the corner crossings and mismatch samples (doc/corners.rst), outside CI |
+| `make model-ideal` | the real-number model with ideal blocks at −6 dBFS, 2^14 bits, and its SQNR |
+| `make sequencer-bench`, `make sequencer-flow` | the sequencer's self-checking bench and its OpenROAD flow |
+| `make density-sweep` | density against DC input on transistors at tt, nine runs, and doc/density_sweep.png, outside CI |
 
 `.ci/run` installs what the checks use and runs `make check` on a clean clone,
 then prints signoff/pending and the CPU time of the run.
@@ -123,9 +126,12 @@ then prints signoff/pending and the CPU time of the run.
 ## 3 Tools
 
 The project needs ngspice 45 with d_cosim and `ngspice vlnggen`, Verilator,
-Icarus Verilog, KLayout's Python module ($PYTHON_EXE), Python 3 (make installs
-numpy, pytest and matplotlib from requirements.txt into build/venv), the IHP
-SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command. `signoff run` is the project's
+Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts
+(`$FLOW_HOME`, default /opt/orfs/flow), KLayout's Python module
+($PYTHON_EXE), Python 3 (make installs numpy, scipy, pytest, matplotlib and
+pydsm from requirements.txt into build/venv; pydsm builds against cblas.h
+from Debian's libopenblas-dev, which .ci/run installs), the IHP SG13G2 PDK
+under `$PDK_ROOT`, and the `signoff` command. `signoff run` is the project's
 sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -136,10 +142,12 @@ that everything that failed is listed in signoff/pending.
 | cells/ | one SPICE subcircuit file per block |
 | benches/ | ngspice testbenches, one per bench of signoff/kpath.toml |
 | rtl/ | the phase sequencer in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the modulator and its driver |
+| flow/ | the sequencer's OpenROAD flow, constraints and report |
 | mk/ | make rules of the sequencer, layout, crossings, mismatch and plots |
 | layout/ | the klayout.db script that draws kpath_array |
 | corners/ | configurations of the crossings and mismatch runs, outside CI |
-| scripts/ | density, start-up and power of a modulator run, loop filter values, plots |
+| scripts/ | density, SNDR, SFDR and dynamic range, the model's benches, loop filter values, finger merging of the extraction, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, the sequencer's Icarus test, planted faults |
-| doc/ | loop filter values, corners and mismatch, design review, design failures |
+| tests/ | pytest tests, the sequencer's Icarus reset test and self-checking bench, planted faults |
+| doc/ | datasheet, loop filter values, corners and mismatch, design review, design failures |
