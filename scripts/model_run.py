@@ -479,8 +479,15 @@ def bench_model(executable):
     values = sweep(model)
     peak = max(values)
     figures = {"peak_sndr_db": peak,
-               "peak_level_dbfs": SWEEP_DBFS[int(np.argmax(values))],
-               "dynamic_range_db": spectrum.dynamic_range_db(SWEEP_DBFS, values)}
+               "peak_level_dbfs": SWEEP_DBFS[int(np.argmax(values))]}
+
+    # A sweep whose low end does not follow the input (idle tones, a noise
+    # floor) gives no dynamic range. The stretch row then reads not measured,
+    # and the reason goes to the log, while the other figures still count.
+    try:
+        figures["dynamic_range_db"] = spectrum.dynamic_range_db(SWEEP_DBFS, values)
+    except spectrum.SpectrumError as error:
+        print(f"dynamic range not measured: {error}", file=sys.stderr)
     for level, value in zip(SWEEP_DBFS, values):
         figures[f"sndr_{abs(level):g}dbfs_db"] = value
 
