@@ -160,6 +160,11 @@ class Runner:
 # Parameters
 # ------------------------------------------------------------------------------
 
+def nominal_header(header):
+    """The header with the kit's mismatch sections swapped for the plain ones."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", header, flags=re.MULTILINE)
+
+
 def integrator_parameters(runner):
     """Gains, DC gains, bandwidths and the Rz step of both integrators."""
     first = runner.run("integrator1", "model_integrator1.sp",
@@ -512,7 +517,14 @@ def bench_model(executable):
 def bench_mismatch(executable):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    parameters = integrator_parameters(runner)
+
+    # Only the array and the phase generator take the sample's mismatch. An
+    # OTA's offset moves the open-loop AC bench off its operating point (the
+    # second loop read a DC gain of -26.8 dB in a sample), and the row asks
+    # for path offsets and window widths alone.
+    nominal = Runner(folder, nominal_header(header), netlist)
+    parameters = integrator_parameters(nominal)
+    runner.cpu.update(nominal.cpu)
     offsets = offset_parameters(runner)
     parameters.update(offsets)
     parameters.update(comparator_parameters(runner, offset=offsets["offset0"]))

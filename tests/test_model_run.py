@@ -166,3 +166,16 @@ def test_idle_tone():
     assert quiet < 15.0
     # peak bin (0.02^2 / 2) / 1.5 over the median of white noise, 0.69 of its mean
     assert 20.0 < loud < 23.5
+
+
+def test_nominal_header_drops_only_the_mismatch_sections():
+    header = (".lib /pdk/cornerMOSlv.lib mos_ss_mismatch\n"
+              ".lib /pdk/cornerRES.lib res_wcs_mismatch\n"
+              ".lib /pdk/cornerDIO.lib dio_ss\n"
+              ".option seed=3\n")
+    nominal = model_run.nominal_header(header)
+    assert ".lib /pdk/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".lib /pdk/cornerRES.lib res_wcs\n" in nominal
+    assert ".lib /pdk/cornerDIO.lib dio_ss\n" in nominal
+    assert "mismatch" not in nominal
+    assert model_run.nominal_header(nominal) == nominal
