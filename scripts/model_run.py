@@ -522,7 +522,12 @@ def bench_mismatch(executable):
     # OTA's offset moves the open-loop AC bench off its operating point (the
     # second loop read a DC gain of -26.8 dB in a sample), and the row asks
     # for path offsets and window widths alone.
-    nominal = Runner(folder, nominal_header(header), netlist)
+    with open(header) as handle:
+        text = handle.read()
+    plain = os.path.join(os.path.dirname(os.path.abspath(header)), "header_nominal.spice")
+    with open(plain, "w") as handle:
+        handle.write(nominal_header(text))
+    nominal = Runner(folder, plain, netlist)
     parameters = integrator_parameters(nominal)
     runner.cpu.update(nominal.cpu)
     offsets = offset_parameters(runner)
