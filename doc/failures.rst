@@ -192,3 +192,19 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - The modulator bench took 25.4 CPU-minutes at ss_cold on the extracted array, against 8.6 to 11.7 on the schematic.
      - Magic writes every finger as its own transistor, 1,600 PSP devices against 552 parallel groups. Merging them into one device with ng fingers was 5 % fast on the decision delay, because PSP then takes a gate-edge junction length of W/ng and lost 12 % of a drain's junction capacitance.
      - scripts/merge_fingers.py merges identical fingers into m copies with the mean junction area and perimeter on each net, which PSP's linear junction model sums exactly (decision delay 1.33215 ns against 1.33259 ns, 1.9 against 5 to 6 CPU-minutes; modulator 16.4 CPU-minutes at ss_cold).
+   * - Build
+     - On a clean clone, `signoff extract signoff/array.toml` refused to run, because the configuration names the merged netlist as the array's extraction, which that very step makes.
+     - The extraction was taken through the sign-off configuration.
+     - layout/extract.toml, a configuration with the array alone, serves the extraction.
+   * - Model benches
+     - model_mismatch lost the second integrator's loop figures under mismatch (DC gain −26.8 dB at tt, sample 1).
+     - The sample's OTA offset moved the open-loop AC bench off its operating point.
+     - The integrator decks of model_mismatch take the kit's plain sections instead of the mismatch ones. Only the array and the phase generator, whose offsets and window widths the row asks for, take the sample.
+   * - Model benches
+     - The model bench gave no figure at all at ss_cold, because its sweep's low end rose with a slope of 1.19 and the dynamic-range fit refused it.
+     - A noise floor at ss_cold (−21 dB of SNDR at −80 dBFS) bends the low end of the sweep.
+     - The bench prints its other figures and leaves the dynamic range out with the reason in its log, so the stretch row reads not measured.
+   * - kpath_modulator
+     - The model reaches 52.0 dB of peak SNDR at ss_cold against 66.7 dB at tt and 67.7 dB at ff_hot, with a flat in-band floor near −85 dBFS per bin at −6 dBFS.
+     - At ss_cold the extracted comparator decides a 1 mV input 1.34 ns after its clock (τ 136 ps) and the TG gate follows 0.36 ns later, after its window has opened at 1.5625 ns, so many feedback pulses are cut short. The input-referred noise (7.3e-15 V²/Hz) alone allows about 68 dB at −6 dBFS.
+     - Not fixed. The comparator's wiring (see the resizings above) is the next step, and the rows stay listed.

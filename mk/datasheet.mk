@@ -32,3 +32,26 @@ $(DENSITY_DIR)/xin_%.txt:
 	$(PYTHON) scripts/density.py "$${folder:-missing}" >> $@.part 2>&1; \
 	echo "density_status = $$?" >> $@.part; \
 	mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Model curves
+# ------------------------------------------------------------------------------
+
+# The model bench at tt and at ss_cold, the worst corner, then its SNDR sweep
+# (tt) and its spectrum at -6 dBFS (ss_cold), outside CI.
+CURVES_DIR := build/curves
+
+.PHONY: model-plots
+
+model-plots: all
+	for corner in tt ss_cold; do \
+	  $(SIGNOFF) sim signoff/kpath.toml model --corner $$corner -j 1 \
+	      --out $(CURVES_DIR)/run_$$corner > $(CURVES_DIR)_$$corner.log 2>&1 || exit 1; \
+	  $(PYTHON) scripts/model_curves.py $(CURVES_DIR)/run_$$corner/spec/model/$$corner/command.log \
+	      $(CURVES_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_sndr_sweep.py $(CURVES_DIR)/tt/sweep.txt --out doc/model_sndr_sweep.png \
+	    --title "model, tt"
+	$(PYTHON) scripts/plot_spectrum.py $(CURVES_DIR)/ss_cold/bits_m6dbfs.txt --fs 320e6 --band 2.5e6 \
+	    --signal-bin $$(cat $(CURVES_DIR)/ss_cold/signal_bin.txt) --out doc/model_spectrum.png \
+	    --title "model, ss_cold (worst corner), -6 dBFS"
