@@ -128,7 +128,10 @@ the specification or the customer's purpose is lost, minor otherwise.
        trtol to 1 for the whole circuit and the run began with a 100 ns ramp.
      - serious
      - ``set xtrtol=7`` and KLU in the modulator deck, a 10 ns supply edge,
-       400 ns runs and a 100 ps step limit. Device evaluation is 92 % of
+       400 ns runs and a 100 ps step limit. The extracted array's 1,600
+       fingers merged into 552 devices of m copies (scripts/merge_fingers.py,
+       exact to 0.03 % on the decision delay), which took the bench from
+       25.4 to 16.4 CPU-minutes at ss_cold. Device evaluation is 92 % of
        what is left.
      - Modulator CPU time at ss_cold and the clean-clone CI time in the
        README. Both still miss their budgets (signoff/pending).
