@@ -243,6 +243,12 @@ def read_run(folder):
     return info, table, time, bits, decided, strobes
 
 
+def density_error_pct(density, xin):
+    """|d - x| in percent of full scale, rounded to 1e-9 so that an exact
+    match prints 0 and not a rounding residue such as 1.3e-16."""
+    return round(abs(density - xin) * 100.0, 9)
+
+
 def figures(folder):
     info, table, time, bits, decided, strobes = read_run(folder)
     common_modes = [0.5 * (column(table, "out1p") + column(table, "out1n")),
@@ -279,7 +285,7 @@ def figures(folder):
         "ones": ones,
         "window_bits": window,
         "window_start_us": decided[start] * 1e6,
-        "density_error_pct": abs(value - info["xin"]) * 100.0,
+        "density_error_pct": density_error_pct(value, info["xin"]),
         "enable_us": enable * 1e6,
         "loop_start_us": strobes[0] * 1e6,
         "startup_us": startup * 1e6,

@@ -296,3 +296,10 @@ def test_garbled_info_fails(tmp_path):
     with open(os.path.join(tmp_path, "modulator_info.txt"), "a") as handle:
         handle.write("xin 0.5\n")
     assert density.main(["density.py", str(tmp_path)]) == 1
+
+
+def test_density_error_of_an_exact_match_is_zero():
+    assert density.density_error_pct(0.1 + 0.2, 0.3) == 0.0
+    assert density.density_error_pct(0.49, 0.5) == pytest.approx(1.0)
+    assert density.density_error_pct(0.5, 0.49) == pytest.approx(1.0)
+    assert density.density_error_pct(-0.5, 0.5) == pytest.approx(100.0)
