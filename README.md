@@ -34,11 +34,12 @@ generator and the bias are schematics with estimated wire loads.
 ### 1.1 Rows
 
 The figures of every row come from `signoff run` in the clean-clone CI run
-named in section 1.5, worst corner and sample first. Rows that are not met
+named in section 1.6, worst corner and sample first. Rows that are not met
 are listed in signoff/pending with their figures and reasons.
 
 `signoff run` leaves the table of every row with its figure at each corner in
-build/signoff/kpath/spec/table.md and build/signoff/array/spec/table.md.
+build/signoff/kpath/spec/table.md and build/signoff/array/spec/table.md, and
+doc/datasheet.rst gives them by corner.
 
 ### 1.2 Loop
 
@@ -90,23 +91,51 @@ schematic at tt, 400 ns, the same circuit gave −0.50289, +0.00014 and
 0.072 % of full scale. At ±0.5 the first 40 bits after the enable are the
 same, and the two runs then drift apart by a few bits in the bursts of the
 first coefficients, so the densities differ by 0.42 % and 0.93 % of full
-scale, inside the 1.5 % row both ways. The modulator bench took 8.6 to 11.7
-CPU-minutes at ss_cold on the schematic and 25.4 CPU-minutes with the first
-drawn array extracted, against the 7 of the architecture (listed in
+scale, inside the 1.5 % row both ways.
+
+Magic writes every finger of the drawn array as its own transistor (1,600
+PSP devices). scripts/merge_fingers.py merges identical parallel fingers
+into 552 instances of m copies, which both configurations simulate as the
+array's extraction. The decision delay at ss_cold reads 1.33215 ns against
+1.33259 ns on Magic's netlist, and array_decision takes 1.9 CPU-minutes
+instead of 5 to 6. The modulator bench takes 16.4 CPU-minutes at ss_cold
+(`signoff sim signoff/kpath.toml modulator --corner ss_cold --at xin=0.0
+--samples 0`, commit 714e4c3), against 25.4 on Magic's netlist and the 7 of
+the architecture (listed in signoff/pending).
+
+### 1.5 Model and sequencer
+
+The real-number model (model/kpath_modulator.sv, run by Verilator) takes
+its block parameters from benches at its own corner. The figures below come
+from `signoff sim signoff/kpath.toml model --corner CORNER` and
+doc/datasheet.rst gives the rest. The model misses 60 dB at ss_cold, where
+late comparator decisions cut feedback pulses short (listed in
 signoff/pending).
 
-### 1.5 Clean-clone CI
+| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range |
+|---|---|---|---|
+| tt | 66.7 dB | 64.4 dB | 73.1 dB |
+| ss_cold | 52.0 dB | 46.6 dB | not read |
+| ff_hot | 67.7 dB | 66.2 dB | 73.1 dB |
 
-The clean-clone CI run of commit 6ab3e7e (`bash .ci/run` with an empty HOME)
-took 69 minutes on eight cores and 489 CPU-minutes, against the 30-minute aim
-(listed in signoff/pending). array.toml ended SIGNOFF OPEN, with DRC, LVS and
-the layout fault passed and comparator_delay_extracted open. kpath.toml ended
-SIGNOFF FAIL on one line only: the pending row of window_width_mismatch had
-nothing failing under it, because that row's samples run at tt in CI. The
-row was moved to the project's own list, and every other failure was
-pending. In that run every modulator row was met on the extracted array:
-density_typical 0.072 % of full scale, density_zero_mismatch 1.06 % (ss_cold
-sample 1), startup_time 0.040 µs and power 3.63 mW at tt.
+With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
+−6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
+failure, and its OpenROAD flow routes with no violation at 1.5625 ns, with
+0.062 ns of setup slack and 0.172 ns of hold slack at the slow and fast
+corners and a 5 % derate, its outputs timed against the retiming window
+that retime_window measures.
+
+### 1.6 Clean-clone CI
+
+The clean-clone CI run of commit 63d37ff (`bash .ci/run` with an empty
+HOME) ended signoff/array.toml with SIGNOFF OPEN: DRC, LVS, the extraction
+check and the layout fault passed, and comparator_delay_extracted is open
+(1.332 ns at ss_cold). Its twelve modulator runs took 18 to 24 CPU-minutes
+each (1,087 to 1,474 s) with eight running at once, so the run misses the
+30-minute aim by far (listed in signoff/pending). Every modulator row was met
+on the extracted array: density_typical 0.130 % of full scale,
+density_zero_mismatch 1.013 % (ss_cold, sample 1), startup_time 0.040 µs
+and power 3.62 mW at tt. doc/datasheet.rst gives the other figures.
 
 ## 2 Commands
 
