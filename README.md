@@ -107,16 +107,17 @@ the architecture (listed in signoff/pending).
 
 The real-number model (model/kpath_modulator.sv, run by Verilator) takes
 its block parameters from benches at its own corner. The figures below come
-from `signoff sim signoff/kpath.toml model --corner CORNER` and
+from the model and model_mismatch benches of the CI run of section 1.6
+(`signoff sim signoff/kpath.toml model --corner CORNER` repeats one), and
 doc/datasheet.rst gives the rest. The model misses 60 dB at ss_cold, where
 late comparator decisions cut feedback pulses short (listed in
 signoff/pending).
 
-| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range |
-|---|---|---|---|
-| tt | 66.7 dB | 64.4 dB | 73.1 dB |
-| ss_cold | 52.0 dB | 46.6 dB | not read |
-| ff_hot | 67.7 dB | 66.2 dB | 73.1 dB |
+| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, worst of 3 |
+|---|---|---|---|---|
+| tt | 66.7 dB | 64.4 dB | 73.1 dB | 69.4 dBc |
+| ss_cold | 52.0 dB | 46.6 dB | not read | 57.9 dBc |
+| ff_hot | 67.7 dB | 66.2 dB | 73.1 dB | 76.9 dBc |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
