@@ -78,7 +78,6 @@ The figures are the worst of each corner from the clean-clone CI run of
 commit 63d37ff (`bash .ci/run`), as far as that run had reached them when
 this datasheet was written. Rows with the source "CI 6ab3e7e" had not run yet and
 give the state of the earlier clean-clone run, whose blocks were the same.
-model_agreement was still running.
 `python3 scripts/datasheet_table.py --config signoff/kpath.toml --config
 signoff/array.toml --values build/signoff/kpath/spec/values.csv --values
 build/signoff/array/spec/values.csv` prints this table from a finished run.
@@ -101,8 +100,8 @@ decision_errors              0            0         0          0         extract
 model_peak_sndr              ≥ 60 dB      66.7      **52.0**   67.7      model
 model_peak_sndr_stretch      ≥ 66 dB      66.7      52.0       67.7      model
 model_dynamic_range          ≥ 70 dB      73.1      not read   73.1      model
-model_sfdr                   ≥ 68 dBc     69.39     **57.94**    76.92     model
-model_agreement              ≤ 1 %FS      running   running    running   model
+model_sfdr                   ≥ 68 dBc     69.39     **57.94**  76.92     model
+model_agreement              ≤ 1 %FS      0.025     0.744      0.020     model
 model_dead_zone              ≤ 0.05 %FS   0.0088    **0.144**  0.011     model
 model_idle_tone              ≤ 15 dB      **31.3**  10.1       **24.7**  model
 sequencer_failures           0            0         —          —         logic
