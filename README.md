@@ -129,7 +129,10 @@ that retime_window measures.
 ### 1.6 Clean-clone CI
 
 The clean-clone CI run of commit 63d37ff (`bash .ci/run` with an empty
-HOME) ended signoff/array.toml with SIGNOFF OPEN: DRC, LVS, the extraction
+HOME) took 91.7 minutes and 586 CPU-minutes. kpath.toml ended SIGNOFF FAIL on
+its faults alone: the Rz fault is aimed at model_peak_sndr, which already
+fails at ss_cold, so it is now listed in signoff/pending (every spec failure
+was listed, spec OPEN). signoff/array.toml ended SIGNOFF OPEN: DRC, LVS, the extraction
 check and the layout fault passed, and comparator_delay_extracted is open
 (1.332 ns at ss_cold). Its twelve modulator runs took 18 to 24 CPU-minutes
 each (1,087 to 1,474 s) with eight running at once, so the run misses the
