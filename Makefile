@@ -22,10 +22,18 @@ include mk/*.mk
 # ------------------------------------------------------------------------------
 # Python environment
 # ------------------------------------------------------------------------------
-# pydsm builds from source against cblas.h (Debian's libopenblas-dev).
+# pydsm builds from source against cblas.h (Debian's libopenblas-dev), which
+# make installs where it is missing; without root or sudo it stops and says so.
+HAS_CBLAS = test -f /usr/include/x86_64-linux-gnu/cblas.h -o -f /usr/include/cblas.h
+SUDO  := $(if $(filter 0,$(shell id -u)),,sudo -n)
+
 $(VENV)/ready: requirements.txt
-	test -f /usr/include/x86_64-linux-gnu/cblas.h -o -f /usr/include/cblas.h \
-	    || { echo "pydsm needs cblas.h: apt-get install libopenblas-dev"; exit 1; }
+	@$(HAS_CBLAS) || { \
+	  echo "pydsm needs cblas.h: installing libopenblas-dev"; \
+	  $(SUDO) apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive $(SUDO) apt-get install -y -qq libopenblas-dev \
+	  || { echo "could not install libopenblas-dev; install it and run make again"; exit 1; }; }
+	@$(HAS_CBLAS) || { echo "cblas.h still missing"; exit 1; }
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
