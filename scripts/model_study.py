@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_study.py : model runs with changed parameters
+# ==============================================================================
+"""Runs the model on the parameters that a model bench printed, with some of
+them replaced, and prints the SNDR at three levels and the idle tones.
+
+    python3 scripts/model_study.py build/.../model/ss_cold/command.log delay_1mv=1e-9
+    python3 scripts/model_study.py LOG --ideal noise_psd=1.44e-15
+"""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import model_run  # noqa: E402
+import spectrum   # noqa: E402
+
+LEVELS_DBFS = (-2.0, -6.0, -60.0)
+
+
+def read_parameters(path):
+    """Every model parameter printed as 'name = number' in a bench log."""
+    if not os.path.isfile(path):
+        raise model_run.BenchError(f"{path} is missing")
+    with open(path) as handle:
+        text = handle.read()
+    parameters = {}
+    for name in model_run.MODEL_NAMES:
+        found = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if found:
+            parameters[name] = float(found.group(1))
+    if "g1_forward" not in parameters or "delay_1mv" not in parameters:
+        raise model_run.BenchError(f"{path} holds no model parameters")
+    return parameters
+
+
+def changes(items):
+    result = {}
+    for item in items:
+        name, _, value = item.partition("=")
+        if name not in model_run.MODEL_NAMES or not value:
+            raise model_run.BenchError(f"not a model parameter setting: {item}")
+        result[name] = float(value)
+    return result
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("log")
+    parser.add_argument("settings", nargs="*", help="name=value")
+    parser.add_argument("--ideal", action="store_true", help="ideal blocks before the settings")
+    parser.add_argument("--executable", default=model_run.EXECUTABLE)
+    arguments = parser.parse_args(argv)
+
+    try:
+        parameters = read_parameters(arguments.log)
+        if arguments.ideal:
+            parameters = {"seed": parameters.get("seed", 1)}
+        parameters.update(changes(arguments.settings))
+        with tempfile.TemporaryDirectory() as folder:
+            model = model_run.Model(arguments.executable, folder, parameters)
+            for level in LEVELS_DBFS:
+                bits, signal_bin = model_run.sine(model, level)
+                value = spectrum.sndr_db(bits, model_run.FS, model_run.BAND, signal_bin)
+                print(f"sndr_{abs(level):g}dbfs_db = {value:.2f}")
+            for level in model_run.IDLE_LEVELS:
+                tone = model_run.idle_tone_db(model.bits(model_run.IDLE_BITS, level=level))
+                print(f"idle_tone_{level:g}_db = {tone:.2f}")
+    except (model_run.BenchError, spectrum.SpectrumError) as error:
+        print(f"model_study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
