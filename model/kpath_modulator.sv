@@ -238,14 +238,19 @@ module kpath_modulator (
     // Loop
     // -------------------------------------------------------------------------
 
-    initial begin
+    // integrators held in reset
+    task automatic clear_loop(input real now);
         state1 = 0.0;
         output1 = 0.0;
         state2 = 0.0;
         step_z = 0.0;
         output2 = 0.0;
         held = 0.0;
-        time_done = 0.0;
+        time_done = now;
+    endtask
+
+    initial begin
+        clear_loop(0.0);
         sample_due = 8'd0;
         ck_last = 8'd0;
         w_last = 8'd0;
@@ -272,14 +277,7 @@ module kpath_modulator (
         if (en) begin
             integrate(now);
         end else begin
-            // integrators held in reset
-            state1 = 0.0;
-            output1 = 0.0;
-            state2 = 0.0;
-            step_z = 0.0;
-            output2 = 0.0;
-            held = 0.0;
-            time_done = now;
+            clear_loop(now);
         end
 
         // comparators
