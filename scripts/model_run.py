@@ -44,7 +44,9 @@ CZ_OVER_C2 = 15.01 / 491.05
 
 # sweep of the model bench
 SWEEP_DBFS    = (-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -12.0, -9.0, -6.0, -4.0, -3.0, -2.0)
-SWEEP_BITS    = 1 << 16
+# 2^18 bits hold the SNDR of one level within 0.1 dB over seeds 1 to 3 at tt,
+# where 2^16 bits spread it over 1 dB at -6 dBFS.
+SWEEP_BITS    = 1 << 18
 SETTLE_BITS   = 1024
 TONE_HZ       = 600e3
 JITTER_S      = 1e-12
