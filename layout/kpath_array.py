@@ -319,9 +319,8 @@ def draw_device(canvas, kind, x, spec, top_metal):
 # end level with its farther track for the same reason.
 CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn"), ("y", "qb")]
 LOCAL_TRACKS = [
-    "tail", "vss", "inp", "shield0", "inn", "shield1", "drainp", "shield2", "drainn", "shield3",
-    "xn", "shield4", "xp", "shield5", "outp", "outn", "shield6",
-    "clk", "qs", "y", "shield8", "qb", "qbs", "vdd",
+    "tail", "vss", "inp", "drainp", "xn", "shield0", "xp", "drainn", "inn", "shield1",
+    "outp", "outn", "clk", "y", "qb", "qs", "qbs", "vdd",
 ]
 STEERING_TRACKS = [
     "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
@@ -334,7 +333,7 @@ PAIRS = CRITICAL + [
 NARROW = ["inp", "inn"]
 PORTS  = ["clk", "w", "wb", "y"]
 WIDE_GAP = 0.42      # either side of a pair net
-OUTPUT_GAP = 1.00    # either side of outp and outn, which need no shield
+OUTPUT_GAP = 0.42    # either side of outp and outn, which need no shield
 
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
@@ -359,7 +358,7 @@ def track_positions(bottom, names):
     for net, following in zip(names, names[1:] + [None]):
         wide = net in GLOBAL and net not in NARROW
         width = SPINE if wide else STRAP
-        if net in GLOBAL:
+        if net in GLOBAL and (net not in NARROW or following in GLOBAL):
             gap = SPINE_GAP
         elif {"outp", "outn"} & {net, following}:
             gap = OUTPUT_GAP
