@@ -128,8 +128,8 @@ COMPARATOR_PMOS = [
     mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
     mos(1, 0.13, 1, "qs", "outn", "vdd"),
     mos(1, 0.13, 1, "y", "qb", "qs"),
-    mos(1, 0.13, 1, "qb", "y", "qbs"),
     mos(1, 0.13, 1, "qbs", "outp", "vdd"),
+    mos(1, 0.13, 1, "qb", "y", "qbs"),
 ]
 
 STEERING_PMOS = [
@@ -224,7 +224,7 @@ def footprint(kind, spec):
     return left + sum(boxes(device, "m1")[-1]) / 2 + GATE_SIDE + DEVICE_GAP
 
 
-def draw_row(cell, trans, kind, row, x, top_metal, tallest):
+def draw_row(cell, trans, kind, row, x, top_metal, tallest, metal2_nets=()):
     """Draws a row of devices from x, their gate sides aligned on the channel
     side to keep the risers short. Returns the riser starts and the end."""
     starts, flipped = [], False
@@ -233,7 +233,7 @@ def draw_row(cell, trans, kind, row, x, top_metal, tallest):
             continue
         x += 2 * DEVICE_GAP if flipped and "mirror" not in spec else 0
         lift = db.DTrans(0, tallest - spec[0])
-        risers, x, flipped = draw_device(Canvas(cell, trans * lift), kind, x, spec, top_metal)
+        risers, x, flipped = draw_device(Canvas(cell, trans * lift), kind, x, spec, top_metal, metal2_nets)
         starts += risers
     return starts, x
 
@@ -242,7 +242,7 @@ def centre_offset(kind, row):
     return sum(footprint(kind, spec) for spec in row[:row.index(CENTRE)])
 
 
-def draw_device(canvas, kind, x, spec, top_metal):
+def draw_device(canvas, kind, x, spec, top_metal, metal2_nets=()):
     """Places one PCell at x and straps its columns and gates.
 
     Local y runs from the diffusion edge away from the channel, so the gate
@@ -281,7 +281,8 @@ def draw_device(canvas, kind, x, spec, top_metal):
         else:
             end = CUT / 2 + 0.05
             canvas.rect("m2", xs[0] - end, y - STRAP / 2, xs[-1] + end, y + STRAP / 2)
-        via_stack(canvas, xs[0], y, 2, top_metal, strapped=True)
+        if net not in metal2_nets:
+            via_stack(canvas, xs[0], y, 2, top_metal, strapped=True)
         risers.append((net, *canvas.point(xs[0], y)))
 
     # Gate straps, the first net on the channel side, a second on the far side
@@ -320,8 +321,10 @@ def draw_device(canvas, kind, x, spec, top_metal):
 CRITICAL = [("outp", "outn"), ("xn", "xp"), ("drainp", "drainn"), ("inp", "inn"), ("y", "qb")]
 LOCAL_TRACKS = [
     "tail", "vss", "inp", "drainp", "xn", "shield0", "xp", "drainn", "inn", "shield1",
-    "outp", "outn", "clk", "y", "qb", "qs", "qbs", "vdd",
+    "outp", "outn", "clk", "y", "qb", "vdd",
 ]
+# The series nodes of the SR latch join neighbouring diffusions on Metal2
+DEVICE_STRAPS = ["qs", "qbs"]
 STEERING_TRACKS = [
     "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
     "up0", "dn0", "upb", "dnb", "norp", "norn",
@@ -338,6 +341,8 @@ OUTPUT_GAP = 0.42    # either side of outp and outn, which need no shield
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
 ROW_GAP  = 1.20      # channel to the nearest diffusion
+NMOS_GAP = 0.60      # NMOS stacks end on Metal3, below the tracks
+ISLAND_GAP = 1.05    # channel to the comparator PMOS, clear of their Metal4 pads
 NTAP_GAP = 1.50      # PMOS diffusion edge to the well tap row
 ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
 
@@ -404,6 +409,7 @@ def riser(canvas, metal, net, x, y, tracks, end=None):
     up = track_y > y
     if end is None:
         end = (max(level) if up else min(level)) + (CUT / 2 + 0.06) * (1 if up else -1)
+        end = max(end, y + TALL) if up else min(end, y - TALL)
     canvas.rect(metal, x - PAD / 2, y, x + PAD / 2, end)
     via = "via3" if metal == "m3" else "via4"
     canvas.square(via, x, track_y, CUT)
@@ -435,9 +441,9 @@ def draw_unit(name, dummy_unit=False):
     tallest_n = max(spec[0] for spec in STEERING_NMOS)
     tallest_cp = max(spec[0] for spec in COMPARATOR_PMOS if spec != CENTRE)
     tallest_p = max(spec[0] for spec in STEERING_PMOS)
-    channel = NMOS_Y + tallest_n + ROW_GAP
+    channel = NMOS_Y + tallest_n + NMOS_GAP
     local, local_top = track_positions(channel, LOCAL_TRACKS)
-    island_y = local_top + ROW_GAP + tallest_cp
+    island_y = local_top + ISLAND_GAP + tallest_cp
     island_tap_y = island_y + NTAP_GAP
     steering = steering_positions(channel, island_tap_y + 0.9, local)
     spines, spine_top = track_positions(island_tap_y + 1.5, GLOBAL)
@@ -455,11 +461,21 @@ def draw_unit(name, dummy_unit=False):
             ("pmos", COMPARATOR_PMOS, db.DTrans(db.DTrans.M0, 0, island_y), "m5", tallest_cp)]
     for kind, row, trans, metal, tallest in rows:
         x = ROW_X + shift - offsets[kind]
-        starts, end = draw_row(cell, trans, kind, row, x, int(metal[1]), tallest)
+        metal2_nets = () if dummy_unit else DEVICE_STRAPS
+        starts, end = draw_row(cell, trans, kind, row, x, int(metal[1]), tallest, metal2_nets)
+        straps = {}
         for net, rx, ry in starts:
+            if net in metal2_nets:
+                straps.setdefault(net, []).append((rx, ry))
+                continue
             net = rail(net, kind)
             riser(canvas, metal, net, rx, ry, local)
             local_reach.setdefault(net, []).append(rx)
+        for points in straps.values():
+            xs = [px for px, _ in points]
+            sy = points[0][1]
+            assert all(abs(py - sy) < 1e-6 for _, py in points)
+            canvas.rect("m2", min(xs) - CUT / 2 - 0.05, sy - STRAP / 2, max(xs) + CUT / 2 + 0.05, sy + STRAP / 2)
         comparator_end = max(comparator_end, end)
 
     # Steering gates, drivers and switches, right of the port slots of w and wb
