@@ -44,9 +44,9 @@ xdummyp2 vdd    vdd    vdd    vdd    sg13_lv_pmos w=2.5u l=0.25u ng=1
 * well below it, so the losing output stays under about 10 % of vdd down to
 * 10 uV of input.
 xoutpn   outp   xn     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2  $ low threshold, holds the losing side low
-xoutpp   outp   xn     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1  $ low threshold, rises into 14 um of gates
+xoutpp   outp   xn     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ 2 um for the 24 fF of outp wiring
 xoutnn   outn   xp     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2  $ low threshold, holds the losing side low
-xoutnp   outn   xp     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1  $ low threshold, rises into 14 um of gates
+xoutnp   outn   xp     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ 2 um for the 24 fF of outn wiring
 
 * ------------------------------------------------------------------------------
 * SR latch

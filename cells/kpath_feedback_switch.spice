@@ -15,10 +15,10 @@
 * Gate sizes balance the opening and closing delays, so the window keeps its width.
 
 * decision complements
-xoutpbn  outpb  outp   vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives one NOR input
-xoutpbp  outpb  outp   vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives one NOR input
-xoutnbn  outnb  outn   vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives one NOR input
-xoutnbp  outnb  outn   vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives one NOR input
+xoutpbn  outpb  outp   vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1  $ NOR input and 21 fF of wiring
+xoutpbp  outpb  outp   vdd    vdd    sg13_lv_pmos w=4u   l=0.13u ng=1  $ NOR input and 21 fF of wiring
+xoutnbn  outnb  outn   vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1  $ NOR input and 21 fF of wiring
+xoutnbp  outnb  outn   vdd    vdd    sg13_lv_pmos w=4u   l=0.13u ng=1  $ NOR input and 21 fF of wiring
 
 * upb0 = nand(w, outp), up = not upb0
 xnandp1  upb0   w      nandp  vss    sg13_lv_nmos w=4u   l=0.13u ng=2  $ late input w next to the output

@@ -90,10 +90,10 @@ COMPARATOR_NMOS = [
 ]
 
 STEERING_NMOS = [
-    mos(1, 0.13, 1, "outpb", "outp", "vss"),
+    mos(2, 0.13, 1, "outpb", "outp", "vss"),
     mos(4, 0.13, 2, "nandp", "outp", "vss"),
     mos(4, 0.13, 2, "nandn", "outn", "vss"),
-    mos(1, 0.13, 1, "outnb", "outn", "vss"),
+    mos(2, 0.13, 1, "outnb", "outn", "vss"),
     mos(4, 0.13, 2, "upb0", "w", "nandp"),
     mos(4, 0.13, 2, "dnb0", "w", "nandn"),
     mos(4, 0.13, 2, "up0", "outpb", "vss"),
@@ -124,19 +124,19 @@ COMPARATOR_PMOS = [
     mirrored(dummy(2.5, 0.25, "vdd")),
     mirrored(mos(1, 0.13, 1, "xp", "clk", "vdd")),
     mirrored(mos(1, 0.13, 1, "drainn", "clk", "vdd")),
-    mos(1, 0.13, 1, "outp", "xn", "vdd"),
-    mirrored(mos(1, 0.13, 1, "outn", "xp", "vdd")),
+    mos(2, 0.13, 1, "outp", "xn", "vdd"),
+    mirrored(mos(2, 0.13, 1, "outn", "xp", "vdd")),
     mos(1, 0.13, 1, "qs", "outn", "vdd"),
     mos(1, 0.13, 1, "y", "qb", "qs"),
-    mos(1, 0.13, 1, "qbs", "outp", "vdd"),
-    mos(1, 0.13, 1, "qb", "y", "qbs"),
+    mirrored(mos(1, 0.13, 1, "qb", "y", "qbs")),
+    mirrored(mos(1, 0.13, 1, "qbs", "outp", "vdd")),
 ]
 
 STEERING_PMOS = [
-    mos(2, 0.13, 1, "outpb", "outp", "vdd"),
+    mos(4, 0.13, 1, "outpb", "outp", "vdd"),
     mos(5, 0.13, 2, "upb0", "outp", "vdd"),
     mos(5, 0.13, 2, "dnb0", "outn", "vdd"),
-    mos(2, 0.13, 1, "outnb", "outn", "vdd"),
+    mos(4, 0.13, 1, "outnb", "outn", "vdd"),
     mos(5, 0.13, 2, "upb0", "w", "vdd"),
     mos(5, 0.13, 2, "dnb0", "w", "vdd"),
     mos(12, 0.13, 2, "norp", "outpb", "vdd"),
@@ -341,7 +341,7 @@ OUTPUT_GAP = 0.42    # either side of outp and outn, which need no shield
 PTAP_Y   = 0.40      # substrate tap row, 0.6 um tall
 NMOS_Y   = 2.40
 ROW_GAP  = 1.20      # channel to the nearest diffusion
-NMOS_GAP = 0.60      # NMOS stacks end on Metal3, below the tracks
+NMOS_GAP = 0.75      # NMOS stacks end on Metal3, below the tracks
 ISLAND_GAP = 1.05    # channel to the comparator PMOS, clear of their Metal4 pads
 NTAP_GAP = 1.50      # PMOS diffusion edge to the well tap row
 ROW_X    = 5.00      # port, tap and link risers sit left of the comparator
