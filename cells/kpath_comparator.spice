@@ -41,8 +41,8 @@ xdummyp2 vdd    vdd    vdd    vdd    sg13_lv_pmos w=2.5u l=0.25u ng=1
 
 * Both xn and xp fall together before the latch separates them, and for a
 * small input they pass the metastable level near half the supply. The inverters switch
-* well below it, so the losing output stays under about 10 % of vdd down to
-* 10 uV of input.
+* below it, so the losing output stays under about 17 % of vdd on the extracted
+* array at 1 mV and 0.1 mV of input, well under the NAND and NOR thresholds.
 xoutpn   outp   xn     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2  $ low threshold, holds the losing side low
 xoutpp   outp   xn     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ 2 um for the 24 fF of outp wiring
 xoutnn   outn   xp     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2  $ low threshold, holds the losing side low

@@ -212,3 +212,23 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - An exact density printed an error of 1.3e-16 % of full scale (ss_cold, sample 2), a figure that looks as if its unit's prefix were missing.
      - The difference of two floating-point values that should be equal.
      - The error is rounded to 1e-9 % of full scale, and a test checks that an exact match prints 0.
+   * - kpath_array layout
+     - With six of the eight comparator shields removed, drainp carried 18.8 fF and drainn 16.6 fF on the extraction, which would have set a systematic offset. It was not simulated.
+     - inn ran beside drainp and outp beside drainn.
+     - Each input track placed beside the drain of its own device, with the tracks in mirror order about one shield between xn and xp.
+   * - kpath_array layout
+     - In that order every +1 mV decision went to outn at ss_cold (8 wrong decisions, 1.17 ns).
+     - inp kept the 0.30 µm spine gap next to drainp, and inn took the 0.42 µm pair gap next to drainn, so drainp carried 0.7 fF more (18.6 against 17.9 fF).
+     - An input track takes the pair gap next to a comparator net (17.8 against 18.0 fF, 1.24 ns, no wrong decision).
+   * - kpath_array layout
+     - Metal3 and Metal5 minimum area failed in 16 and 32 places once the NMOS tracks moved to 0.6 µm above the devices and the SR latch series nodes went onto Metal2.
+     - Risers shorter than a via pad, and via stacks left on the strapped series nodes.
+     - Every riser is at least 0.58 µm long, and a node strapped on Metal2 gets no via stack.
+   * - kpath_array layout
+     - make klayout-lvs reported that the netlists differ with the NMOS tracks 0.6 µm above the devices, and with larger outpb and outnb inverters (3 µm and 6 µm) at any track height tried, while Magic and netgen matched and every device was paired.
+     - KLayout paired y and qb of the symmetric SR latch only with a warning and put the unit's y pin on qb. Which way it goes follows the drawing, not the connectivity (most likely, not traced in the comparer).
+     - Tracks 0.75 µm above the devices and the outpb and outnb inverters at 2 µm and 4 µm, where KLayout pairs them right. A name for y inside the unit would settle it for good.
+   * - kpath_array
+     - The extracted array reaches the TG gate 1.50 ns after the clock at ss_cold against 1.40 ns, with the comparator at 1.11 ns (1.33 ns and 1.96 ns before the rework).
+     - Before the resizing, the TG gate followed outp by 0.60 ns at ss_cold: 342 ps for the outpb inverter (1 µm NMOS into 21 fF of wiring and a NOR input), 183 ps for the NOR and 75 ps for the upb driver.
+     - Comparator output PMOS at 2 µm and outpb, outnb inverters at 2 µm and 4 µm, with a lower comparator channel. Not yet met, and the rows stay listed.
