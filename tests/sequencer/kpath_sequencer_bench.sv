@@ -99,6 +99,16 @@ module kpath_sequencer_bench;
         check(out === 9'd0, $sformatf("%s: outputs are %b, expected 0", what, out));
     endtask
 
+    // reset asserted part-way into a clock period, released on the next edge
+    task automatic reset_pulse(input real offset, input string what);
+        #(offset);
+        rst_n = 1'b0;
+        #1;
+        expect_cleared(what);
+        @(posedge clk);
+        rst_n = 1'b1;
+    endtask
+
     // ========================================================================
     // Phase order
     // ========================================================================
@@ -369,12 +379,7 @@ module kpath_sequencer_bench;
         watch_order(1'b0);
 
         // reset in every state and at several points of the cycle
-        #(HALF_PERIOD / 5);
-        rst_n = 1'b0;
-        #1;
-        expect_cleared("reset after the first run");
-        @(posedge clk);
-        rst_n = 1'b1;
+        reset_pulse(HALF_PERIOD / 5, "reset after the first run");
         for (int state = 0; state < STATES; state++)
             reset_mid_run(state, HALF_PERIOD * (0.1 + 0.05 * state), HALF_PERIOD * 0.02 * state);
         expect_run(2 * STATES, "after the last reset while running");
@@ -400,12 +405,7 @@ module kpath_sequencer_bench;
         check(illegal_states == 240, $sformatf("%0d illegal states, expected 240", illegal_states));
 
         // decisions of the model on DC inputs of either sign
-        #(HALF_PERIOD / 3);
-        rst_n = 1'b0;
-        #1;
-        expect_cleared("reset before the model's run");
-        @(posedge clk);
-        rst_n = 1'b1;
+        reset_pulse(HALF_PERIOD / 3, "reset before the model's run");
         phase_watch = 1'b1;
         expect_run(2 * STATES, "before the model's run");
         foreach (levels[index])
