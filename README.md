@@ -103,6 +103,15 @@ instead of 5 to 6. The modulator bench takes 16.4 CPU-minutes at ss_cold
 --samples 0`, commit 714e4c3), against 25.4 on Magic's netlist and the 7 of
 the architecture (listed in signoff/pending).
 
+The two loop benches open each OTA loop with the extracted array as load and
+run four AC sweeps, each after its own operating point. With KLU instead of
+Sparse 1.3 they gave the same margins, crossovers and DC gains to every
+printed digit at ss_cold, and took 39 and 67 CPU-seconds instead of 312 and
+280 (8 points a decade, as in the model benches). The model bench takes 6.9
+CPU-minutes at ss_cold instead of 16.6 (`signoff sim signoff/kpath.toml
+model --corner ss_cold`, commit 3dce581), 269 CPU-seconds of it in the
+window deck.
+
 ### 1.5 Model and sequencer
 
 The real-number model (model/kpath_modulator.sv, run by Verilator) takes
@@ -163,7 +172,7 @@ Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts
 (`$FLOW_HOME`, default /opt/orfs/flow), KLayout's Python module
 ($PYTHON_EXE), Python 3 (make installs numpy, scipy, pytest, matplotlib and
 pydsm from requirements.txt into build/venv; pydsm builds against cblas.h
-from Debian's libopenblas-dev, which .ci/run installs), the IHP SG13G2 PDK
+from Debian's libopenblas-dev, which make installs where it is missing), the IHP SG13G2 PDK
 under `$PDK_ROOT`, and the `signoff` command. `signoff run` is the project's
 sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
