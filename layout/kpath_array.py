@@ -90,16 +90,14 @@ COMPARATOR_NMOS = [
 ]
 
 STEERING_NMOS = [
-    mos(2, 0.13, 1, "outpb", "outp", "vss"),
-    mos(4, 0.13, 2, "nandp", "outp", "vss"),
-    mos(4, 0.13, 2, "nandn", "outn", "vss"),
-    mos(2, 0.13, 1, "outnb", "outn", "vss"),
-    mos(4, 0.13, 2, "upb0", "w", "nandp"),
-    mos(4, 0.13, 2, "dnb0", "w", "nandn"),
-    mos(4, 0.13, 2, "up0", "outpb", "vss"),
+    mos(4, 0.13, 2, "outpb", "outp", "vss"),
+    (2, 0.13, ["vss", "nandp", "upb0", "nandp", "vss"], ["outp", "w", "w", "outp"]),
+    (2, 0.13, ["vss", "nandn", "dnb0", "nandn", "vss"], ["outn", "w", "w", "outn"]),
+    mos(4, 0.13, 2, "outnb", "outn", "vss"),
+    mos(1, 0.13, 1, "up0", "outpb", "vss"),
     mos(4, 0.13, 2, "up0", "wb", "vss"),
     mos(4, 0.13, 2, "dn0", "wb", "vss"),
-    mos(4, 0.13, 2, "dn0", "outnb", "vss"),
+    mos(1, 0.13, 1, "dn0", "outnb", "vss"),
     mos(10, 0.13, 2, "up", "upb0", "vss"),
     mos(10, 0.13, 2, "dn", "dnb0", "vss"),
     mos(12, 0.13, 2, "upb", "up0", "vss"),
@@ -133,16 +131,14 @@ COMPARATOR_PMOS = [
 ]
 
 STEERING_PMOS = [
-    mos(4, 0.13, 1, "outpb", "outp", "vdd"),
-    mos(5, 0.13, 2, "upb0", "outp", "vdd"),
-    mos(5, 0.13, 2, "dnb0", "outn", "vdd"),
-    mos(4, 0.13, 1, "outnb", "outn", "vdd"),
+    mos(1.5, 0.13, 1, "outpb", "outp", "vdd"),
+    mos(2, 0.13, 1, "upb0", "outp", "vdd"),
+    mos(2, 0.13, 1, "dnb0", "outn", "vdd"),
+    mos(1.5, 0.13, 1, "outnb", "outn", "vdd"),
     mos(5, 0.13, 2, "upb0", "w", "vdd"),
     mos(5, 0.13, 2, "dnb0", "w", "vdd"),
-    mos(12, 0.13, 2, "norp", "outpb", "vdd"),
-    mos(12, 0.13, 2, "up0", "wb", "norp"),
-    mos(12, 0.13, 2, "dn0", "wb", "norn"),
-    mos(12, 0.13, 2, "norn", "outnb", "vdd"),
+    (6, 0.13, ["vdd", "norp", "up0", "norp", "vdd"], ["outpb", "wb", "wb", "outpb"]),
+    (6, 0.13, ["vdd", "norn", "dn0", "norn", "vdd"], ["outnb", "wb", "wb", "outnb"]),
     mos(16, 0.13, 2, "up", "upb0", "vdd"),
     mos(16, 0.13, 2, "dn", "dnb0", "vdd"),
     mos(16, 0.13, 2, "upb", "up0", "vdd"),
@@ -323,15 +319,16 @@ LOCAL_TRACKS = [
     "tail", "vss", "inp", "drainp", "xn", "shield0", "xp", "drainn", "inn", "shield1",
     "outp", "outn", "clk", "y", "qb", "vdd",
 ]
-# The series nodes of the SR latch join neighbouring diffusions on Metal2
+# The series nodes of the SR latch join neighbouring diffusions on Metal2,
+# and those of the NAND and NOR gates stay inside one shared diffusion.
 DEVICE_STRAPS = ["qs", "qbs"]
+SERIES_NODES = ["nandp", "nandn", "norp", "norn"]
 STEERING_TRACKS = [
-    "w", "wb", "outpb", "outnb", "upb0", "dnb0", "nandp", "nandn", "up", "dn",
-    "up0", "dn0", "upb", "dnb", "norp", "norn",
+    "w", "wb", "outpb", "outnb", "upb0", "dnb0", "up", "dn",
+    "up0", "dn0", "upb", "dnb",
 ]
 PAIRS = CRITICAL + [
-    ("outpb", "outnb"), ("upb0", "dnb0"), ("nandp", "nandn"), ("up", "dn"),
-    ("up0", "dn0"), ("upb", "dnb"), ("norp", "norn"),
+    ("outpb", "outnb"), ("upb0", "dnb0"), ("up", "dn"), ("up0", "dn0"), ("upb", "dnb"),
 ]
 NARROW = ["inp", "inn"]
 PORTS  = ["clk", "w", "wb", "y"]
@@ -485,9 +482,12 @@ def draw_unit(name, dummy_unit=False):
     rows = [("nmos", STEERING_NMOS, db.DTrans(0, NMOS_Y), "m3", tallest_n),
             ("pmos", STEERING_PMOS, db.DTrans(db.DTrans.M0, 0, pmos_y), "m5", tallest_p)]
     width = 0
+    series = () if dummy_unit else SERIES_NODES
     for kind, row, trans, metal, tallest in rows:
-        starts, end = draw_row(cell, trans, kind, row, start, int(metal[1]), tallest)
+        starts, end = draw_row(cell, trans, kind, row, start, int(metal[1]), tallest, series)
         for net, rx, ry in starts:
+            if net in series:
+                continue
             net = rail(net, kind)
             riser(canvas, metal, net, rx, ry, main)
             if net in steering:
@@ -541,6 +541,10 @@ def draw_unit(name, dummy_unit=False):
             table = local if net in local else steering
             riser(canvas, "m3", net, px, 0, table)
             (local_reach if net in local else main_reach)[net].append(px)
+
+        # KLayout's comparer cannot tell y from qb of the symmetric SR latch
+        # and pairs them by the drawing, so y carries its name in the unit.
+        cell.shapes(layout.layer(*TEXT["m3"])).insert(db.DText("y", ports["y"], 0.6))
 
     # Tracks; outp and outn run on from the comparator to the steering gates
     for net in ("outp", "outn"):
