@@ -10,9 +10,9 @@
 * with all terminals on its rail, so it is listed here merged by length.
 * These sums must follow every resizing, or KLayout's LVS fails on it.
 .subckt kpath_unit_dummy vdd vss
-xdummyn1 vss vss vss vss sg13_lv_nmos w=236u l=0.13u
+xdummyn1 vss vss vss vss sg13_lv_nmos w=224u l=0.13u
 xdummyn2 vss vss vss vss sg13_lv_nmos w=36u  l=0.25u
-xdummyp1 vdd vdd vdd vdd sg13_lv_pmos w=327u l=0.13u
+xdummyp1 vdd vdd vdd vdd sg13_lv_pmos w=311u l=0.13u
 xdummyp2 vdd vdd vdd vdd sg13_lv_pmos w=15u  l=0.25u
 .ends kpath_unit_dummy
 

@@ -13,7 +13,7 @@
 * together at the window edges. The decision reaches the PMOS gates one inverter
 * later, which only matters for a decision later than the window opening.
 * The NAND is sized for the decision edge, so the window of the NMOS gates
-* comes out 33 ps longer than the window pulse at ss_cold and 21 ps at tt.
+* comes out 29 ps longer than the window pulse at ss_cold and 19 ps at tt.
 
 * decision complements
 xoutpbn  outpb  outp   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=2  $ skewed, the falling edge opens the PMOS gates
@@ -26,32 +26,32 @@ xnandp1  upb0   w      nandp  vss    sg13_lv_nmos w=6u   l=0.13u ng=2  $ late in
 xnandp2  nandp  outp   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=2  $ series pair in one diffusion, wide for the decision edge
 xnandp3  upb0   w      vdd    vdd    sg13_lv_pmos w=5u   l=0.13u ng=2  $ sets the closing delay
 xnandp4  upb0   outp   vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ pulls up only in reset, small to unload outp
-xupn     up     upb0   vss    vss    sg13_lv_nmos w=12u  l=0.13u ng=2  $ turns the NMOS gates off, widened with the PMOS for the closing
-xupp     up     upb0   vdd    vdd    sg13_lv_pmos w=20u  l=0.13u ng=4  $ turns the NMOS gates on, 59 um of gate
+xupn     up     upb0   vss    vss    sg13_lv_nmos w=10u  l=0.13u ng=2  $ turns the NMOS gates off
+xupp     up     upb0   vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ turns the NMOS gates on, 59 um of gate
 
 * dnb0 = nand(w, outn), dn = not dnb0
 xnandn1  dnb0   w      nandn  vss    sg13_lv_nmos w=6u   l=0.13u ng=2  $ late input w next to the output, wide for the decision edge
 xnandn2  nandn  outn   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=2  $ series pair in one diffusion, wide for the decision edge
 xnandn3  dnb0   w      vdd    vdd    sg13_lv_pmos w=5u   l=0.13u ng=2  $ sets the closing delay
 xnandn4  dnb0   outn   vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1  $ pulls up only in reset, small to unload outn
-xdnn     dn     dnb0   vss    vss    sg13_lv_nmos w=12u  l=0.13u ng=2  $ turns the NMOS gates off, widened with the PMOS for the closing
-xdnp     dn     dnb0   vdd    vdd    sg13_lv_pmos w=20u  l=0.13u ng=4  $ turns the NMOS gates on, 59 um of gate
+xdnn     dn     dnb0   vss    vss    sg13_lv_nmos w=10u  l=0.13u ng=2  $ turns the NMOS gates off
+xdnp     dn     dnb0   vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ turns the NMOS gates on, 59 um of gate
 
 * up0 = nor(wb, outpb), upb = not up0
 xnorp1   up0    wb     vss    vss    sg13_lv_nmos w=4u   l=0.13u ng=2  $ sets the closing delay
 xnorp2   up0    outpb  vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls down only in reset, small to unload outpb
 xnorp3   norp   outpb  vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ series pair in one diffusion, wide for the decision edge
 xnorp4   up0    wb     norp   vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ late input wb next to the output, wide for the decision edge
-xupbn    upb    up0    vss    vss    sg13_lv_nmos w=16u  l=0.13u ng=4  $ turns the PMOS gates on, 77 um of gate
-xupbp    upb    up0    vdd    vdd    sg13_lv_pmos w=20u  l=0.13u ng=4  $ turns the PMOS gates off, widened with the NMOS for the closing
+xupbn    upb    up0    vss    vss    sg13_lv_nmos w=12u  l=0.13u ng=2  $ turns the PMOS gates on, 77 um of gate
+xupbp    upb    up0    vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ turns the PMOS gates off
 
 * dn0 = nor(wb, outnb), dnb = not dn0
 xnorn1   dn0    wb     vss    vss    sg13_lv_nmos w=4u   l=0.13u ng=2  $ sets the closing delay
 xnorn2   dn0    outnb  vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1  $ pulls down only in reset, small to unload outnb
 xnorn3   norn   outnb  vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ series pair in one diffusion, wide for the decision edge
 xnorn4   dn0    wb     norn   vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ late input wb next to the output, wide for the decision edge
-xdnbn    dnb    dn0    vss    vss    sg13_lv_nmos w=16u  l=0.13u ng=4  $ turns the PMOS gates on, 77 um of gate
-xdnbp    dnb    dn0    vdd    vdd    sg13_lv_pmos w=20u  l=0.13u ng=4  $ turns the PMOS gates off, widened with the NMOS for the closing
+xdnbn    dnb    dn0    vss    vss    sg13_lv_nmos w=12u  l=0.13u ng=2  $ turns the PMOS gates on, 77 um of gate
+xdnbp    dnb    dn0    vdd    vdd    sg13_lv_pmos w=16u  l=0.13u ng=2  $ turns the PMOS gates off
 
 * ------------------------------------------------------------------------------
 * Transmission gates

@@ -231,15 +231,15 @@ cause and the fix that was made. Figures are from the schematic benches named.
    * - kpath_array
      - The extracted array reaches the TG gate 1.50 ns after the clock at ss_cold against 1.40 ns, with the comparator at 1.11 ns (1.33 ns and 1.96 ns before the rework).
      - Before the resizing, the TG gate followed outp by 0.60 ns at ss_cold: 342 ps for the outpb inverter (1 µm NMOS into 21 fF of wiring and a NOR input), 183 ps for the NOR and 75 ps for the upb driver.
-     - Comparator output PMOS at 2 µm and outpb, outnb inverters at 2 µm and 4 µm, with a lower comparator channel (1.50 ns). The devices that switch only in reset were then shrunk off outp and outpb, the inverters skewed to 4 µm NMOS and 1.5 µm PMOS, and the NAND and NOR series pairs drawn in one diffusion each (1.406 ns). Wider NAND, NOR, inverter and driver devices gave 1.396 ns (tt 0.81 ns, ff_hot 0.63 ns, comparator 1.11 ns at ss_cold), with the NMOS gates' window 33 ps longer than the window pulse at ss_cold against 12 ps shorter before.
+     - Comparator output PMOS at 2 µm and outpb, outnb inverters at 2 µm and 4 µm, with a lower comparator channel (1.50 ns). The devices that switch only in reset were then shrunk off outp and outpb, the inverters skewed to 4 µm NMOS and 1.5 µm PMOS, and the NAND and NOR series pairs drawn in one diffusion each (1.406 ns). A 6 µm NAND, a 16 µm NOR PMOS and 6 µm inverter NMOS gave 1.391 ns (tt 0.81 ns, ff_hot 0.62 ns, comparator 1.11 ns at ss_cold), with the NMOS gates' window 29 ps longer than the window pulse at ss_cold against 12 ps shorter before.
    * - kpath_feedback_switch
      - On top of the 1.406 ns state, NAND series pairs at 6 µm and NOR PMOS pairs at 16 µm gave 1.408 ns at ss_cold.
      - The NAND path gained 32 ps, but the wider NOR inputs slowed the outpb inverter by 10 ps, and the PMOS gates then set the delay.
-     - Kept in the final sizing, where 6 µm outpb and outnb NMOS make up the PMOS side (1.396 ns).
+     - Kept in the final sizing, where 6 µm outpb and outnb NMOS make up the PMOS side (1.391 ns).
    * - kpath_feedback_switch
      - Wider drivers (up and dn PMOS 20 µm, upb and dnb NMOS 16 µm, their closing devices 12 µm and 20 µm) and 6 µm outpb and outnb NMOS, with the 4 µm NAND, gave 1.423 ns at ss_cold.
      - The drivers got no faster, because their input edges slowed under the larger gates, and the NAND took 228 ps against 205 ps.
-     - Dropped with the 4 µm NAND. The final sizing still holds these drivers, and it was not run without them.
+     - Dropped. With the 6 µm NAND as well they gave 1.396 ns, against 1.391 ns without them.
    * - kpath_feedback_switch
      - On the 1.406 ns state, 6 µm outpb and outnb NMOS alone gave 1.417 ns at ss_cold.
      - The extra gate on outp slowed the NAND path by 14 ps more than the inverter gained on the PMOS side.
