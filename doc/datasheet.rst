@@ -187,8 +187,24 @@ A dead zone of ±0.12 % would show as a deviation of about half its width,
 and 0.012 % is the step of one block, so the limit lies between the two.
 model_idle_tone reads the largest in-band bin over the median noise bin at
 DC inputs of 0, 0.01, 0.1 and 0.5 % of full scale, with a limit of 15 dB.
-That limit has not been sized against the first-order converter's tones
-yet, and the row is listed as open.
+The table below compares loops on that measure at 0.5 % of full scale, the
+worst input, with the input noise of tt (scripts/model_study.py on the log
+of the tt model bench of commit 348eb69, before the array's rework, seeds 1 and 2, and a first-order loop with the same
+noise per sample). The second-order loop holds its tone about 26 dB under
+the first-order converter's, but even ideal blocks leave it near 30 dB, so
+15 dB is out of reach without dither. Dither from more input noise lowers
+the tone slowly and costs SNDR. The row stands unmet with these three
+attempts recorded beside it in signoff/kpath.toml.
+
+==========================================  ============  ==============
+Loop, at 0.5 % of full scale                Idle tone     SNDR, −2 dBFS
+==========================================  ============  ==============
+First-order, tt noise                       55.8–57.5 dB  —
+Second-order, ideal blocks, tt noise        29.6–30.7 dB  —
+Second-order, tt blocks                     31.3 dB       65.1 dB
+Second-order, tt blocks, 8 × noise          23.2 dB       64.0 dB
+Second-order, tt blocks, 20 × noise         18.8 dB       63.2 dB
+==========================================  ============  ==============
 
 6. Transfer on transistors
 ==========================
