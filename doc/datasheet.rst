@@ -188,9 +188,10 @@ and 0.012 % is the step of one block, so the limit lies between the two.
 model_idle_tone reads the largest in-band bin over the median noise bin at
 DC inputs of 0, 0.01, 0.1 and 0.5 % of full scale, with a limit of 15 dB.
 The table below compares loops on that measure at 0.5 % of full scale, the
-worst input, with the input noise of tt (scripts/model_study.py on the log
-of the tt model bench of commit 348eb69, before the array's rework, seeds 1 and 2, and a first-order loop with the same
-noise per sample). The second-order loop holds its tone about 26 dB under
+worst input, with the input noise of tt. The second-order rows come from
+scripts/model_study.py on the log of the tt model bench of commit 348eb69,
+before the array's rework, with seeds 1 and 2, and the first-order row from
+a first-order loop with the same noise per sample. The second-order loop holds its tone about 26 dB under
 the first-order converter's, but even ideal blocks leave it near 30 dB, so
 15 dB is out of reach without dither. Dither from more input noise lowers
 the tone slowly and costs SNDR. The row stands unmet with these three
