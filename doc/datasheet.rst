@@ -191,7 +191,7 @@ The table below compares loops on that measure at 0.5 % of full scale, the
 worst input, with the input noise of tt. The second-order rows come from
 scripts/model_study.py on the log of the tt model bench of commit 348eb69,
 before the array's rework, with seeds 1 and 2, and the first-order row from
-a first-order loop with the same noise per sample. The second-order loop holds its tone about 26 dB under
+its --first-order option, a first-order loop with the same noise a sample. The second-order loop holds its tone about 26 dB under
 the first-order converter's, but even ideal blocks leave it near 30 dB, so
 15 dB is out of reach without dither. Dither from more input noise lowers
 the tone slowly and costs SNDR. The row stands unmet with these three

@@ -7,13 +7,17 @@ them replaced, and prints the SNDR at three levels and the idle tones.
 
     python3 scripts/model_study.py build/.../model/ss_cold/command.log delay_1mv=1e-9
     python3 scripts/model_study.py LOG --ideal noise_psd=1.44e-15
+    python3 scripts/model_study.py LOG --first-order
 """
 
 import argparse
+import math
 import os
 import re
 import sys
 import tempfile
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -39,6 +43,18 @@ def read_parameters(path):
     return parameters
 
 
+def first_order_bits(level, count, noise_psd, seed=1, settle=model_run.SETTLE_BITS):
+    """Bits of a discrete first-order loop with the same input noise a sample."""
+    sigma = math.sqrt(noise_psd * model_run.FS / 2.0)
+    noise = sigma * np.random.default_rng(seed).standard_normal(count + settle)
+    state, bits = 0.0, np.empty(count + settle, dtype=np.uint8)
+    for index in range(count + settle):
+        bit = state >= 0.0
+        state += level + noise[index] - (1.0 if bit else -1.0)
+        bits[index] = bit
+    return bits[settle:]
+
+
 def changes(items):
     result = {}
     for item in items:
@@ -55,14 +71,22 @@ def main(argv):
     parser.add_argument("log")
     parser.add_argument("settings", nargs="*", help="name=value")
     parser.add_argument("--ideal", action="store_true", help="ideal blocks before the settings")
+    parser.add_argument("--first-order", action="store_true",
+                        help="idle tones of a first-order loop with the log's noise")
     parser.add_argument("--executable", default=model_run.EXECUTABLE)
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_intermixed_args(argv)
 
     try:
         parameters = read_parameters(arguments.log)
         if arguments.ideal:
             parameters = {"seed": parameters.get("seed", 1)}
         parameters.update(changes(arguments.settings))
+        if arguments.first_order:
+            for level in model_run.IDLE_LEVELS:
+                bits = first_order_bits(level, model_run.IDLE_BITS, parameters.get("noise_psd", 0.0),
+                                        int(parameters.get("seed", 1)))
+                print(f"first_order_idle_tone_{level:g}_db = {model_run.idle_tone_db(bits):.2f}")
+            return 0
         with tempfile.TemporaryDirectory() as folder:
             model = model_run.Model(arguments.executable, folder, parameters)
             for level in LEVELS_DBFS:

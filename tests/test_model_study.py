@@ -35,3 +35,9 @@ def test_settings():
     for garbled in ("taux=1", "tau", "tau="):
         with pytest.raises(model_run.BenchError):
             model_study.changes([garbled])
+
+
+def test_first_order_loop_follows_its_input():
+    for level in (0.25, -0.5):
+        bits = model_study.first_order_bits(level, 4000, 0.0)
+        assert abs(2.0 * bits.mean() - 1.0 - level) < 1e-3
