@@ -445,6 +445,10 @@ extraction merged finger by finger (scripts/merge_fingers.py), by ``make
 crossings`` on commit 84a921c. The worst figure of each row is given below.
 The array and the phase generator hold no resistor, so ss_rc_fast_cold reads
 the same as slow_cold for them.
+The comparator channel and the steering gates were reworked after this run
+(doc/failures.rst), and the crossings have not been run on the reworked
+array. Its comparator_delay and clock_to_tg at the three corners are in
+the datasheet.
 
 ============================  ===========  ================  ==========
 Row                           Worst        Crossing          Limit
