@@ -154,15 +154,31 @@ Input-referred noise (V²/Hz, differential)  1.44e-15   7.34e-15   1.78e-15
 Comparator delay at 1 mV (ns)               0.795      1.343      0.648
 ==========================================  =========  =========  =========
 
-At ss_cold the model falls 15 dB short of tt. The extracted comparator
-decides a 1 mV input 1.34 ns after its clock, with a regeneration time
-constant of 136 ps, and the TG gate follows 0.36 ns later, after the
-window has opened at 1.5625 ns, so many feedback pulses are cut short and
-the in-band floor is flat (figure below). The noise of 7.3·10⁻¹⁵ V²/Hz alone
-would allow about 68 dB at −6 dBFS. The same floor bends the low end of the
-amplitude sweep, so no dynamic range is read at ss_cold, and it moves the
-density of the slow ramp by 0.144 % of full scale. SFDR with mismatch
-(model_mismatch) is given in the table of section 4.
+At ss_cold the model was limited by late decisions. On the first drawing
+of the array the comparator decided a 1 mV input 1.34 ns after its clock
+and the TG gate followed 0.36 ns later, after the window had opened at
+1.5625 ns, so the feedback pulses of small decisions were cut short. The
+table below gives the model with that run's parameters, one changed at a
+time (scripts/model_study.py on the log of `signoff sim signoff/kpath.toml
+model --corner ss_cold` of commit 348eb69). The delay to the TG gate
+dominates, while noise and the regeneration time constant hardly count.
+The comparator channel and the steering gates were then redrawn and
+resized (doc/failures.rst), and the extracted array now decides in 1.11 ns
+and reaches the TG gate in 1.39 ns at ss_cold.
+
+====================================================  =========  =========
+Change to the ss_cold parameters of commit 348eb69    −2 dBFS    −6 dBFS
+====================================================  =========  =========
+none (1.343 ns at 1 mV, TG gate 0.362 ns later)       51.9 dB    46.3 dB
+no input noise                                        51.4 dB    46.6 dB
+regeneration time constant 70 ps instead of 136 ps    52.3 dB    48.4 dB
+1.15 ns at 1 mV                                       58.4 dB    52.2 dB
+1.0 ns at 1 mV                                        61.3 dB    56.5 dB
+TG gate 0.10 ns after the decision                    59.3 dB    54.8 dB
+0.8 ns at 1 mV                                        63.7 dB    59.2 dB
+====================================================  =========  =========
+
+SFDR with mismatch (model_mismatch) is given in the table of section 4.
 
 With ideal blocks (`make model-ideal`, −6 dBFS, 2^14 bits) the model gives
 64.87 dB of SQNR, against 65.27 dB from scripts/loop_design.py for the

@@ -207,7 +207,7 @@ cause and the fix that was made. Figures are from the schematic benches named.
    * - kpath_modulator
      - The model reaches 52.0 dB of peak SNDR at ss_cold against 66.7 dB at tt and 67.7 dB at ff_hot, with a flat in-band floor near −85 dBFS per bin at −6 dBFS.
      - At ss_cold the extracted comparator decides a 1 mV input 1.34 ns after its clock (τ 136 ps) and the TG gate follows 0.36 ns later, after its window has opened at 1.5625 ns, so many feedback pulses are cut short. The input-referred noise (7.3e-15 V²/Hz) alone allows about 68 dB at −6 dBFS.
-     - With the ss_cold parameters, scripts/model_study.py gave 51.6 dB at −2 dBFS as built, 59.6 dB with the delay at 1 mV cut to 1.0 ns and 62.7 dB at 0.8 ns, while τ halved or no noise changed less than 1 dB. The comparator channel was reworked (kpath_array rows below): 1.10 ns at 1 mV and 0.30 ns on to the TG gate, and the model reads 63.1 dB of peak SNDR at ss_cold (signoff sim signoff/kpath.toml model --corner ss_cold, commit 3dce581).
+     - With the ss_cold parameters, scripts/model_study.py gave 51.9 dB at −2 dBFS as built, 61.3 dB with the delay at 1 mV cut to 1.0 ns and 63.7 dB at 0.8 ns, while τ halved or no noise changed less than 1 dB. The comparator channel was reworked (kpath_array rows below): 1.10 ns at 1 mV and 0.30 ns on to the TG gate, and the model reads 63.1 dB of peak SNDR at ss_cold (signoff sim signoff/kpath.toml model --corner ss_cold, commit 3dce581).
    * - scripts/density.py
      - An exact density printed an error of 1.3e-16 % of full scale (ss_cold, sample 2), a figure that looks as if its unit's prefix were missing.
      - The difference of two floating-point values that should be equal.
