@@ -118,15 +118,15 @@ The real-number model (model/kpath_modulator.sv, run by Verilator) takes
 its block parameters from benches at its own corner. The figures below come
 from the model and model_mismatch benches of the CI run of section 1.6
 (`signoff sim signoff/kpath.toml model --corner CORNER` repeats one), and
-doc/datasheet.rst gives the rest. The model misses 60 dB at ss_cold, where
-late comparator decisions cut feedback pulses short (listed in
-signoff/pending).
+doc/datasheet.rst gives the rest. Every corner meets 60 dB since the array's
+comparator channel and steering gates were reworked. SFDR with mismatch
+misses 68 dBc at ss_cold (listed in signoff/pending).
 
-| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, worst of 3 |
+| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, worst |
 |---|---|---|---|---|
-| tt | 66.7 dB | 64.4 dB | 73.1 dB | 69.4 dBc |
-| ss_cold | 52.0 dB | 46.6 dB | not read | 57.9 dBc |
-| ff_hot | 67.7 dB | 66.2 dB | 73.1 dB | 76.9 dBc |
+| tt | 65.4 dB | 62.7 dB | 69.6 dB | 69.4 dBc |
+| ss_cold | 63.2 dB | 58.4 dB | 67.1 dB | 61.5 dBc (2 of 3 samples) |
+| ff_hot | 65.4 dB | 64.0 dB | 70.5 dB | 78.6 dBc |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
@@ -137,18 +137,18 @@ that retime_window measures.
 
 ### 1.6 Clean-clone CI
 
-The clean-clone CI run of commit 63d37ff (`bash .ci/run` with an empty
-HOME) took 91.7 minutes and 586 CPU-minutes. kpath.toml ended SIGNOFF FAIL on
-its faults alone: the Rz fault is aimed at model_peak_sndr, which already
-fails at ss_cold, so it is now listed in signoff/pending (every spec failure
-was listed, spec OPEN). signoff/array.toml ended SIGNOFF OPEN: DRC, LVS, the extraction
-check and the layout fault passed, and comparator_delay_extracted is open
-(1.332 ns at ss_cold). Its twelve modulator runs took 18 to 24 CPU-minutes
-each (1,087 to 1,474 s) with eight running at once, so the run misses the
-30-minute aim by far (listed in signoff/pending). Every modulator row was met
-on the extracted array: density_typical 0.130 % of full scale,
-density_zero_mismatch 1.013 % (ss_cold, sample 1), startup_time 0.040 µs
-and power 3.62 mW at tt. doc/datasheet.rst gives the other figures.
+The clean-clone CI run of commit 19d0671 (`bash .ci/run` with an empty
+HOME) took 78.9 minutes and 510 CPU-minutes on eight cores, against the
+30-minute aim (listed in signoff/pending). Its verdicts were SIGNOFF PASS
+for signoff/array.toml and SIGNOFF OPEN for signoff/kpath.toml, with 36 of
+38 spec items passed, model_sfdr and model_idle_tone open, and all three
+faults caught. Every modulator row was met on the extracted array:
+density_typical 0.304 % of full scale, density_zero_mismatch 1.013 %
+(ss_cold, sample 1), startup_time 0.040 µs and power 3.62 mW at tt. The
+array decides a 1 mV input in 1.117 ns at ss_cold in the model bench and
+1.107 ns in array_decision, which reaches the TG gate in 1.3905 ns.
+`make demo` ran on a fresh clone of commit 3dbfe13 with an empty HOME in
+21 minutes, the Python environment and pydsm included.
 
 ## 2 Commands
 
