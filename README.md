@@ -147,7 +147,7 @@ density_typical 0.304 % of full scale, density_zero_mismatch 1.013 %
 (ss_cold, sample 1), startup_time 0.040 µs and power 3.62 mW at tt. The
 array decides a 1 mV input in 1.117 ns at ss_cold in the model bench and
 1.107 ns in array_decision, which reaches the TG gate in 1.3905 ns.
-`make demo` ran on a fresh clone of commit 3dbfe13 with an empty HOME in
+`make demo` ran on a fresh clone of commit aaf6bc8 with an empty HOME in
 21 minutes, the Python environment and pydsm included.
 
 ## 2 Commands
