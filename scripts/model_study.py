@@ -13,7 +13,6 @@ them replaced, and prints the SNDR at three levels and the idle tones.
 import argparse
 import math
 import os
-import re
 import sys
 import tempfile
 
@@ -33,11 +32,8 @@ def read_parameters(path):
         raise model_run.BenchError(f"{path} is missing")
     with open(path) as handle:
         text = handle.read()
-    parameters = {}
-    for name in model_run.MODEL_NAMES:
-        found = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if found:
-            parameters[name] = float(found.group(1))
+    figures = model_run.parse_figures(text)
+    parameters = {name: figures[name] for name in model_run.MODEL_NAMES if name in figures}
     if "g1_forward" not in parameters or "delay_1mv" not in parameters:
         raise model_run.BenchError(f"{path} holds no model parameters")
     return parameters
