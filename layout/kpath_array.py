@@ -209,6 +209,11 @@ def via_stack(canvas, x, y, bottom, top, strapped=False):
         canvas.square(f"via{level}", x, y, CUT)
     canvas.square(f"m{top}", x, y, PAD, STRAP)
 
+def metal2_strap(canvas, xs, y):
+    """Metal2 across the via1 cuts at xs."""
+    end = CUT / 2 + 0.05
+    canvas.rect("m2", min(xs) - end, y - STRAP / 2, max(xs) + end, y + STRAP / 2)
+
 # ------------------------------------------------------------------------------
 # One device with its straps
 # ------------------------------------------------------------------------------
@@ -275,8 +280,7 @@ def draw_device(canvas, kind, x, spec, top_metal, metal2_nets=()):
         elif len(xs) == 1:
             canvas.square("m2", xs[0], y, 2 * PAD, STRAP)
         else:
-            end = CUT / 2 + 0.05
-            canvas.rect("m2", xs[0] - end, y - STRAP / 2, xs[-1] + end, y + STRAP / 2)
+            metal2_strap(canvas, xs, y)
         if net not in metal2_nets:
             via_stack(canvas, xs[0], y, 2, top_metal, strapped=True)
         risers.append((net, *canvas.point(xs[0], y)))
@@ -472,7 +476,7 @@ def draw_unit(name, dummy_unit=False):
             xs = [px for px, _ in points]
             sy = points[0][1]
             assert all(abs(py - sy) < 1e-6 for _, py in points)
-            canvas.rect("m2", min(xs) - CUT / 2 - 0.05, sy - STRAP / 2, max(xs) + CUT / 2 + 0.05, sy + STRAP / 2)
+            metal2_strap(canvas, xs, sy)
         comparator_end = max(comparator_end, end)
 
     # Steering gates, drivers and switches, right of the port slots of w and wb
