@@ -21,10 +21,15 @@ import numpy as np
 PATHS           = 8
 SLOT_S          = 3.125e-9
 BOXCAR_BITS     = 24
-GUARD_SLOTS     = 32
+GUARD_SLOTS     = 8
 CM_TOLERANCE_V  = 0.030
 MAX_RUN_BITS    = 16
 MIN_CLOCK_SLOTS = 2.25
+
+# The window opens one round of the eight paths after the start-up figure.
+# The loop leaves reset with both integrators at zero, and on the lagged loop
+# the window reads as well from its first decision as 256 slots later
+# (scripts/loop_design.py --window), so a longer guard only costs run time.
 
 # Pins whose power is printed beside the supply's. The input's is the signal
 # source's and stays out of the total.

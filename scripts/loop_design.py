@@ -296,6 +296,32 @@ def window_error(boxcar, levels=25, slots=1200, settle=100, stride=37):
     return worst
 
 
+def guard_error(guards, levels=49, slots=400, steps=16):
+    """Worst density error of the sinc3 window for each guard, on the
+    circuit's loop with its lags.
+
+    The loop starts from both integrators at zero, as it leaves reset, and
+    the window opens from guard to guard + 7 slots after its first decision,
+    since where the run places it within one round of the eight paths is not
+    set. DC inputs run from -0.6 to 0.6 of full scale.
+    """
+    import density
+
+    weights = density.sinc3_weights()
+    parts = values(*CIRCUIT_K, rd2=RD2)
+    worst = dict.fromkeys(guards, 0.0)
+    for level in np.linspace(-0.6, 0.6, levels):
+        bits = run_loop(np.full(slots, level), parts, LAGS, steps=steps).bits
+        signs = 2.0 * bits - 1.0
+        for guard in guards:
+            if guard + 7 + weights.size > slots:
+                raise ValueError(f"a guard of {guard} slots leaves no room for the window")
+            for start in range(guard, guard + 8):
+                value = float(np.dot(weights, signs[start:start + weights.size]))
+                worst[guard] = max(worst[guard], abs(value - level))
+    return worst
+
+
 def patterns(parts, lags, levels=(-0.5, 0.0, 0.5), slots=600, settle=100, shown=48):
     """Bit pattern, longest run and first integrator span at each DC input."""
     rows = []
@@ -346,6 +372,10 @@ def main(argv):
         for boxcar in (16, 24, 32, 48):
             print(f"  three {boxcar}-bit boxcars ({3 * boxcar - 2} bits): "
                   f"{window_error(boxcar) * 100:.3f} % of full scale")
+        print("Worst DC error of the 70-bit window against the slots between the loop's")
+        print("start from reset and the window, circuit coefficients with the lags")
+        for guard, error in guard_error((0, 8, 16, 32, 64, 128, 256)).items():
+            print(f"  {guard:3d} to {guard + 7:3d} slots: {error * 100:.3f} % of full scale")
     if options.compensate:
         k = compensate(LAGS)
         fitted = values(*k, rd2=RD2)

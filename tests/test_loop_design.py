@@ -43,6 +43,17 @@ def test_longer_windows_read_closer():
     assert 0.0 < long < short < 0.02
 
 
+def test_loop_start_adds_nothing_to_the_window_error():
+    worst = loop_design.guard_error((0, 8, 128), levels=13, slots=300)
+    assert all(0.001 < error < 0.004 for error in worst.values())
+    assert abs(worst[8] - worst[128]) < 0.001
+
+
+def test_guard_needs_room_for_the_window():
+    with pytest.raises(ValueError):
+        loop_design.guard_error((250,), levels=1, slots=300)
+
+
 # ------------------------------------------------------------------------------
 # Loop lags and their compensation
 # ------------------------------------------------------------------------------
