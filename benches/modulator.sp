@@ -26,6 +26,9 @@ kpath modulator: DC input from a fast supply edge with reset held
 * and the run takes twice as long at 1e-4.
 .options reltol=1e-3
 .options klu
+* Trapezoidal integration takes a quarter fewer points than Gear on this deck;
+* the densities agree with Gear's within the window's own error (README 1.4).
+.options method=trap
 
 * ------------------------------------------------------------------------------
 * Supply and references, one 10 ns edge
@@ -118,7 +121,7 @@ save vdd i(vsupply) vrefp i(vrefp_source) vrefn i(vrefn_source) vcm i(vcm_source
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n
 * The step stays under 100 ps. With trtol at 7 and 1 ns allowed, the ss_cold
 * run stopped with 'timestep too small' 5.6 ns into the supply edge.
-tran 20p 400n 0 100p
+tran 20p 320n 0 100p
 rusage all
 
 * pin energies
