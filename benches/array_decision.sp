@@ -3,6 +3,8 @@ array_decision testbench
 * array_decision.sp : decision delay of the array at 1 mV and 0.1 mV
 * ==============================================================================
 
+.options klu
+
 * ------------------------------------------------------------------------------
 * Timing and inputs
 * ------------------------------------------------------------------------------

@@ -3,6 +3,8 @@ array offset search on the eight paths
 * array_offset.sp : input offset of each comparator path
 * ==============================================================================
 
+.options klu
+
 * ------------------------------------------------------------------------------
 * Timing and inputs
 * ------------------------------------------------------------------------------

@@ -3,6 +3,8 @@ integrator1_dc testbench
 * integrator1_dc.sp : first integrator gain ratio from output slopes
 * ==============================================================================
 
+.options klu
+
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator1.spice
 .include $ROOT/cells/kpath_integrator2.spice

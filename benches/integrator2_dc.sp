@@ -3,6 +3,8 @@ integrator2_dc testbench
 * integrator2_dc.sp : second integrator gain ratio from output slopes
 * ==============================================================================
 
+.options klu
+
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator2.spice
 

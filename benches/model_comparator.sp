@@ -3,6 +3,8 @@ model_comparator testbench
 * model_comparator.sp : path 0 decision delay at 1 mV and 0.1 mV
 * ==============================================================================
 
+.options klu
+
 * ------------------------------------------------------------------------------
 * Timing and inputs
 * ------------------------------------------------------------------------------

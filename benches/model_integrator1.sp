@@ -3,6 +3,8 @@ model_integrator1 testbench
 * model_integrator1.sp : first integrator slopes from a settled start
 * ==============================================================================
 
+.options klu
+
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator1.spice
 .include $ROOT/cells/kpath_integrator2.spice

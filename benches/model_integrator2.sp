@@ -3,6 +3,8 @@ model_integrator2 testbench
 * model_integrator2.sp : second integrator slopes from a settled start
 * ==============================================================================
 
+.options klu
+
 .include $ROOT/cells/kpath_bias.spice
 .include $ROOT/cells/kpath_integrator2.spice
 

@@ -28,6 +28,7 @@ phase generator windows, comparator clock and enable
 * A 1 Tohm shunt on every node keeps the matrix factorisation from slowing down
 * threefold at -40 C, and draws 1 pA per volt.
 .option rshunt=1e12
+.options klu
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -214,8 +215,10 @@ echo "power_mw = $&power_mw"
 * ------------------------------------------------------------------------------
 
 * The flip-flops hold no defined state until the clock has run for a cycle, so
-* the check starts at 3 ns. Edge times do not matter here, so the step is long.
+* the check starts at 3 ns. Edge times do not matter here, so the step is long
+* and the tolerance that of the modulator bench.
 alter ven dc = 0
+option reltol=1e-3
 tran 100p 53n
 let half = v(vdd)[1]/2
 let disabled_high_count = 0

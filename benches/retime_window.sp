@@ -16,6 +16,7 @@ phase generator capture window at its clock pin
 * A 1 Tohm shunt on every node keeps the matrix factorisation from slowing down
 * threefold at -40 C, and draws 1 pA per volt.
 .option rshunt=1e12
+.options klu
 
 vdd      vdd     0       {vdd}
 vclk     clksrc  0       pulse(0 {vdd} {h/2-25p} 50p 50p {h/2-50p} {h})
