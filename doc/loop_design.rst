@@ -133,3 +133,40 @@ gives for an input of 0.1 % of full scale (runs of two, 0.48 to 0.50 V span),
 which their offsets explain. The model gives 65.4 dB of SQNR at −6 dBFS for
 the ideal loop, 62.1 dB with the lags and the first values, and 68.1 dB with
 the lags and the circuit's values (2^14 slots, lags of the extracted array).
+
+5. Density window and run length
+---------------------------------
+
+The modulator bench reads its density through a sinc3 window of three 24-bit
+boxcars (70 bits), which it opens a guard of eight slots after the start-up
+figure. ``python3 scripts/loop_design.py --window`` (model, no circuit run)
+gives the worst DC error of such windows: on the ideal loop over 97 DC inputs
+from −0.6 to 0.6 of full scale and window starts five slots apart, and on the
+circuit's coefficients with the lags, from the loop's start out of reset, over
+49 inputs and the eight starts of one round of the paths after each guard.
+
+=====================  ================  ============================
+Window                 Loop              Worst error, % of full scale
+=====================  ================  ============================
+three 16-bit boxcars   ideal             1.084
+three 24-bit boxcars   ideal             0.454
+three 32-bit boxcars   ideal             0.212
+three 40-bit boxcars   ideal             0.125
+three 48-bit boxcars   ideal             0.065
+two 40-bit boxcars     ideal             0.250
+two 64-bit boxcars     ideal             0.127
+70 bits, guard 0       lags, circuit     0.365
+70 bits, guard 8       lags, circuit     0.379
+70 bits, guard 32      lags, circuit     0.347
+70 bits, guard 256     lags, circuit     0.292
+=====================  ================  ============================
+
+The start out of reset adds nothing that the window's own error does not
+already hold (0.29 to 0.38 % for every guard from 0 to 256 slots), so the
+guard is eight slots, the one round of the paths over which the run places
+the window. The window itself cannot be shortened: its 70 bits read DC to
+within a third of the 1.5 % row, and a tenth of the row (0.15 %) needs about
+118 bits (three 40-bit boxcars), which would lengthen the run by 150 ns. The
+modulator bench therefore runs 320 ns: a 10 ns supply edge, the enable at
+about 39 ns, the start-up figure, eight slots and 70 slots (219 ns), with
+about 25 ns left for a slower start.

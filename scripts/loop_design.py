@@ -279,13 +279,19 @@ def dead_zone(parts, resonator, step=0.0002, count=8, slots=32768):
     return largest
 
 
-def window_error(boxcar, levels=25, slots=1200, settle=100, stride=37):
-    """Worst density error, in share of full scale, of a sinc3 window of three
-    boxcars on the ideal loop, over DC inputs from -0.6 to 0.6 and window
-    positions."""
+def window_error(boxcar, levels=97, slots=1500, settle=100, stride=5, stages=3):
+    """Worst density error, in share of full scale, of a window of stages
+    equal boxcars (sinc3 for three) on the ideal loop, over DC inputs from
+    -0.6 to 0.6 and window positions."""
     import density
 
-    weights = density.sinc3_weights(boxcar)
+    if stages == 3:
+        weights = density.sinc3_weights(boxcar)
+    else:
+        weights = np.ones(1)
+        for _ in range(stages):
+            weights = np.convolve(weights, np.ones(boxcar))
+        weights = weights / weights.sum()
     parts = values()
     worst = 0.0
     for level in np.linspace(-0.6, 0.6, levels):
@@ -369,9 +375,12 @@ def main(argv):
         print(f"  without Rg zero density up to {dead_zone(parts, 0.0) * 100:.3f} % of full scale")
     if options.window:
         print("Worst DC error of a sinc3 window on the ideal loop")
-        for boxcar in (16, 24, 32, 48):
+        for boxcar in (16, 24, 32, 40, 48):
             print(f"  three {boxcar}-bit boxcars ({3 * boxcar - 2} bits): "
                   f"{window_error(boxcar) * 100:.3f} % of full scale")
+        for boxcar in (40, 64):
+            print(f"  two {boxcar}-bit boxcars ({2 * boxcar - 1} bits): "
+                  f"{window_error(boxcar, stages=2) * 100:.3f} % of full scale")
         print("Worst DC error of the 70-bit window against the slots between the loop's")
         print("start from reset and the window, circuit coefficients with the lags")
         for guard, error in guard_error((0, 8, 16, 32, 64, 128, 256)).items():
