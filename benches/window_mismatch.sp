@@ -27,6 +27,10 @@ phase generator windows with mismatch
 * A 1 Tohm shunt on every node keeps the matrix factorisation from slowing down
 * threefold at -40 C, and draws 1 pA per volt.
 .option rshunt=1e12
+* KLU takes about a tenth less time than Sparse. At reltol 1e-4 either solver
+* leaves about 0.4 ps rms of numerical error on the eight nominal widths at
+* ss_cold, against 0.05 ps at 1e-5, which costs twice the time.
+.options klu
 
 * ------------------------------------------------------------------------------
 * Sources
