@@ -476,9 +476,33 @@ retime_hold                   0.301 ns     ss_rc_fast_hot    0.78
 The two TG rows miss at ss_rc_fast_cold, where slow switches meet the low
 resistors of the bcs corner, by under 4 % of their limit. The second
 integrator's margin of section 7 is met on the final array at every
-crossing. The modulator was not run at ss_rc_fast_cold (make
-crossings-modulator), so the fast-RC, slow-comparator case has no figure on
-transistors. All three stay in signoff/pending under corner_crossings.
+crossing. Both stay in signoff/pending under corner_crossings.
+
+The modulator ran at ss_rc_fast_cold, the fast-RC, slow-comparator case,
+on commit 0f8c5ad with the extracted array (``signoff sim
+corners/crossings.toml modulator --corner ss_rc_fast_cold --at xin=0,0.5
+--samples 0 -j 2 --out build/crossings/modulator``, the run of make
+crossings-modulator with two jobs). Bits from 150 ns, longest run after
+100 ns and the first integrator's differential span after 100 ns were read
+from its run folders with scripts/density.py's read_run:
+
+=====  =======  ========  =========  =================================  ===========  =========
+Input  Density  Error     Start-up   Bits                               Longest run  INT1 span
+=====  =======  ========  =========  =================================  ===========  =========
+0      −0.0020  0.203 %   0.040 µs   100011001110001110001110001100111  3            0.715 V
++0.5   0.5004   0.043 %   0.040 µs   001111111001111001111111100111110  8            0.937 V
+=====  =======  ========  =========  =================================  ===========  =========
+
+The density, start-up and power rows hold there (2.52 mW from VDD, 2.63 mW
+in all at zero input), but the loop shows the bursts of the first cut's
+excess delay (section 4 of doc/loop_design.rst): runs of eight at +0.5 and
+a first integrator span of 0.94 V, against runs of four and 0.40 V at tt.
+Fast passives raise the loop's gain while slow transistors lengthen OTA2's
+lag, the case that design review D2 names for the SFDR at ss_cold. The model
+has not been run at the crossings (make crossings-model is not built), so
+this corner has no SNDR or SFDR yet; it stays in signoff/pending under
+corner_crossings. Each run took 705 CPU-seconds, 13,300 time points, with
+other simulations sharing the eight cores.
 
 9. Thirty samples on the final array
 ====================================
