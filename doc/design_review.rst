@@ -92,9 +92,11 @@ the specification or the customer's purpose is lost, minor otherwise.
      - The density window could open while the loop was still leaving its
        rails.
      - minor
-     - The window (sinc3 of three 24-bit boxcars) opens 32 slots after the
-       measured start-up and after the last run of more than 16 equal bits,
-       and the bench fails if it does not fit. Both integrators are held
+     - The window (sinc3 of three 24-bit boxcars) opens eight slots after
+       the measured start-up and after the last run of more than 16 equal
+       bits, and the bench fails if it does not fit. The loop model reads
+       DC as well from its start out of reset as 256 slots later
+       (doc/loop_design.rst section 5). Both integrators are held
        reset while the enable is low, so they leave no rail.
      - tests/test_density.py (saturated start, window that does not fit).
    * - R10
@@ -132,7 +134,10 @@ the specification or the customer's purpose is lost, minor otherwise.
        fingers merged into 552 devices of m copies (scripts/merge_fingers.py,
        exact to 0.03 % on the decision delay), which took the bench from
        25.4 to 16.4 CPU-minutes at ss_cold. Device evaluation is 92 % of
-       what is left.
+       what is left. Then the trapezoidal method (densities within 0.275 %FS
+       of Gear at tt, 27 % less CPU time), 320 ns runs with an eight-slot
+       guard (doc/loop_design.rst section 5), and KLU on the integrator,
+       array and phase generator decks.
      - Modulator CPU time at ss_cold and the clean-clone CI time in the
        README. Both still miss their budgets (signoff/pending).
    * - C2
@@ -153,7 +158,8 @@ the specification or the customer's purpose is lost, minor otherwise.
      - minor
      - A 10 ns supply edge with the reset held. The figure ends no earlier
        than the first full comparator clock after the enable, and the
-       density window opens 32 slots later.
+       density window opens 32 slots later (eight since the guard study of
+       doc/loop_design.rst section 5).
      - startup_time at every corner with mismatch, doc/modulator_startup.png.
    * - C5
      - The power row counted VDD alone.

@@ -67,8 +67,9 @@ the lags and the first coefficients, and 68.1 dB with the compensated ones.
 The modulator starts from a 10 ns supply edge with the reset held. The
 start-up figure ends at the end of the first full comparator clock after the
 enable, once both common modes stay within 30 mV of VCM, and the density
-window opens 32 slots later. The plot below, drawn by scripts/plot_startup.py
-(`make startup-plot` redraws it from a new run), is the run of section 1.3's
+window opens eight slots later (doc/loop_design.rst section 5). The plot
+below, drawn by scripts/plot_startup.py (`make startup-plot` redraws it
+from a new run), is the run of section 1.3's
 power figures: ss_cold, zero input, compensated loop, first drawn array
 extracted. The common-mode dip before the enable is listed in
 signoff/pending.
@@ -84,6 +85,42 @@ xin=0.0 --samples 0`).
 
 ### 1.4 Simulation time
 
+The modulator deck runs 320 ns with trapezoidal integration, `set
+xtrtol=7` and KLU, and opens its density window eight slots after the
+start-up figure. doc/loop_design.rst (section 5) shows on the loop model that
+a longer guard reads DC no better and that the 70-bit window cannot be
+shortened. Gear and trapezoidal integration on the extracted array at tt,
+commit 0f8c5ad (`signoff sim signoff/kpath.toml modulator --corner tt --at
+xin=-0.5,0,0.5 --samples 0 -j 3`, once with `.options method=gear` in a
+copy), six runs sharing the eight cores:
+
+| Input | Gear density | Trapezoidal density | Difference | Time points, Gear / trap | CPU, Gear / trap |
+|---|---|---|---|---|---|
+| −0.5 | −0.49812 | −0.49812 | 0 | 21,412 / 14,695 | 1,061 s / 785 s |
+| 0 | −0.00188 | +0.00087 | 0.275 %FS | 21,503 / 14,682 | 1,067 s / 776 s |
+| +0.5 | +0.50333 | +0.50260 | 0.073 %FS | 21,404 / 14,698 | 1,074 s / 783 s |
+
+At ±0.5 the bits after 150 ns are the same, and the first integrator spans
+0.388 to 0.389 V both ways. At zero input both sit in the same limit cycle
+(runs of three, 0.577 V) at another phase, which the window reads 0.275 % of
+full scale apart: within the window's own error on the loop model (0.38 %
+with the loop's start, 0.45 % on the ideal loop), but above the 0.1 % that
+the adoption of xtrtol was held to below. One bit in the middle of the
+window weighs 6.25 % of full scale, so the two readings differ by a phase of
+the pattern, not by a bit. Start-up reads 0.0397 µs and power 3.61 to
+3.63 mW both ways.
+
+The block decks solve with KLU as well. At ss_cold integrator1_dc and
+integrator2_dc gave the same figures in 138 and 148 CPU-seconds instead of
+167 and 173, retime_window the same in 119 instead of 140, and
+phase_generator the same in 364 instead of 655, with the disabled check at
+reltol 1e-3; array_decision read 1.1072 ns instead of 1.1073 ns. In the
+model benches at tt the integrator gains moved by 3e-5 of their value and
+the path offsets not at all. The window deck keeps reltol 1e-4, where
+either solver leaves about 0.4 ps rms of numerical error on the nominal
+widths (doc/failures.rst).
+
+The rest of this section is the earlier history of the modulator's time.
 `set xtrtol=7` and KLU in the modulator deck halve its time points. On the
 schematic at tt, 400 ns, the same circuit gave −0.50289, +0.00014 and
 +0.50289 with them (749 s, 640 s and 748 s) and −0.49363, −0.00058 and
