@@ -139,7 +139,9 @@ the specification or the customer's purpose is lost, minor otherwise.
        guard (doc/loop_design.rst section 5), and KLU on the integrator,
        array and phase generator decks.
      - Modulator CPU time at ss_cold and the clean-clone CI time in the
-       README. Both still miss their budgets (signoff/pending).
+       README: 12.5 to 13.2 CPU-minutes at ss_cold and 72.1 minutes,
+       435.9 CPU-minutes, in the clean-clone CI run of b639bb9. Both still
+       miss their budgets (signoff/pending).
    * - C2
      - The integrator loop benches loaded the second integrator with a
        220 fF capacitor and 100 Ω resistors in place of the array.

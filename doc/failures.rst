@@ -247,7 +247,7 @@ cause and the fix that was made. Figures are from the schematic benches named.
    * - modulator bench
      - 16.4 to 19.8 CPU-minutes at ss_cold on the extracted array (CI run of 19d0671), against the architecture's 7.
      - Device evaluation is 90 % of the run, over about 27,000 time points at 400 ns, a quarter of them rejected, with Gear integration. The density window opened 32 slots after the start-up figure, which the window's accuracy does not need (doc/loop_design.rst section 5).
-     - Trapezoidal integration (14,700 points at tt for 320 ns against 21,400 with Gear, 27 % less CPU), a guard of eight slots and a 320 ns run. The densities at tt agree with Gear's within the window's own error (README section 1.4). The budget is still missed (signoff/pending).
+     - Trapezoidal integration (14,700 points at tt for 320 ns against 21,400 with Gear, 27 % less CPU), a guard of eight slots and a 320 ns run. The densities at tt agree with Gear's within the window's own error (README section 1.4). In the clean-clone CI run of b639bb9 the bench took 12.5 to 13.2 CPU-minutes at ss_cold, eight runs at once; the budget is still missed (signoff/pending).
    * - window deck
      - With KLU the eight nominal window widths at ss_cold moved by up to 0.9 ps against Sparse.
      - Neither solver reads them better: at reltol 1e-4 both leave about 0.4 ps rms of numerical error (0.45 and 0.41 ps rms), while reltol 1e-5 gives 0.05 ps with either, at twice the time. A 20 ps step limit instead of 40 ps changed nothing (0.39 ps).

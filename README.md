@@ -161,9 +161,9 @@ misses 68 dBc at ss_cold (listed in signoff/pending).
 
 | Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, worst |
 |---|---|---|---|---|
-| tt | 65.4 dB | 62.7 dB | 69.6 dB | 69.4 dBc |
-| ss_cold | 63.2 dB | 58.4 dB | 67.1 dB | 61.5 dBc (2 of 3 samples) |
-| ff_hot | 65.4 dB | 64.0 dB | 70.5 dB | 78.6 dBc |
+| tt | 65.2 dB | 62.8 dB | 70.9 dB | 69.2 dBc |
+| ss_cold | 62.9 dB | 58.0 dB | 66.8 dB | 61.6 dBc (2 of 3 samples) |
+| ff_hot | 65.3 dB | 64.3 dB | 70.4 dB | 79.0 dBc |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
@@ -174,16 +174,25 @@ that retime_window measures.
 
 ### 1.6 Clean-clone CI
 
-The clean-clone CI run of commit 19d0671 (`bash .ci/run` with an empty
-HOME) took 78.9 minutes and 510 CPU-minutes on eight cores, against the
-30-minute aim (listed in signoff/pending). Its verdicts were SIGNOFF PASS
-for signoff/array.toml and SIGNOFF OPEN for signoff/kpath.toml, with 36 of
-38 spec items passed, model_sfdr and model_idle_tone open, and all three
-faults caught. Every modulator row was met on the extracted array:
-density_typical 0.304 % of full scale, density_zero_mismatch 1.013 %
-(ss_cold, sample 1), startup_time 0.040 µs and power 3.62 mW at tt. The
-array decides a 1 mV input in 1.117 ns at ss_cold in the model bench and
-1.107 ns in array_decision, which reaches the TG gate in 1.3905 ns.
+The clean-clone CI run of commit b639bb9 (`bash .ci/run` with an empty
+HOME, 2026-12-24) took 72.1 minutes and 435.9 CPU-minutes (user and
+system, shell and children) on eight cores, against the 30-minute aim and
+the design review's 240 CPU-minutes (D7); both are listed in
+signoff/pending. The runs before it took 78.9 minutes and 510 CPU-minutes
+(commit 19d0671) and 82 minutes and 500 CPU-minutes (commit 9f658a4, on a
+shared machine). The twelve modulator runs took 163 CPU-minutes of it, 748
+to 791 CPU-seconds each at ss_cold and 816 to 867 at tt and ff_hot, eight
+at once. Its verdicts were SIGNOFF PASS for signoff/array.toml and SIGNOFF
+OPEN for signoff/kpath.toml, with 36 of 38 spec items passed, model_sfdr
+and model_idle_tone open, and all three faults caught. Every modulator row
+was met on the extracted array: density_typical 0.260 % of full scale
+(worst of −0.5, 0 and +0.5 at tt), density_zero_mismatch 0.781 % (tt,
+sample 2), startup_time 0.0400 µs (ss_cold) and power 3.63 mW at tt. The
+array decides a 1 mV input in 1.107 ns at ss_cold in array_decision, which
+reaches the TG gate in 1.391 ns. `signoff run signoff/array.toml` alone,
+after that run, took 2.3 minutes and 6.5 CPU-minutes, its three
+array_decision runs 126 s side by side, within the architecture's 4
+CPU-minutes a run.
 `make demo` ran on a fresh clone of commit aaf6bc8 with an empty HOME in
 21 minutes, the Python environment and pydsm included.
 
