@@ -314,14 +314,15 @@ def guard_error(guards, levels=49, slots=400, steps=16):
     import density
 
     weights = density.sinc3_weights()
+    for guard in guards:
+        if guard + 7 + weights.size > slots:
+            raise ValueError(f"a guard of {guard} slots leaves no room for the window")
     parts = values(*CIRCUIT_K, rd2=RD2)
     worst = dict.fromkeys(guards, 0.0)
     for level in np.linspace(-0.6, 0.6, levels):
         bits = run_loop(np.full(slots, level), parts, LAGS, steps=steps).bits
         signs = 2.0 * bits - 1.0
         for guard in guards:
-            if guard + 7 + weights.size > slots:
-                raise ValueError(f"a guard of {guard} slots leaves no room for the window")
             for start in range(guard, guard + 8):
                 value = float(np.dot(weights, signs[start:start + weights.size]))
                 worst[guard] = max(worst[guard], abs(value - level))
