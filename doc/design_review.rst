@@ -12,7 +12,7 @@ Design review
 The architecture was reviewed before design work by readers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the architecture and the specification added cases S1 and
-S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. Each line below gives the failing case, its severity, the fix now in the
+S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. D9 and B1 answer notes that signoff printed in the last clean-clone CI run. Each line below gives the failing case, its severity, the fix now in the
 design, and the test or run that covers it. Severity is serious where a row of
 the specification or the customer's purpose is lost, minor otherwise.
 
@@ -203,4 +203,26 @@ the specification or the customer's purpose is lost, minor otherwise.
      - Every bench source ramps from zero with the supply, the stimulus
        starts at 300 ns, and the summing-node drift is printed.
      - integrator1_dc and integrator2_dc (summing_drift_uv).
+   * - D9
+     - signoff notes on integrator1_loop and integrator2_loop that an
+       operating point converged only by ngspice's transient fallback: at
+       ff_hot gmin and source stepping fail at the second OTA's CMFB load,
+       so the ff_hot margins and crossovers rest on a point not shown
+       settled (clean-clone CI run of b639bb9).
+     - minor
+     - Not built yet: a nodeset on the CMFB nodes or the loop bench's DC
+       feedback, or the figures shown read after the point has settled.
+       Listed in signoff/pending (review_d9).
+     - integrator1_loop and integrator2_loop at every corner without the
+       note.
+   * - B1
+     - signoff notes that bias_startup is not run in CI, since no row uses
+       it (clean-clone CI run of b639bb9).
+     - minor
+     - The bench measures the integrators' common-mode dip during reset
+       (signoff/pending, startup_cm_dip_ss_cold), which no row of the
+       specification limits; it is run on its own with `signoff sim
+       signoff/kpath.toml bias_startup --corner CORNER`. A row comes with the
+       faster bias start, not built yet.
+     - bias_startup at tt, ss_cold and ff_hot, outside CI.
 
