@@ -193,8 +193,14 @@ reaches the TG gate in 1.391 ns. `signoff run signoff/array.toml` alone,
 after that run, took 2.3 minutes and 6.5 CPU-minutes, its three
 array_decision runs 126 s side by side, within the architecture's 4
 CPU-minutes a run.
-`make demo` ran on a fresh clone of commit aaf6bc8 with an empty HOME in
-21 minutes, the Python environment and pydsm included.
+A second clean-clone run, of commit a51c5d4 in a temporary folder with no
+../shared beside it (so signoff's lock check was not applicable), took 75.8
+minutes and 466.7 CPU-minutes, with the same verdicts and 36 of 38 spec
+items; its modulator runs took 765 to 826 CPU-seconds at ss_cold.
+`make demo` ran on a fresh clone of commit a51c5d4 with an empty HOME and a
+python3 without pytest or matplotlib in 18 minutes, the Python environment
+and pydsm included, and read a density of 0.25000 at +0.25 of full scale
+(tt, schematic blocks, extracted array).
 
 ## 2 Commands
 
