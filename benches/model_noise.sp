@@ -40,6 +40,18 @@ xload  out2p out2n dac1p dac1n dac2p dac2n vcm vdd 0 loop_load
 
 .control
 set num_threads=1
+
+* resistances of Rin and Rd1 at the run's temperature, for the thermal floor
+op
+let rin_p_ohm = @n.xint1.xnetwork.xrin1p.nr1[r_dc] + @n.xint1.xnetwork.xrin2p.nr1[r_dc]
+let rin_n_ohm = @n.xint1.xnetwork.xrin1n.nr1[r_dc] + @n.xint1.xnetwork.xrin2n.nr1[r_dc]
+let rd1_p_ohm = @n.xint1.xnetwork.xrd1p.nr1[r_dc]
+let rd1_n_ohm = @n.xint1.xnetwork.xrd1n.nr1[r_dc]
+echo "rin_p_ohm = $&rin_p_ohm"
+echo "rin_n_ohm = $&rin_n_ohm"
+echo "rd1_p_ohm = $&rd1_p_ohm"
+echo "rd1_n_ohm = $&rd1_n_ohm"
+
 noise v(out1p,out1n) vdiff dec 10 9952.679 2.5meg 1
 setplot noise1
 wrdata input_noise.txt inoise_spectrum

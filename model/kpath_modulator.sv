@@ -36,7 +36,8 @@ module kpath_modulator (
     real tau         = 0.0;          // regeneration time constant, s
     real tg_delay    = 0.0;          // decision to TG gate, s
     real jitter      = 0.0;          // rms on every window boundary, s
-    real noise_psd   = 0.0;          // input-referred, V^2/Hz differential
+    real noise_psd   = 0.0;          // input-referred, V^2/Hz differential, mean over NOISE_LOW to NOISE_HIGH
+    real noise_flicker = 0.0;        // share of noise_psd in K/f, 0 for white noise
     real full_scale  = 1.0;          // V differential
     int  seed        = 1;
     real offset     [8];             // comparator offsets, V
@@ -48,6 +49,14 @@ module kpath_modulator (
     localparam real STEP       = SLOT / 16.0;
     localparam real HALF_CLOCK = SLOT / 4.0;
     localparam real TWO_PI     = 6.283185307179586;
+
+    // band of the .noise sweep, and the flicker sections of ratio 10^0.5 from
+    // a quarter of the 2^18-bit record's bin
+    localparam real NOISE_LOW        = 9952.679263837;
+    localparam real NOISE_HIGH       = 2.5e6;
+    localparam int  NOISE_SECTIONS   = 10;
+    localparam real NOISE_POLE_LOW   = 316.2277660168;
+    localparam real NOISE_POLE_RATIO = 3.162277660168;
 
     // -------------------------------------------------------------------------
     // Random numbers
@@ -97,6 +106,7 @@ module kpath_modulator (
         tg_delay = plusarg("tg_delay", tg_delay);
         jitter = plusarg("jitter", jitter);
         noise_psd = plusarg("noise_psd", noise_psd);
+        noise_flicker = plusarg("noise_flicker", noise_flicker);
         full_scale = plusarg("full_scale", full_scale);
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         for (int n = 0; n < 8; n++) begin
@@ -106,7 +116,61 @@ module kpath_modulator (
         end
         random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
         repeat (4) void'(uniform());
+        set_up_noise();
     end
+
+    // -------------------------------------------------------------------------
+    // Input noise
+    // -------------------------------------------------------------------------
+
+    // White noise plus K/f from first-order sections of equal variance K ln(r)
+    // spaced by r. The lowest section takes the variance of the sections
+    // below it and the white part the density of those above, so the sum
+    // follows white + K/f over the band and keeps its mean at noise_psd.
+    real noise_white;                          // V^2/Hz
+    real section_rho  [NOISE_SECTIONS];
+    real section_kick [NOISE_SECTIONS];        // V, rms of each update
+    real section_state[NOISE_SECTIONS];
+    real flicker_noise;                        // sum of the sections, V
+    real flicker_due;                          // next section update, s
+
+    task automatic set_up_noise();
+        real k, ratio, pole, variance;
+        if (noise_flicker < 0.0 || noise_flicker > 1.0) begin
+            $display("noise_flicker = %g lies outside 0 to 1", noise_flicker);
+            $fatal(1);
+        end
+        ratio = NOISE_POLE_RATIO;
+        k = noise_psd * noise_flicker * (NOISE_HIGH - NOISE_LOW) / $ln(NOISE_HIGH / NOISE_LOW);
+        pole = NOISE_POLE_LOW;
+        flicker_noise = 0.0;
+        for (int n = 0; n < NOISE_SECTIONS; n++) begin
+            variance = k * $ln(ratio) * (n == 0 ? ratio / (ratio - 1.0) : 1.0);
+            section_rho[n] = $exp(-TWO_PI * pole * SLOT);
+            section_kick[n] = $sqrt(variance * (1.0 - section_rho[n] * section_rho[n]));
+            section_state[n] = k > 0.0 ? $sqrt(variance) * gaussian() : 0.0;
+            flicker_noise += section_state[n];
+            if (n < NOISE_SECTIONS - 1) pole *= ratio;
+        end
+        noise_white = noise_psd * (1.0 - noise_flicker)
+                    + 2.0 * $ln(ratio) / 3.141592653589793 * k / (pole * (ratio - 1.0));
+        flicker_due = 0.0;
+    endtask
+
+    // One draw of the input noise for a step from t to t + dt. The sections
+    // move once a slot and hold in between.
+    function automatic real input_noise(input real t, input real dt);
+        if (noise_psd <= 0.0) return 0.0;
+        if (noise_flicker > 0.0 && t >= flicker_due - 0.5 * STEP) begin
+            flicker_noise = 0.0;
+            for (int n = 0; n < NOISE_SECTIONS; n++) begin
+                section_state[n] = section_rho[n] * section_state[n] + section_kick[n] * gaussian();
+                flicker_noise += section_state[n];
+            end
+            flicker_due = t + SLOT;
+        end
+        return flicker_noise + gaussian() * $sqrt(noise_white / (2.0 * dt));
+    endfunction
 
     // -------------------------------------------------------------------------
     // Phase generator
@@ -205,7 +269,7 @@ module kpath_modulator (
         while (time_done < t_end - 1.0e-18) begin
             t = time_done;
             t_next = t + STEP < t_end ? t + STEP : t_end;
-            noise = noise_psd > 0.0 ? gaussian() * $sqrt(noise_psd / (2.0 * (t_next - t))) : 0.0;
+            noise = input_noise(t, t_next - t);
             while (t < t_next) begin
                 cut = t_next;
                 for (int n = 0; n < 8; n++) begin

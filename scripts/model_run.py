@@ -38,6 +38,14 @@ FS         = 1.0 / SLOT_S
 BAND       = 2.5e6
 PATHS      = 8
 FIRST_NOISE_HZ = 2.5e6 / 10 ** 2.4    # the noise sweep's first point, 24 points below the band edge
+BOLTZMANN      = 1.380649e-23
+KELVIN         = 273.15
+
+# flicker sections of the model's noise, as in model/kpath_modulator.sv
+NOISE_SECTIONS   = 10
+NOISE_POLE_LOW   = 10 ** 2.5       # Hz, a quarter of the 2^18-bit record's bin
+NOISE_POLE_RATIO = 10 ** 0.5
+NOISE_FIT_LIMIT  = 0.10            # largest deviation of the fit from .noise
 
 # integrator2's lead capacitor against C2, 15.01 fF and 491.05 fF drawn
 CZ_OVER_C2 = 15.01 / 491.05
@@ -238,27 +246,63 @@ def derive_comparator(figures):
             "tg_delay": figures["clk_to_tg_ns"] * 1e-9 - delay}
 
 
+NOISE_FIGURES = ("noise_points", "rin_p_ohm", "rin_n_ohm", "rd1_p_ohm", "rd1_n_ohm")
+
+
 def noise_parameters(runner):
-    """Input-referred noise averaged over the band, from .noise."""
-    figures = runner.run("noise", "model_noise.sp", needed=("noise_points",))
+    """Input-referred noise of the first integrator: band average, fit and floor.
+
+    The band average may not fall below the thermal noise of Rin and Rd1,
+    which an open DAC node or a noiseless resistor would bring about.
+    """
+    figures = runner.run("noise", "model_noise.sp", needed=NOISE_FIGURES)
     folder = os.path.join(runner.folder, "noise")
     with open(os.path.join(folder, "deck.log")) as handle:
-        sources = count_resistor_sources(handle.read())
-    return {"noise_psd": band_noise(os.path.join(folder, "input_noise.txt")),
-            "rppd_noise_sources": sources}, figures
+        temperature = analysis_temperature(handle.read())
+    path = os.path.join(folder, "input_noise.txt")
+    frequency, psd = read_noise_spectrum(path)
+    average = band_noise(path)
+    floor = thermal_floor(figures, temperature)
+    if not average >= floor:
+        raise BenchError(f"noise: band average {average:.3g} V2/Hz below the thermal floor "
+                         f"{floor:.3g} V2/Hz of Rin and Rd1 at {temperature:g} C")
+    noise = {"noise_psd": average, "noise_floor_psd": floor,
+             "noise_10khz_psd": density_at(frequency, psd, 1e4),
+             "noise_temperature_c": temperature}
+    noise.update(fit_noise(frequency, psd, average))
+    return noise, figures
 
 
-def count_resistor_sources(log):
-    """rppd devices of the first integrator that .noise lists a contribution for."""
-    names = set(re.findall(r"onoise_\w+\.xint1\.xnetwork\.(xr\w+)\.", log))
-    if len(names) < 6:
-        raise BenchError(f"noise: {len(names)} rppd devices of Rin and Rd1 in the noise summary, "
-                         "not 6; poly resistors must make noise")
-    return len(names)
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
-def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
-    """Mean power density from first to last of a wrdata file of V/sqrt(Hz)."""
+def analysis_temperature(log):
+    """The one temperature, in C, at which ngspice ran every analysis of a log."""
+    values = {float(value) for value in TEMPERATURE.findall(log)}
+    if len(values) != 1:
+        raise BenchError(f"noise: {len(values)} analysis temperatures in the log, not one")
+    return values.pop()
+
+
+def thermal_floor(figures, temperature):
+    """Thermal noise of Rin and Rd1 at the input, V2/Hz differential.
+
+    Each side gives 4kT (Rin + Rin^2/Rd1), because Rd1's noise reaches the
+    input through the gain Rin/Rd1. With Rin = 2 Rd1 both sides give
+    24 kT Rin.
+    """
+    kt = BOLTZMANN * (temperature + KELVIN)
+    floor = 0.0
+    for side in ("p", "n"):
+        rin, rd1 = figures[f"rin_{side}_ohm"], figures[f"rd1_{side}_ohm"]
+        if not (rin > 0.0 and rd1 > 0.0):
+            raise BenchError(f"noise: Rin {rin:g} and Rd1 {rd1:g} ohm on side {side}")
+        floor += 4.0 * kt * (rin + rin * rin / rd1)
+    return floor
+
+
+def read_noise_spectrum(path, first=FIRST_NOISE_HZ, last=BAND):
+    """Frequencies and power densities of a wrdata file of V/sqrt(Hz)."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     data = np.loadtxt(path, ndmin=2)
@@ -268,8 +312,80 @@ def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
     if frequency[0] > first * 1.001 or frequency[-1] < last * 0.999:
         raise BenchError(f"{path}: the spectrum does not span {first:.4g} to {last:.4g} Hz")
     inside = (frequency >= first * 0.999) & (frequency <= last * 1.001)
-    power = np.trapezoid(density[inside] ** 2, frequency[inside])
-    return float(power / (frequency[inside][-1] - frequency[inside][0]))
+    return frequency[inside], density[inside] ** 2
+
+
+def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
+    """Mean power density from first to last of a wrdata file of V/sqrt(Hz)."""
+    frequency, psd = read_noise_spectrum(path, first, last)
+    power = np.trapezoid(psd, frequency)
+    return float(power / (frequency[-1] - frequency[0]))
+
+
+def density_at(frequency, psd, target):
+    """Power density at target, interpolated on logarithmic scales."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise BenchError(f"noise: {target:g} Hz outside the spectrum")
+    return float(np.exp(np.interp(math.log(target), np.log(frequency), np.log(psd))))
+
+
+def fit_noise(frequency, psd, average, first=FIRST_NOISE_HZ, last=BAND):
+    """S(f) = white + K/f with the band average of the spectrum.
+
+    K minimises the relative error at the spectrum's points, and the white
+    part takes the rest of the average. flicker is K/f's share of the band
+    average, which the model takes with noise_psd.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.size < 3 or not average > 0.0 or not (psd > 0.0).all():
+        raise BenchError("noise: no spectrum to fit")
+    mean_inverse = math.log(last / first) / (last - first)
+    offset = average / psd - 1.0
+    slope = (1.0 / frequency - mean_inverse) / psd
+    k = float(np.clip(-np.sum(offset * slope) / np.sum(slope * slope), 0.0, average / mean_inverse))
+    white = average - k * mean_inverse
+    error = float(np.max(np.abs((white + k / frequency) / psd - 1.0)))
+    if error > NOISE_FIT_LIMIT:
+        raise BenchError(f"noise: white + K/f misses the spectrum by {100.0 * error:.1f} %")
+    return {"noise_flicker": k * mean_inverse / average, "noise_white_psd": white,
+            "noise_flicker_k": k, "noise_corner_hz": k / white if white > 0.0 else math.inf,
+            "noise_fit_error_pct": 100.0 * error}
+
+
+def noise_sections(noise_psd, flicker, first=FIRST_NOISE_HZ, last=BAND):
+    """White density, poles and variances of the model's noise sections.
+
+    Sections of equal variance K ln(r), one every ratio r of frequency, sum
+    to K/f between their poles. The lowest takes the variance of the
+    sections below it, and the white part the density of those above.
+    """
+    k = noise_psd * flicker * (last - first) / math.log(last / first)
+    ratio = NOISE_POLE_RATIO
+    poles = NOISE_POLE_LOW * ratio ** np.arange(NOISE_SECTIONS)
+    variances = np.full(NOISE_SECTIONS, k * math.log(ratio))
+    variances[0] *= ratio / (ratio - 1.0)
+    above = 2.0 * math.log(ratio) / math.pi * k / (poles[-1] * (ratio - 1.0))
+    return noise_psd * (1.0 - flicker) + above, poles, variances
+
+
+def model_noise_psd(frequency, noise_psd, flicker):
+    """One-sided density of the model's noise sequence.
+
+    The white part is drawn every Ts/16 step and each section every slot,
+    both held over their interval.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    white, poles, variances = noise_sections(noise_psd, flicker)
+    step = SLOT_S / 16.0
+    psd = white * np.sinc(frequency * step) ** 2
+    angle = 2.0 * math.pi * frequency * SLOT_S
+    for pole, variance in zip(poles, variances):
+        rho = math.exp(-2.0 * math.pi * pole * SLOT_S)
+        psd = psd + (2.0 * SLOT_S * variance * (1.0 - rho * rho)
+                     / (1.0 - 2.0 * rho * np.cos(angle) + rho * rho)
+                     * np.sinc(frequency * SLOT_S) ** 2)
+    return psd
 
 
 def offset_parameters(runner):
@@ -326,7 +442,7 @@ def plusargs(parameters):
 
 MODEL_NAMES = ("g1_forward", "g1_feedback", "gain1", "leak_ratio1", "fc1", "g2_forward",
                "g2_feedback", "gain2", "leak_ratio2", "fc2", "tz", "tlead", "delay_1mv", "tau",
-               "tg_delay", "jitter", "noise_psd", "seed") + tuple(
+               "tg_delay", "jitter", "noise_psd", "noise_flicker", "seed") + tuple(
     f"{kind}{path}" for kind in ("offset", "open", "close") for path in range(PATHS))
 
 
@@ -470,6 +586,7 @@ def nominal_parameters(runner):
     parameters.update(comparator_parameters(runner))
     noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
+    parameters["noise_flicker"] = noise["noise_flicker"]
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
     return parameters, noise
@@ -509,7 +626,7 @@ def bench_model(executable):
     figures["idle_tone_db"] = max(tones)
 
     figures.update({name: value for name, value in parameters.items()})
-    figures["rppd_noise_sources"] = noise["rppd_noise_sources"]
+    figures.update({name: value for name, value in noise.items() if name not in parameters})
     for name, seconds in runner.cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     figures["cpu_model_s"] = model.cpu + (time.process_time() - started)
@@ -521,9 +638,9 @@ def bench_mismatch(executable):
     runner = Runner(folder, header, netlist)
 
     # Only the array and the phase generator take the sample's mismatch. An
-    # OTA's offset moves the open-loop AC bench off its operating point (the
-    # second loop read a DC gain of -26.8 dB in a sample), and the row asks
-    # for path offsets and window widths alone.
+    # OTA's offset moves the open-loop AC and noise benches off their operating
+    # point (the second loop read a DC gain of -26.8 dB in a sample), and the
+    # row asks for path offsets and window widths alone.
     with open(header) as handle:
         text = handle.read()
     plain = os.path.join(os.path.dirname(os.path.abspath(header)), "header_nominal.spice")
@@ -531,12 +648,13 @@ def bench_mismatch(executable):
         handle.write(nominal_header(text))
     nominal = Runner(folder, plain, netlist)
     parameters = integrator_parameters(nominal)
+    noise, _ = noise_parameters(nominal)
     runner.cpu.update(nominal.cpu)
     offsets = offset_parameters(runner)
     parameters.update(offsets)
     parameters.update(comparator_parameters(runner, offset=offsets["offset0"]))
-    noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
+    parameters["noise_flicker"] = noise["noise_flicker"]
     parameters.update(window_parameters(runner))
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
@@ -547,7 +665,7 @@ def bench_mismatch(executable):
     figures = {"sfdr_dbc": spectrum.sfdr_dbc(bits, FS, BAND, signal_bin),
                "sndr_db": spectrum.sndr_db(bits, FS, BAND, signal_bin)}
     figures.update(parameters)
-    figures["rppd_noise_sources"] = noise["rppd_noise_sources"]
+    figures.update({name: value for name, value in noise.items() if name not in parameters})
     for name, seconds in runner.cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     figures["cpu_model_s"] = model.cpu + (time.process_time() - started)

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -86,7 +87,7 @@ def test_band_noise(tmp_path):
     frequency = model_run.FIRST_NOISE_HZ * 10 ** (np.arange(25) / 10.0)
     path = tmp_path / "noise.txt"
     np.savetxt(path, np.column_stack([frequency, np.full(25, 50e-9)]))
-    assert model_run.band_noise(str(path)) == pytest.approx(2.5e-15)
+    assert model_run.band_noise(str(path)) == pytest.approx(2.5e-15, rel=1e-9, abs=0)
 
 
 def test_band_noise_short_sweep_fails(tmp_path):
@@ -101,12 +102,200 @@ def test_band_noise_missing_file_fails(tmp_path):
         model_run.band_noise(str(tmp_path / "none.txt"))
 
 
-def test_resistor_noise_sources():
-    log = "".join(f"onoise_n.xint1.xnetwork.{name}.nr1: voltage-density\n"
-                  for name in ("xrin1p", "xrin2p", "xrin1n", "xrin2n", "xrd1p", "xrd1n"))
-    assert model_run.count_resistor_sources(log) == 6
+# ------------------------------------------------------------------------------
+# Noise floor, fit and the model's noise
+# ------------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TT_SPECTRUM = os.path.join(CASES, "model_noise_tt.txt")
+TT_LOG = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+          "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+RESISTORS = {"rin_p_ohm": 20e3, "rin_n_ohm": 20e3, "rd1_p_ohm": 10e3, "rd1_n_ohm": 10e3}
+
+
+def test_thermal_floor():
+    # 24 kT Rin with Rin = 20 kohm
+    assert model_run.thermal_floor(RESISTORS, 27.0) == pytest.approx(1.98913e-15, rel=1e-5, abs=0)
+    assert model_run.thermal_floor(RESISTORS, -40.0) == pytest.approx(1.54511e-15, rel=1e-5, abs=0)
+    swapped = {"rin_p_ohm": 10e3, "rin_n_ohm": 10e3, "rd1_p_ohm": 20e3, "rd1_n_ohm": 20e3}
+    assert model_run.thermal_floor(swapped, 27.0) == pytest.approx(0.25 * 1.98913e-15, rel=1e-5, abs=0)
+
+
+def test_thermal_floor_of_a_bad_resistance_fails():
+    for name in RESISTORS:
+        with pytest.raises(model_run.BenchError):
+            model_run.thermal_floor(dict(RESISTORS, **{name: math.nan}), 27.0)
+        with pytest.raises(model_run.BenchError):
+            model_run.thermal_floor(dict(RESISTORS, **{name: -10e3}), 27.0)
+
+
+def test_analysis_temperature():
+    assert model_run.analysis_temperature(TT_LOG) == 27.0
+    assert model_run.analysis_temperature("Doing analysis at TEMP = -40.000000 and TNOM") == -40.0
+    for log in ("no temperature\n", TT_LOG + "Doing analysis at TEMP = 105.000000\n"):
+        with pytest.raises(model_run.BenchError):
+            model_run.analysis_temperature(log)
+
+
+class NoiseRunner:
+    """Stands in for the noise deck with a stored spectrum and log."""
+
+    def __init__(self, folder, log=TT_LOG, scale=1.0, figures=None):
+        self.folder = str(folder)
+        self.log = log
+        self.scale = scale
+        self.figures = dict(RESISTORS, noise_points=25.0) if figures is None else figures
+
+    def run(self, name, source, edits=(), needed=()):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        data = np.loadtxt(TT_SPECTRUM)
+        data[:, 1] *= math.sqrt(self.scale)
+        np.savetxt(os.path.join(folder, "input_noise.txt"), data)
+        with open(os.path.join(folder, "deck.log"), "w") as handle:
+            handle.write(self.log)
+        missing = [item for item in needed if item not in self.figures]
+        if missing:
+            raise model_run.BenchError(f"no figure {missing}")
+        return self.figures
+
+
+def test_noise_of_a_run(tmp_path):
+    noise, _ = model_run.noise_parameters(NoiseRunner(tmp_path))
+    assert noise["noise_psd"] == pytest.approx(8.01e-15, rel=2e-3, abs=0)
+    assert noise["noise_floor_psd"] == pytest.approx(1.98913e-15, rel=1e-5, abs=0)
+    # between 2.2838e-13 at 9952.7 Hz and 1.8202e-13 at 12530 Hz
+    assert noise["noise_10khz_psd"] == pytest.approx(2.2734e-13, rel=2e-3, abs=0)
+    assert noise["noise_flicker"] == pytest.approx(0.623, abs=0.005)
+    assert noise["noise_corner_hz"] == pytest.approx(7.4e5, rel=0.02, abs=0)
+    assert noise["noise_fit_error_pct"] < 1.0
+
+
+def test_noise_under_the_floor_fails(tmp_path):
+    # the open DAC nodes of a first drawing gave 1.44e-15 V2/Hz
+    with pytest.raises(model_run.BenchError, match="floor"):
+        model_run.noise_parameters(NoiseRunner(tmp_path, scale=1.44e-15 / 8.01e-15))
+    hot = TT_LOG.replace("27.000000", "105.000000")
+    noise, _ = model_run.noise_parameters(NoiseRunner(tmp_path, log=hot, scale=0.33))
+    assert noise["noise_floor_psd"] == pytest.approx(1.98913e-15 * 378.15 / 300.15, rel=1e-5, abs=0)
+    with pytest.raises(model_run.BenchError, match="floor"):
+        model_run.noise_parameters(NoiseRunner(tmp_path, log=hot, scale=0.30))
+
+
+def test_noise_without_temperature_or_resistors_fails(tmp_path):
     with pytest.raises(model_run.BenchError):
-        model_run.count_resistor_sources(log.replace("xrd1n", "xtgpn").replace("onoise_n.xint1.xnetwork.xrd1p", "x"))
+        model_run.noise_parameters(NoiseRunner(tmp_path, log="Circuit: model_noise testbench\n"))
+    with pytest.raises(model_run.BenchError):
+        model_run.noise_parameters(NoiseRunner(tmp_path, figures={"noise_points": 25.0}))
+
+
+def test_fit_of_white_and_flicker():
+    frequency = model_run.FIRST_NOISE_HZ * 10 ** (np.arange(25) / 10.0)
+    white, k = 3e-15, 2.2e-9
+    span = model_run.BAND - model_run.FIRST_NOISE_HZ
+    average = white + k * math.log(model_run.BAND / model_run.FIRST_NOISE_HZ) / span
+    fit = model_run.fit_noise(frequency, white + k / frequency, average)
+    assert fit["noise_white_psd"] == pytest.approx(white, rel=1e-9, abs=0)
+    assert fit["noise_flicker_k"] == pytest.approx(k, rel=1e-9, abs=0)
+    assert fit["noise_corner_hz"] == pytest.approx(k / white, rel=1e-9, abs=0)
+    assert fit["noise_flicker"] == pytest.approx(1.0 - white / average, rel=1e-9, abs=0)
+    assert fit["noise_fit_error_pct"] < 1e-6
+    white_only = model_run.fit_noise(frequency, np.full(25, 4e-15), 4e-15)
+    assert white_only["noise_flicker"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fit_of_a_foreign_shape_fails():
+    frequency = model_run.FIRST_NOISE_HZ * 10 ** (np.arange(25) / 10.0)
+    bump = 3e-15 * (1.0 + 4.0 * np.exp(-np.log(frequency / 2e5) ** 2))
+    with pytest.raises(model_run.BenchError):
+        model_run.fit_noise(frequency, bump, float(np.mean(bump)))
+    with pytest.raises(model_run.BenchError):
+        model_run.fit_noise(frequency, np.zeros(25), 1e-15)
+
+
+def model_constant(name):
+    with open(os.path.join(os.path.dirname(__file__), "..", "model", "kpath_modulator.sv")) as handle:
+        text = handle.read()
+    match = re.search(rf"localparam\s+\w+\s+{name}\s*=\s*([-+0-9.eE]+);", text)
+    assert match, name
+    return float(match.group(1))
+
+
+def test_noise_sections_are_the_models():
+    assert model_constant("NOISE_SECTIONS") == model_run.NOISE_SECTIONS
+    assert model_constant("NOISE_POLE_LOW") == pytest.approx(model_run.NOISE_POLE_LOW, rel=1e-9, abs=0)
+    assert model_constant("NOISE_POLE_RATIO") == pytest.approx(model_run.NOISE_POLE_RATIO, rel=1e-9, abs=0)
+    assert model_constant("NOISE_LOW") == pytest.approx(model_run.FIRST_NOISE_HZ, rel=1e-9, abs=0)
+    assert model_constant("NOISE_HIGH") == pytest.approx(model_run.BAND, rel=1e-9, abs=0)
+    assert model_constant("SLOT") == pytest.approx(model_run.SLOT_S, rel=1e-9, abs=0)
+
+
+def band_mean(frequency, psd):
+    return float(np.trapezoid(psd, frequency) / (frequency[-1] - frequency[0]))
+
+
+def test_model_noise_follows_the_fit(tmp_path):
+    noise, _ = model_run.noise_parameters(NoiseRunner(tmp_path))
+    frequency = np.linspace(model_run.FIRST_NOISE_HZ, model_run.BAND, 200001)
+    shaped = model_run.model_noise_psd(frequency, noise["noise_psd"], noise["noise_flicker"])
+    assert band_mean(frequency, shaped) == pytest.approx(noise["noise_psd"], rel=0.01, abs=0)
+    fit = noise["noise_white_psd"] + noise["noise_flicker_k"] / frequency
+    assert np.max(np.abs(shaped / fit - 1.0)) < 0.01
+    # K/f holds down to the lowest bin of a 2^18-bit record
+    lowest = np.logspace(math.log10(model_run.FS / 2 ** 18), math.log10(model_run.FIRST_NOISE_HZ), 50)
+    shaped = model_run.model_noise_psd(lowest, noise["noise_psd"], noise["noise_flicker"])
+    fit = noise["noise_white_psd"] + noise["noise_flicker_k"] / lowest
+    assert np.max(np.abs(shaped / fit - 1.0)) < 0.01
+    at_10khz = model_run.model_noise_psd([1e4], noise["noise_psd"], noise["noise_flicker"])[0]
+    assert at_10khz == pytest.approx(noise["noise_10khz_psd"], rel=0.02, abs=0)
+
+    # white noise of the same band average, and none
+    white = model_run.model_noise_psd(frequency, noise["noise_psd"], 0.0)
+    assert np.max(np.abs(white / noise["noise_psd"] - 1.0)) < 1e-3
+    assert not model_run.model_noise_psd(frequency, 0.0, 0.6).any()
+
+
+def model_noise_sequence(noise_psd, flicker, slots, seed=1):
+    """The model's noise averaged over each slot, drawn as the model draws it.
+
+    Each section moves once a slot as x = rho x + kick g. The white part is
+    drawn every Ts/16 step, and its mean over a slot has the variance of one
+    draw over 16.
+    """
+    from scipy.signal import lfilter
+
+    rng = np.random.default_rng(seed)
+    white, poles, variances = model_run.noise_sections(noise_psd, flicker)
+    step = model_run.SLOT_S / 16.0
+    sequence = rng.standard_normal(slots) * math.sqrt(white / (2.0 * step) / 16.0)
+    for pole, variance in zip(poles, variances):
+        rho = math.exp(-2.0 * math.pi * pole * model_run.SLOT_S)
+        kick = math.sqrt(variance * (1.0 - rho * rho))
+        start = math.sqrt(variance) * rng.standard_normal()
+        sequence += lfilter([kick], [1.0, -rho], rng.standard_normal(slots),
+                            zi=[rho * start])[0]
+    return sequence
+
+
+def test_model_noise_sequence_has_the_fitted_spectrum(tmp_path):
+    from scipy.signal import welch
+
+    noise, _ = model_run.noise_parameters(NoiseRunner(tmp_path))
+    sequence = model_noise_sequence(noise["noise_psd"], noise["noise_flicker"], 1 << 22)
+    frequency, psd = welch(sequence, fs=model_run.FS, nperseg=1 << 17)
+    inside = (frequency >= model_run.FIRST_NOISE_HZ) & (frequency <= model_run.BAND)
+    expected = model_run.model_noise_psd(frequency[inside], noise["noise_psd"], noise["noise_flicker"])
+    assert band_mean(frequency[inside], psd[inside]) == \
+        pytest.approx(band_mean(frequency[inside], expected), rel=0.03, abs=0)
+    near = (frequency > 7e3) & (frequency < 14e3)
+    expected = np.mean(noise["noise_white_psd"] + noise["noise_flicker_k"] / frequency[near])
+    assert np.mean(psd[near]) == pytest.approx(expected, rel=0.15, abs=0)
+
+    # white noise of the same band average, flat at 10 kHz
+    flat = model_noise_sequence(noise["noise_psd"], 0.0, 1 << 22)
+    frequency, psd = welch(flat, fs=model_run.FS, nperseg=1 << 17)
+    assert band_mean(frequency[inside], psd[inside]) == pytest.approx(noise["noise_psd"], rel=0.03, abs=0)
+    assert np.mean(psd[near]) == pytest.approx(noise["noise_psd"], rel=0.15, abs=0)
 
 
 # ------------------------------------------------------------------------------
