@@ -12,7 +12,7 @@ Design review
 The architecture was reviewed before design work by readers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the architecture and the specification added cases S1 and
-S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. D9 and B1 answer notes that signoff printed in the last clean-clone CI run. Each line below gives the failing case, its severity, the fix now in the
+S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. A reading of the drawn array and the model added D1 to D9, and B1 answers a note that signoff printed in a clean-clone CI run. Each line below gives the failing case, its severity, the fix now in the
 design, and the test or run that covers it. Severity is serious where a row of
 the specification or the customer's purpose is lost, minor otherwise.
 
@@ -203,6 +203,101 @@ the specification or the customer's purpose is lost, minor otherwise.
      - Every bench source ramps from zero with the supply, the stimulus
        starts at 300 ns, and the summing-node drift is printed.
      - integrator1_dc and integrator2_dc (summing_drift_uv).
+   * - D1
+     - The shared lines of the array (VREFP, VREFN, dac1p/n, dac2p/n and
+       the supplies) were single 0.6 µm Metal4 spines pinned at the left
+       end, so a path's DAC current saw about 64 Ω (path 0) to 281 Ω
+       (path 7) in series with Rd1 = 10 kΩ, a DAC1 weight spread of about
+       2.2 %. The capacitance-only extraction cannot show it. The model
+       at tt with those weights read 52.9 dB and 61.8 dBc at −6 dBFS
+       instead of 62.7 dB and 69.8 dBc.
+     - serious
+     - Not built yet: every path to see the same spine length by construction
+       (references in at one end, DAC nets out at the other), wide
+       straps on thick metal, each path's loop resistance printed from
+       the drawn shapes, the model given per-path DAC weights. Listed in
+       signoff/pending (review_d1).
+     - A project row on the spread of the DAC1 and DAC2 weights (at most 0.05
+       %), and the model's SNDR and SFDR with the weights, with the
+       redrawn array.
+   * - D2
+     - The SFDR row misses at ss_cold because of the second integrator:
+       with no mismatch the model there reads 61.2 dBc at −6 dBFS. OTA2's
+       loop crossover is 220 MHz at ss_cold against 331 MHz at tt, and
+       the loop coefficients were fitted to the tt lags.
+     - serious
+     - Not built yet: OTA2's crossover held at every corner, shown first
+       with scripts/loop_design.py over the corners and crossings. Listed
+       in signoff/pending (model_sfdr, review_d2).
+     - model_sfdr and model_peak_sndr at every corner, and a project row on
+       each OTA's crossover at every corner, with the circuit's repair.
+   * - D3
+     - The input-referred noise (8.0·10⁻¹⁵ V²/Hz at tt) comes 93 % from
+       OTA1's first stage, mostly flicker noise, with a noise gain of
+       1 + Rin/Rd1 = 3. The check that six rppd names appear in the noise
+       summary could not fail, and the model added white noise of the
+       band average only.
+     - serious
+     - The bench fails when the band average lies below the thermal floor of
+       Rin and Rd1 at the run's temperature (1.99·10⁻¹⁵ V²/Hz at tt),
+       and the model's noise follows the .noise spectrum as white noise
+       plus K/f. OTA1 sized for noise is not built yet (signoff/pending,
+       noise_estimate_rise).
+     - tests/test_model_run.py (floor, fit, the model's noise sections). The
+       model bench at every corner prints the band average, the floor
+       and the noise at 10 kHz: 8.01·10⁻¹⁵, 1.99·10⁻¹⁵ and 2.27·10⁻¹³
+       V²/Hz at tt (commit 38b88cd).
+   * - D4
+     - model_mismatch ran the noise deck with the sample's mismatch on
+       open-loop OTAs, so out1 sat at A0 times the offset, and at ss_cold
+       sample 1 the operating point failed and model_sfdr had no figure.
+     - serious
+     - The noise deck runs on the nominal header, as the integrator benches do.
+     - model_mismatch at ss_cold: both samples give a figure (61.9 and 61.8
+       dBc, commit 38b88cd), and model_sfdr at every corner in CI.
+   * - D5
+     - The model opened each window half a clock after the comparator's
+       clock edge, while the TG conducts only after the window has passed
+       the steering NAND or NOR and its driver (about 0.2 ns at ss_cold),
+       and the decision delay was measured to the TG gate.
+     - serious
+     - Not built yet: every path's TG gate edges (up, upb, dn, dnb), window-
+       driven and decision-driven, timed from that path's clock line,
+       and absolute opening and closing times in the model. Listed in
+       signoff/pending (review_d5).
+     - model_agreement and the model rows; the datasheet names the timing
+       reference.
+   * - D6
+     - The window widths were timed at the w and wb lines, so the steering
+       gates' own mismatch and the dn and dnb chains were never timed.
+     - minor
+     - Not built yet: the width and boundary figures taken at the TG gates,
+       both decision signs. Listed in signoff/pending (review_d6).
+     - window_width_mismatch, window_boundary_mismatch and the 30-sample
+       results of doc/corners.rst.
+   * - D7
+     - The clean-clone CI took 510 CPU-minutes and 79 minutes on eight
+       cores (500 and 82 on a clean clone of 9f658a4), against the
+       specification's 30-minute aim. Device evaluation is 90 % of a
+       modulator run.
+     - serious
+     - Not built yet: halve the CPU without weakening a circuit, row,
+       sample count or the window's accuracy. Listed in signoff/pending
+       (ci_cpu_budget, modulator_cpu_budget).
+     - Total CPU of the clean-clone CI at most 240 CPU-minutes, quoted in
+       the README, with the circuit's repair.
+   * - D8
+     - The regeneration time constant came from the delays at 1 mV and
+       0.1 mV after adding path 0's offset, which is known only to the
+       62.5 µV step of its search, so τ read 121 to 181 ps in the ss_cold
+       samples against 77 ps nominal, and the model at ss_cold sample 2
+       read 51.8 dB instead of 58.2 dB.
+     - serious
+     - Not built yet: τ fitted over several inputs from 1 to 10 mV, each path's
+       offset kept from the sample. Listed in signoff/pending
+       (review_d8).
+     - model_mismatch prints τ per sample, within the spread of the nominal
+       corners' benches.
    * - D9
      - signoff notes on integrator1_loop and integrator2_loop that an
        operating point converged only by ngspice's transient fallback: at
