@@ -1,6 +1,6 @@
 phase generator windows with mismatch
 * ==============================================================================
-* window_mismatch.sp : window widths and boundaries of one mismatch sample
+* window_mismatch.sp : TG gate windows of one mismatch sample
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -69,8 +69,10 @@ ren      ensrc   en      50
 xdut clk en q0 q1 q2 q3 q4 q5 q6 q7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 vdd 0 kpath_phase_generator
 
-* The array is the load of every clock and window line. Its input sits 20 mV
-* above zero, so every path decides and steers its up gates in each window.
+* The array is the load of every clock and window line. Its input is 20 mV
+* above zero until path 1 has decided in the second frame and 20 mV below it
+* after, so every path steers its up gates in one window and its dn gates in
+* the next.
 xa inp inn ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + w0 w1 w2 w3 w4 w5 w6 w7 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
 + vrefp vrefn dac1p dac1n dac2p dac2n y0 y1 y2 y3 y4 y5 y6 y7 vdd 0 kpath_array
@@ -88,9 +90,9 @@ rd1n     dac1n   vg      10k
 rd2p     dac2p   vg      91.14k
 rd2n     dac2n   vg      91.14k
 
-* second integrator output
-vinpsrc  inps    0       0.61
-vinnsrc  inns    0       0.59
+* second integrator output, sign changed at 20.75 h
+vinpsrc  inps    0       pwl(0 0.61 {20.75*h} 0.61 {20.75*h+0.2n} 0.59)
+vinnsrc  inns    0       pwl(0 0.59 {20.75*h} 0.59 {20.75*h+0.2n} 0.61)
 rinp     inps    inp     100
 rinn     inns    inn     100
 
@@ -108,111 +110,157 @@ cy7      y7      0       10f
 * Measurements
 * ------------------------------------------------------------------------------
 
-* Windows w2 to w7 are taken from the first frame and w0 and w1 from the
-* second, whose closing phases rose in the first capture. Widths and
-* boundaries are printed against the mean of the eight, because a shift common
-* to every path is only a delay of the whole loop.
+* Every edge is taken where the TG gate crosses half the supply. A window's
+* opening is the mean of its NMOS gate rising and its PMOS gate falling, which
+* each switch one half of the differential DAC, and its closing the mean of the
+* reverse edges. Both are timed from the rising clock of the same path at the
+* array, the edge on which its comparator samples. Paths 2 to 7 decide up in
+* the first frame and dn in the second, paths 0 and 1 one frame later, because
+* their first windows start from the reset state. Widths and window centres are
+* printed against the mean of the sixteen, because a shift common to every
+* path is a delay of the whole loop, which the model takes from the opening
+* and closing times.
 
 .control
 set num_threads=1
+* Inner nets are written out path by path, because the extracted netlist
+* renames them and the renaming does not reach a name built from {$n}.
 save v(vdd) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
-+ v(wb0) v(wb1) v(wb2) v(wb3) v(wb4) v(wb5) v(wb6) v(wb7)
++ v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
+save v(xa.xunit0.xswitch.up) v(xa.xunit0.xswitch.upb) v(xa.xunit0.xswitch.dn) v(xa.xunit0.xswitch.dnb)
+save v(xa.xunit1.xswitch.up) v(xa.xunit1.xswitch.upb) v(xa.xunit1.xswitch.dn) v(xa.xunit1.xswitch.dnb)
+save v(xa.xunit2.xswitch.up) v(xa.xunit2.xswitch.upb) v(xa.xunit2.xswitch.dn) v(xa.xunit2.xswitch.dnb)
+save v(xa.xunit3.xswitch.up) v(xa.xunit3.xswitch.upb) v(xa.xunit3.xswitch.dn) v(xa.xunit3.xswitch.dnb)
+save v(xa.xunit4.xswitch.up) v(xa.xunit4.xswitch.upb) v(xa.xunit4.xswitch.dn) v(xa.xunit4.xswitch.dnb)
+save v(xa.xunit5.xswitch.up) v(xa.xunit5.xswitch.upb) v(xa.xunit5.xswitch.dn) v(xa.xunit5.xswitch.dnb)
+save v(xa.xunit6.xswitch.up) v(xa.xunit6.xswitch.upb) v(xa.xunit6.xswitch.dn) v(xa.xunit6.xswitch.dnb)
+save v(xa.xunit7.xswitch.up) v(xa.xunit7.xswitch.upb) v(xa.xunit7.xswitch.dn) v(xa.xunit7.xswitch.dnb)
 
 let h  = 1.5625e-9
 let ts = 2*h
 
-tran 10p 37n 0 40p
+* ends after the dn window of path 1 in the third frame
+tran 10p 61n 0 40p
 let half = v(vdd)[1]/2
 
-* window edges
-let opens  = vector(8)
-let closes = vector(8)
-let nexts  = vector(8)
-let frames = 0*vector(8)
-let n = 0
-foreach line w0 w1 w2 w3 w4 w5 w6 w7
-  if n < 2
-    let frames[n] = 1
+let up0 = v(xa.xunit0.xswitch.up)
+let up1 = v(xa.xunit1.xswitch.up)
+let up2 = v(xa.xunit2.xswitch.up)
+let up3 = v(xa.xunit3.xswitch.up)
+let up4 = v(xa.xunit4.xswitch.up)
+let up5 = v(xa.xunit5.xswitch.up)
+let up6 = v(xa.xunit6.xswitch.up)
+let up7 = v(xa.xunit7.xswitch.up)
+let upb0 = v(xa.xunit0.xswitch.upb)
+let upb1 = v(xa.xunit1.xswitch.upb)
+let upb2 = v(xa.xunit2.xswitch.upb)
+let upb3 = v(xa.xunit3.xswitch.upb)
+let upb4 = v(xa.xunit4.xswitch.upb)
+let upb5 = v(xa.xunit5.xswitch.upb)
+let upb6 = v(xa.xunit6.xswitch.upb)
+let upb7 = v(xa.xunit7.xswitch.upb)
+let dn0 = v(xa.xunit0.xswitch.dn)
+let dn1 = v(xa.xunit1.xswitch.dn)
+let dn2 = v(xa.xunit2.xswitch.dn)
+let dn3 = v(xa.xunit3.xswitch.dn)
+let dn4 = v(xa.xunit4.xswitch.dn)
+let dn5 = v(xa.xunit5.xswitch.dn)
+let dn6 = v(xa.xunit6.xswitch.dn)
+let dn7 = v(xa.xunit7.xswitch.dn)
+let dnb0 = v(xa.xunit0.xswitch.dnb)
+let dnb1 = v(xa.xunit1.xswitch.dnb)
+let dnb2 = v(xa.xunit2.xswitch.dnb)
+let dnb3 = v(xa.xunit3.xswitch.dnb)
+let dnb4 = v(xa.xunit4.xswitch.dnb)
+let dnb5 = v(xa.xunit5.xswitch.dnb)
+let dnb6 = v(xa.xunit6.xswitch.dnb)
+let dnb7 = v(xa.xunit7.xswitch.dnb)
+
+* gate edges of each path and sign, index 2 n for up and 2 n + 1 for dn
+let opens   = vector(16)
+let closes  = vector(16)
+let clocks  = vector(16)
+let skews   = vector(16)
+let sign = 0
+foreach gate up dn
+ foreach n 0 1 2 3 4 5 6 7
+  let frame = sign
+  if $n < 2
+   let frame = sign + 1
   end
-  let from = (2*n + 2 + 16*frames[n])*h
-  meas tran open_time when v($line)=$&half rise=1 td=$&from
-  meas tran close_time when v($line)=$&half fall=1 td=$&open_time
-  let opens[n]  = open_time
-  let closes[n] = close_time
-  let n = n + 1
-end
-let n = 0
-foreach line w1 w2 w3 w4 w5 w6 w7 w0
-  let from = closes[n] - h/2
-  meas tran next_time when v($line)=$&half rise=1 td=$&from
-  let nexts[n] = next_time
-  let n = n + 1
-end
-
-* complements against their windows
-let skews = vector(16)
-let n = 0
-foreach line wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
-  let from = opens[n] - h/2
-  meas tran fall_time when v($line)=$&half fall=1 td=$&from
-  let from = closes[n] - h/2
-  meas tran rise_time when v($line)=$&half rise=1 td=$&from
-  let skews[2*n]   = fall_time - opens[n]
-  let skews[2*n+1] = rise_time - closes[n]
-  let n = n + 1
+  let from = (2*$n + 2 + 16*frame)*h
+  meas tran window_time when v(w{$n})=$&half rise=1 td=$&from
+  let from = window_time - 1.5*h
+  meas tran clock_time when v(ck{$n})=$&half rise=1 td=$&from
+  let from = window_time - h
+  meas tran on_time when {$gate}{$n}=$&half rise=1 td=$&from
+  meas tran onb_time when {$gate}b{$n}=$&half fall=1 td=$&from
+  meas tran off_time when {$gate}{$n}=$&half fall=1 td=$&on_time
+  meas tran offb_time when {$gate}b{$n}=$&half rise=1 td=$&onb_time
+  let index = 2*$n + sign
+  let opens[index]  = (on_time + onb_time)/2 - clock_time
+  let closes[index] = (off_time + offb_time)/2 - clock_time
+  let clocks[index] = clock_time - (2*$n + 16*frame)*h
+  let skews[index]  = abs(on_time - onb_time)
+  if abs(off_time - offb_time) > skews[index]
+   let skews[index] = abs(off_time - offb_time)
+  end
+  let open_ps  = opens[index]*1e12
+  let close_ps = closes[index]*1e12
+  echo "{$gate}{$n}_open_ps = $&open_ps"
+  echo "{$gate}{$n}_close_ps = $&close_ps"
+ end
+ let sign = sign + 1
 end
 
-* widths and boundaries about their means
-let widths     = closes - opens
-let boundaries = (closes + nexts)/2 - vector(8)*ts - frames*16*h
-let width_deviations    = (widths - mean(widths))*1e12
-let boundary_deviations = (boundaries - mean(boundaries))*1e12
+* An edge outside its slot means a wrong decision or a lost window, so the
+* spreads are then left unprinted and their rows fail.
+let widths  = closes - opens
+let centres = (closes + opens)/2
+let lost = 0
+let index = 0
+while index < 16
+ if opens[index] < h/2 | opens[index] > 2*h | widths[index] < 0.8*ts | widths[index] > 1.2*ts
+  let lost = lost + 1
+ end
+ let index = index + 1
+end
+let lost_edges = lost
+echo "lost_edges = $&lost_edges"
 
-let w0_width_ps    = width_deviations[0]
-let w1_width_ps    = width_deviations[1]
-let w2_width_ps    = width_deviations[2]
-let w3_width_ps    = width_deviations[3]
-let w4_width_ps    = width_deviations[4]
-let w5_width_ps    = width_deviations[5]
-let w6_width_ps    = width_deviations[6]
-let w7_width_ps    = width_deviations[7]
-let w0_boundary_ps = boundary_deviations[0]
-let w1_boundary_ps = boundary_deviations[1]
-let w2_boundary_ps = boundary_deviations[2]
-let w3_boundary_ps = boundary_deviations[3]
-let w4_boundary_ps = boundary_deviations[4]
-let w5_boundary_ps = boundary_deviations[5]
-let w6_boundary_ps = boundary_deviations[6]
-let w7_boundary_ps = boundary_deviations[7]
+* widths and centres about their means
+let width_deviations  = (widths - mean(widths))*1e12
+let centre_deviations = (centres - mean(centres))*1e12
+let sign = 0
+foreach gate up dn
+ foreach n 0 1 2 3 4 5 6 7
+  let index = 2*$n + sign
+  let width_ps    = width_deviations[index]
+  let boundary_ps = centre_deviations[index]
+  echo "{$gate}{$n}_width_ps = $&width_ps"
+  echo "{$gate}{$n}_boundary_ps = $&boundary_ps"
+ end
+ let sign = sign + 1
+end
 
 let width_rms_ps       = sqrt(mean(width_deviations^2))
-let boundary_rms_ps    = sqrt(mean(boundary_deviations^2))
+let boundary_rms_ps    = sqrt(mean(centre_deviations^2))
 let width_spread_ps    = vecmax(width_deviations) - vecmin(width_deviations)
-let boundary_spread_ps = vecmax(boundary_deviations) - vecmin(boundary_deviations)
+let boundary_spread_ps = vecmax(centre_deviations) - vecmin(centre_deviations)
 let mean_width_ps      = mean(widths)*1e12
-let wb_skew_ps         = vecmax(abs(skews))*1e12
-echo "w0_width_ps = $&w0_width_ps"
-echo "w1_width_ps = $&w1_width_ps"
-echo "w2_width_ps = $&w2_width_ps"
-echo "w3_width_ps = $&w3_width_ps"
-echo "w4_width_ps = $&w4_width_ps"
-echo "w5_width_ps = $&w5_width_ps"
-echo "w6_width_ps = $&w6_width_ps"
-echo "w7_width_ps = $&w7_width_ps"
-echo "w0_boundary_ps = $&w0_boundary_ps"
-echo "w1_boundary_ps = $&w1_boundary_ps"
-echo "w2_boundary_ps = $&w2_boundary_ps"
-echo "w3_boundary_ps = $&w3_boundary_ps"
-echo "w4_boundary_ps = $&w4_boundary_ps"
-echo "w5_boundary_ps = $&w5_boundary_ps"
-echo "w6_boundary_ps = $&w6_boundary_ps"
-echo "w7_boundary_ps = $&w7_boundary_ps"
-echo "width_rms_ps = $&width_rms_ps"
-echo "boundary_rms_ps = $&boundary_rms_ps"
+let mean_open_ps       = mean(opens)*1e12
+let gate_skew_ps       = vecmax(skews)*1e12
+let clock_skew_rms_ps  = sqrt(mean((clocks - mean(clocks))^2))*1e12
+if lost = 0
+ echo "width_rms_ps = $&width_rms_ps"
+ echo "boundary_rms_ps = $&boundary_rms_ps"
+end
 echo "width_spread_ps = $&width_spread_ps"
 echo "boundary_spread_ps = $&boundary_spread_ps"
 echo "mean_width_ps = $&mean_width_ps"
-echo "wb_skew_ps = $&wb_skew_ps"
+echo "mean_open_ps = $&mean_open_ps"
+echo "gate_skew_ps = $&gate_skew_ps"
+echo "clock_skew_rms_ps = $&clock_skew_rms_ps"
 .endc
 
 .end

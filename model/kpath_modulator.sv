@@ -32,21 +32,26 @@ module kpath_modulator (
     real fc2         = 0.0;
     real tz          = 9.472154e-9;  // Rz C2
     real tlead       = 0.0;          // Rz Cz
-    real delay_1mv   = 0.0;          // clock edge to decision at 1 mV, s
     real tau         = 0.0;          // regeneration time constant, s
-    real tg_delay    = 0.0;          // decision to TG gate, s
     real jitter      = 0.0;          // rms on every window boundary, s
     real noise_psd   = 0.0;          // input-referred, V^2/Hz differential
     real full_scale  = 1.0;          // V differential
     int  seed        = 1;
     real offset     [8];             // comparator offsets, V
-    real open_shift [8];             // window opening against its grid, s
-    real close_shift[8];             // window closing against its grid, s
+    real decide_up  [8];             // clock edge to TG gates at 1 mV, s
+    real decide_dn  [8];
+    real open_up    [8];             // clock edge to window-driven TG edges, s
+    real close_up   [8];
+    real open_dn    [8];
+    real close_dn   [8];
+    real weight1    [8];             // feedback of each path against nominal
+    real weight2    [8];
 
     localparam real NEVER      = 1.0e30;
     localparam real SLOT       = 3.125e-9;
     localparam real STEP       = SLOT / 16.0;
-    localparam real HALF_CLOCK = SLOT / 4.0;
+    localparam real HALF_SLOT  = SLOT / 2.0;
+    localparam real EDGE       = SLOT / 4.0;
     localparam real TWO_PI     = 6.283185307179586;
 
     // -------------------------------------------------------------------------
@@ -92,17 +97,21 @@ module kpath_modulator (
         fc2 = plusarg("fc2", fc2);
         tz = plusarg("tz", tz);
         tlead = plusarg("tlead", tlead);
-        delay_1mv = plusarg("delay_1mv", delay_1mv);
         tau = plusarg("tau", tau);
-        tg_delay = plusarg("tg_delay", tg_delay);
         jitter = plusarg("jitter", jitter);
         noise_psd = plusarg("noise_psd", noise_psd);
         full_scale = plusarg("full_scale", full_scale);
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         for (int n = 0; n < 8; n++) begin
             offset[n] = plusarg($sformatf("offset%0d", n), 0.0);
-            open_shift[n] = plusarg($sformatf("open%0d", n), 0.0);
-            close_shift[n] = plusarg($sformatf("close%0d", n), 0.0);
+            decide_up[n] = plusarg($sformatf("decide_up%0d", n), 0.0);
+            decide_dn[n] = plusarg($sformatf("decide_dn%0d", n), 0.0);
+            open_up[n] = plusarg($sformatf("open_up%0d", n), HALF_SLOT);
+            close_up[n] = plusarg($sformatf("close_up%0d", n), HALF_SLOT + SLOT);
+            open_dn[n] = plusarg($sformatf("open_dn%0d", n), HALF_SLOT);
+            close_dn[n] = plusarg($sformatf("close_dn%0d", n), HALF_SLOT + SLOT);
+            weight1[n] = plusarg($sformatf("weight1_%0d", n), 1.0);
+            weight2[n] = plusarg($sformatf("weight2_%0d", n), 1.0);
         end
         random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
         repeat (4) void'(uniform());
@@ -132,33 +141,48 @@ module kpath_modulator (
 
     real state1, output1;            // C1 voltage, OTA1 output
     real state2, step_z, output2;    // C2 voltage, Rz step, OTA2 output
-    real held;                       // DAC node while no path conducts
+    real held1, held2;               // DAC nodes while no path conducts
     real time_done;                  // end of the integrated time, s
 
     real decision  [8];              // +1, -1, or 0 for none
     real decided_at[8];
-    real gate_on   [8];              // TG gates driven
-    real window_on [8];
+    real gate_on   [8];              // TG gates driven by the decision
+    real window_on [8];              // TG gates driven by the window
     real window_off[8];
     real conduct_on[8];              // later of gate_on and window_on
     logic [7:0] sample_due;
-    logic [7:0] ck_last, w_last;
+    logic [7:0] ck_last;
 
-    // feedback of the shared DAC node at time t
-    function automatic real dac_level(input real t);
+    // Feedback of the shared DAC nodes at time t. Paths of one sign that
+    // conduct together give their mean weight.
+    task automatic dac_levels(input real t, output real level1, output real level2);
         int plus, minus;
+        real sum1, sum2;
         plus = 0;
         minus = 0;
+        sum1 = 0.0;
+        sum2 = 0.0;
         for (int n = 0; n < 8; n++)
             if (decision[n] != 0.0 && t >= conduct_on[n] && t < window_off[n]) begin
                 if (decision[n] > 0.0) plus++;
                 else minus++;
+                sum1 += weight1[n];
+                sum2 += weight2[n];
             end
-        if (plus > 0 && minus > 0) return 0.0;   // unequal decisions short the node to VCM
-        if (plus > 0) return 1.0;
-        if (minus > 0) return -1.0;
-        return held;
-    endfunction
+        if (plus > 0 && minus > 0) begin         // unequal decisions short the nodes to VCM
+            level1 = 0.0;
+            level2 = 0.0;
+        end else if (plus > 0) begin
+            level1 = sum1 / plus;
+            level2 = sum2 / plus;
+        end else if (minus > 0) begin
+            level1 = -sum1 / minus;
+            level2 = -sum2 / minus;
+        end else begin
+            level1 = held1;
+            level2 = held2;
+        end
+    endtask
 
     // exp(-x) and (1 - exp(-x)) / x
     function automatic real decay(input real x);
@@ -172,7 +196,8 @@ module kpath_modulator (
 
     // One stretch of constant feedback and input. Each OTA lag takes its
     // input at mid-stretch.
-    task automatic advance(input real dt, input real feedback, input real input_fs);
+    task automatic advance(input real dt, input real feedback1, input real feedback2,
+                           input real input_fs);
         real leak1, leak2, start1, mid1, current2, target_z, before2, after2, mid2;
         leak1 = gain1 > 0.0 ? g1_forward * (1.0 + leak_ratio1) / gain1 : 0.0;
         leak2 = gain2 > 0.0 ? g2_forward * (1.0 + leak_ratio2) / gain2 : 0.0;
@@ -180,13 +205,13 @@ module kpath_modulator (
         // first integrator
         start1 = output1;
         state1 = state1 * decay(leak1 * dt)
-               + (g1_forward * input_fs - g1_feedback * feedback) * dt * mean_factor(leak1 * dt);
+               + (g1_forward * input_fs - g1_feedback * feedback1) * dt * mean_factor(leak1 * dt);
         if (fc1 > 0.0) output1 = state1 + (output1 - state1) * decay(TWO_PI * fc1 * dt);
         else output1 = state1;
         mid1 = 0.5 * (start1 + output1);
 
         // second integrator, Rz in series with C2
-        current2 = g2_forward * mid1 - g2_feedback * feedback;
+        current2 = g2_forward * mid1 - g2_feedback * feedback2;
         before2 = state2 + step_z;
         state2 = state2 * decay(leak2 * dt) + current2 * dt * mean_factor(leak2 * dt);
         target_z = tz * current2;
@@ -201,7 +226,7 @@ module kpath_modulator (
     // Integrate to t_end in steps of Ts/16, each cut at every TG boundary
     // inside it, so that the charge of every step is exact.
     task automatic integrate(input real t_end);
-        real t, t_next, cut, level, noise;
+        real t, t_next, cut, level1, level2, noise;
         while (time_done < t_end - 1.0e-18) begin
             t = time_done;
             t_next = t + STEP < t_end ? t + STEP : t_end;
@@ -212,22 +237,23 @@ module kpath_modulator (
                     if (conduct_on[n] > t && conduct_on[n] < cut) cut = conduct_on[n];
                     if (window_off[n] > t && window_off[n] < cut) cut = window_off[n];
                 end
-                level = dac_level(0.5 * (t + cut));
-                advance(cut - t, level, vin + noise / full_scale);
-                held = level;
+                dac_levels(0.5 * (t + cut), level1, level2);
+                advance(cut - t, level1, level2, vin + noise / full_scale);
+                held1 = level1;
+                held2 = level2;
                 t = cut;
             end
             time_done = t_next;
         end
     endtask
 
-    // clock edge to decision, from the regeneration law
-    function automatic real decision_delay(input real v);
+    // clock edge to TG gates, from the regeneration law
+    function automatic real decision_delay(input real v, input real at_1mv);
         real magnitude;
         magnitude = v < 0.0 ? -v : v;
         if (magnitude > 0.1) magnitude = 0.1;    // the log law holds only near balance
         if (magnitude == 0.0) return NEVER;
-        return delay_1mv + tau * $ln(1.0e-3 / magnitude);
+        return at_1mv + tau * $ln(1.0e-3 / magnitude);
     endfunction
 
     function automatic real later(input real a, input real b);
@@ -245,7 +271,8 @@ module kpath_modulator (
         state2 = 0.0;
         step_z = 0.0;
         output2 = 0.0;
-        held = 0.0;
+        held1 = 0.0;
+        held2 = 0.0;
         time_done = now;
     endtask
 
@@ -253,7 +280,6 @@ module kpath_modulator (
         clear_loop(0.0);
         sample_due = 8'd0;
         ck_last = 8'd0;
-        w_last = 8'd0;
         y = 8'd0;
         for (int n = 0; n < 8; n++) begin
             decision[n] = 0.0;
@@ -266,13 +292,15 @@ module kpath_modulator (
     end
 
     // Every clock edge integrates up to itself, then samples and registers
-    // what the phase generator changed at the edge before. Boundaries are
-    // taken one clock period after that edge, and comparators sample at the
-    // same latency, so a boundary that mismatch or jitter moves early still
-    // lies ahead of the integrated time.
+    // what the phase generator changed at the edge before, so comparators
+    // sample one clock period after their clock rises. Each sample sets its
+    // path's TG edges from the measured times after the clock edge, which all
+    // lie ahead of the integrated time.
     always @(clk) begin : loop
         real now, v, delay;
-        now = $realtime * 1.0e-12;
+        // $realtime comes in whole picoseconds from this simulator, so the edge, a
+        // multiple of Ts/4, is snapped back to its exact time.
+        now = EDGE * $rtoi($realtime * 1.0e-12 / EDGE + 0.5);
 
         if (en) begin
             integrate(now);
@@ -284,7 +312,7 @@ module kpath_modulator (
         for (int n = 0; n < 8; n++)
             if (sample_due[n]) begin
                 v = output2 - offset[n];
-                delay = decision_delay(v);
+                delay = decision_delay(v, v > 0.0 ? decide_up[n] : decide_dn[n]);
                 // undecided when its clock falls 2.5 slots after the edge
                 if (delay > 2.5 * SLOT) begin
                     decision[n] = 0.0;
@@ -293,25 +321,18 @@ module kpath_modulator (
                 end else begin
                     decision[n] = v > 0.0 ? 1.0 : -1.0;
                     decided_at[n] = now + delay;
-                    gate_on[n] = now + delay + tg_delay;
+                    gate_on[n] = now + delay;
                 end
+                window_on[n] = now + (v > 0.0 ? open_up[n] : open_dn[n]) + jitter * gaussian();
+                window_off[n] = now + (v > 0.0 ? close_up[n] : close_dn[n]) + jitter * gaussian();
                 conduct_on[n] = later(gate_on[n], window_on[n]);
                 sample_due[n] = 1'b0;
             end
 
-        // clock and window edges of the previous clock edge
-        for (int n = 0; n < 8; n++) begin
+        // clock edges of the previous clock edge
+        for (int n = 0; n < 8; n++)
             if (ck[n] === 1'b1 && ck_last[n] !== 1'b1) sample_due[n] = 1'b1;
-            if (w[n] === 1'b1 && w_last[n] !== 1'b1) begin
-                window_on[n] = now + HALF_CLOCK + open_shift[n] + jitter * gaussian();
-                window_off[n] = NEVER;
-                conduct_on[n] = later(gate_on[n], window_on[n]);
-            end
-            if (w[n] !== 1'b1 && w_last[n] === 1'b1)
-                window_off[n] = now + HALF_CLOCK + close_shift[n] + jitter * gaussian();
-        end
         ck_last = ck;
-        w_last = w;
 
         // latched outputs
         for (int n = 0; n < 8; n++)

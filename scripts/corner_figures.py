@@ -26,8 +26,10 @@ PATHS       = 8
 
 # per-path figures of the mismatch benches, with their budgets
 PATH_FIGURES = {
-    "window_mismatch": [("w{n}_width_ps", "width", "ps", 2.0),
-                        ("w{n}_boundary_ps", "boundary", "ps", 2.0)],
+    "window_mismatch": [("up{n}_width_ps", "width, up", "ps", 2.0),
+                        ("dn{n}_width_ps", "width, dn", "ps", 2.0),
+                        ("up{n}_boundary_ps", "boundary, up", "ps", 2.0),
+                        ("dn{n}_boundary_ps", "boundary, dn", "ps", 2.0)],
     "array_offset":    [("offset{n}_mv", "offset", "mV", 10.0)],
 }
 

@@ -208,34 +208,77 @@ def derive_integrators(first, second, loop1, loop2):
     }
 
 
-def comparator_parameters(runner, offset=0.0):
-    """Delay at 1 mV, regeneration time constant and decision to TG gate.
+DECISION_LEVELS_MV = (1, 2, 4, 10)
+GATES              = ("up", "dn")
 
-    offset, in volts, is added to every input of the deck so that path 0
-    sees 1 mV and 0.1 mV of overdrive in a mismatch sample.
+
+def offset_sources(offsets):
+    """Edits of model_comparator.sp that add each path's offset in its slot.
+
+    Path n of frame f is clocked at 1 ns + (8 f + n) Ts, and its input steps
+    1.1 ns before that, over 0.2 ns, after path n - 1 has decided.
     """
     edits = []
-    if offset:
-        for index in range(6):
-            edits.append((f".param v{index} ", f".param v{index}_drive "))
-        edits.append((".param tstep1", "".join(
-            f".param v{index} = {{v{index}_drive + {offset:.6g}}}\n" for index in range(6))
-            + ".param tstep1"))
-    figures = runner.run("comparator", "model_comparator.sp", edits=edits,
-                         needed=("delay_ns", "delay_0p1mv_ns", "clk_to_tg_ns", "decision_errors"))
+    for side, sign in (("p", 0.5), ("n", -0.5)):
+        points = [f"0 {sign * offsets[0]:.6g}"]
+        for slot in range(1, 9 * PATHS):
+            step = 1e-9 + slot * SLOT_S - 1.1e-9
+            points.append(f"{step:.6g} {sign * offsets[(slot - 1) % PATHS]:.6g}")
+            points.append(f"{step + 0.2e-9:.6g} {sign * offsets[slot % PATHS]:.6g}")
+        old = f"voff{side}    in{side}o   in{side}s   dc 0"
+        edits.append((old, old.replace("dc 0", f"pwl({' '.join(points)})")))
+    return edits
+
+
+def comparator_parameters(runner, offsets=None):
+    """Clock edge to TG gates of every path and sign, and the regeneration law.
+
+    offsets, in volts by path, are added to each path's input in its own slot,
+    so that every path sees 1 to 10 mV of overdrive in a mismatch sample.
+    """
+    edits = offset_sources(offsets) if offsets is not None else []
+    names = [f"{gate}{path}_{level}mv_ps" for level in DECISION_LEVELS_MV for gate in GATES
+             for path in range(PATHS)] + ["decision_errors"]
+    figures = runner.run("comparator", "model_comparator.sp", edits=edits, needed=names)
     return derive_comparator(figures)
 
 
+def fit_regeneration(times):
+    """Common tau of the law t = t(1 mV) + tau ln(1 mV/|v|), least squares.
+
+    times maps each path and sign to its TG edge times, in seconds, at the
+    inputs of DECISION_LEVELS_MV; each set keeps its own t(1 mV).
+    """
+    x = np.log(1.0 / np.array(DECISION_LEVELS_MV, dtype=float))
+    numerator = denominator = 0.0
+    for name, values in times.items():
+        values = np.asarray(values, dtype=float)
+        if values.size != x.size or not np.isfinite(values).all():
+            raise BenchError(f"comparator: {name} has no time at every input")
+        if not np.all(np.diff(values) < 0.0):
+            raise BenchError(f"comparator: {name} does not decide faster on larger inputs "
+                             f"({', '.join(f'{value * 1e12:.1f}' for value in values)} ps)")
+        numerator += float(np.sum((x - x.mean()) * (values - values.mean())))
+        denominator += float(np.sum((x - x.mean()) ** 2))
+    tau = numerator / denominator if denominator > 0.0 else math.nan
+    if not tau > 0.0:
+        raise BenchError(f"comparator: regeneration time constant {tau:.3g} s is not positive")
+    return tau
+
+
 def derive_comparator(figures):
-    # A 0.1 mV input may decide against its sign, since path 0 carries a
-    # systematic offset of several millivolts; only its delay is used.
-    delay = figures["delay_ns"] * 1e-9
-    slow = figures["delay_0p1mv_ns"] * 1e-9
-    if not slow > delay:
-        raise BenchError(f"comparator: 0.1 mV decides in {slow * 1e9:.3f} ns, "
-                         f"not later than 1 mV ({delay * 1e9:.3f} ns)")
-    return {"delay_1mv": delay, "tau": (slow - delay) / math.log(10.0),
-            "tg_delay": figures["clk_to_tg_ns"] * 1e-9 - delay}
+    if figures.get("decision_errors") != 0.0:
+        raise BenchError(f"comparator: {figures.get('decision_errors')} wrong or lost decisions")
+    times = {}
+    for gate in GATES:
+        for path in range(PATHS):
+            times[f"{gate}{path}"] = [figures.get(f"{gate}{path}_{level}mv_ps", math.nan) * 1e-12
+                                      for level in DECISION_LEVELS_MV]
+    parameters = {"tau": fit_regeneration(times)}
+    for gate in GATES:
+        for path in range(PATHS):
+            parameters[f"decide_{gate}{path}"] = times[f"{gate}{path}"][0]
+    return parameters
 
 
 def noise_parameters(runner):
@@ -278,35 +321,28 @@ def offset_parameters(runner):
     return {f"offset{path}": figures[f"offset{path}_mv"] * 1e-3 for path in range(PATHS)}
 
 
-WINDOW_EDGES = "\n".join(
-    ["let opens_ps  = (opens - vector(8)*ts - frames*16*h)*1e12",
-     "let closes_ps = (closes - vector(8)*ts - frames*16*h)*1e12"]
-    + [f"let open{path}_ps = opens_ps[{path}]\necho \"open{path}_ps = $&open{path}_ps\"\n"
-       f"let close{path}_ps = closes_ps[{path}]\necho \"close{path}_ps = $&close{path}_ps\""
-       for path in range(PATHS)]
-    + [".endc"])
-
-
 def window_parameters(runner):
-    """Each window's opening and closing against the slot grid.
-
-    The common delay of all boundaries is removed, so the model keeps each
-    path's own shifts and the systematic width error.
-    """
-    names = [f"open{path}_ps" for path in range(PATHS)] + [f"close{path}_ps" for path in range(PATHS)]
-    figures = runner.run("windows", "window_mismatch.sp", edits=[(".endc", WINDOW_EDGES)],
-                         needed=names)
+    """Window-driven opening and closing of the TG gates of each path and sign."""
+    figures = runner.run("windows", "window_mismatch.sp", needed=["lost_edges"] + [
+        f"{gate}{path}_{edge}_ps" for gate in GATES for path in range(PATHS)
+        for edge in ("open", "close")])
     return derive_windows(figures)
 
 
 def derive_windows(figures):
-    opens = np.array([figures[f"open{path}_ps"] for path in range(PATHS)]) * 1e-12
-    closes = np.array([figures[f"close{path}_ps"] for path in range(PATHS)]) * 1e-12
-    common = opens.mean()
+    """Absolute times from each path's clock edge, the common delay kept."""
+    if figures.get("lost_edges") != 0.0:
+        raise BenchError(f"windows: {figures.get('lost_edges')} TG edges outside their slot")
     parameters = {}
-    for path in range(PATHS):
-        parameters[f"open{path}"] = float(opens[path] - common)
-        parameters[f"close{path}"] = float(closes[path] - common - SLOT_S)
+    for gate in GATES:
+        for path in range(PATHS):
+            opening = figures.get(f"{gate}{path}_open_ps", math.nan) * 1e-12
+            closing = figures.get(f"{gate}{path}_close_ps", math.nan) * 1e-12
+            if not 0.0 < opening < closing < 3.0 * SLOT_S:
+                raise BenchError(f"windows: {gate}{path} opens at {opening * 1e12:.1f} ps and "
+                                 f"closes at {closing * 1e12:.1f} ps")
+            parameters[f"open_{gate}{path}"] = opening
+            parameters[f"close_{gate}{path}"] = closing
     return parameters
 
 
@@ -325,9 +361,11 @@ def plusargs(parameters):
 
 
 MODEL_NAMES = ("g1_forward", "g1_feedback", "gain1", "leak_ratio1", "fc1", "g2_forward",
-               "g2_feedback", "gain2", "leak_ratio2", "fc2", "tz", "tlead", "delay_1mv", "tau",
-               "tg_delay", "jitter", "noise_psd", "seed") + tuple(
-    f"{kind}{path}" for kind in ("offset", "open", "close") for path in range(PATHS))
+               "g2_feedback", "gain2", "leak_ratio2", "fc2", "tz", "tlead", "tau",
+               "jitter", "noise_psd", "seed") + tuple(
+    f"{kind}{path}" for kind in ("offset", "decide_up", "decide_dn", "open_up", "close_up",
+                                 "open_dn", "close_dn", "weight1_", "weight2_")
+    for path in range(PATHS))
 
 
 class Model:
@@ -534,7 +572,8 @@ def bench_mismatch(executable):
     runner.cpu.update(nominal.cpu)
     offsets = offset_parameters(runner)
     parameters.update(offsets)
-    parameters.update(comparator_parameters(runner, offset=offsets["offset0"]))
+    parameters.update(comparator_parameters(
+        runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
     noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters.update(window_parameters(runner))

@@ -5,7 +5,7 @@
 """Runs the model on the parameters that a model bench printed, with some of
 them replaced, and prints the SNDR at three levels and the idle tones.
 
-    python3 scripts/model_study.py build/.../model/ss_cold/command.log delay_1mv=1e-9
+    python3 scripts/model_study.py build/.../model/ss_cold/command.log tau=60e-12
     python3 scripts/model_study.py LOG --ideal noise_psd=1.44e-15
     python3 scripts/model_study.py LOG --first-order
 """
@@ -34,7 +34,7 @@ def read_parameters(path):
         text = handle.read()
     figures = model_run.parse_figures(text)
     parameters = {name: figures[name] for name in model_run.MODEL_NAMES if name in figures}
-    if "g1_forward" not in parameters or "delay_1mv" not in parameters:
+    if "g1_forward" not in parameters or "tau" not in parameters:
         raise model_run.BenchError(f"{path} holds no model parameters")
     return parameters
 

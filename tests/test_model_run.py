@@ -56,30 +56,119 @@ def test_integrator_parameters():
     assert parameters["tz"] == pytest.approx(10e3 / (20e3 * 65e6))
 
 
+def decision_figures(tau=60e-12, first=800e-12, errors=0):
+    """TG edge times on the law, path n and dn 10 ps and 20 ps later."""
+    figures = {"decision_errors": errors}
+    for gate, extra in (("up", 0.0), ("dn", 20e-12)):
+        for path in range(8):
+            for level in (1, 2, 4, 10):
+                seconds = first + extra + 1e-12 * path + tau * math.log(1.0 / level)
+                figures[f"{gate}{path}_{level}mv_ps"] = seconds * 1e12
+    return figures
+
+
 def test_comparator_law():
-    parameters = model_run.derive_comparator(
-        {"delay_ns": 0.8, "delay_0p1mv_ns": 1.0, "clk_to_tg_ns": 1.1, "decision_errors": 0})
-    assert parameters["delay_1mv"] == pytest.approx(0.8e-9)
-    assert parameters["tau"] == pytest.approx(0.2e-9 / math.log(10.0))
-    assert parameters["tg_delay"] == pytest.approx(0.3e-9)
+    parameters = model_run.derive_comparator(decision_figures())
+    assert parameters["tau"] == pytest.approx(60e-12, rel=1e-6)
+    assert parameters["decide_up0"] == pytest.approx(800e-12)
+    assert parameters["decide_up7"] == pytest.approx(807e-12)
+    assert parameters["decide_dn3"] == pytest.approx(823e-12)
 
 
-def test_comparator_slower_at_1mv_fails():
+def test_comparator_fit_of_scattered_points():
+    # +-2 ps alternating about a law of 40 ps leaves the common slope near it
+    figures = decision_figures(tau=40e-12)
+    for name in figures:
+        if name.endswith("_2mv_ps"):
+            figures[name] += 2.0
+        if name.endswith("_4mv_ps"):
+            figures[name] -= 2.0
+    tau = model_run.derive_comparator(figures)["tau"]
+    assert 35e-12 < tau < 45e-12
+
+
+def test_comparator_points_out_of_order_fail():
+    figures = decision_figures()
+    figures["dn5_4mv_ps"], figures["dn5_2mv_ps"] = figures["dn5_2mv_ps"], figures["dn5_4mv_ps"]
+    with pytest.raises(model_run.BenchError, match="dn5"):
+        model_run.derive_comparator(figures)
+
+
+def test_comparator_slower_on_larger_inputs_fails():
     with pytest.raises(model_run.BenchError):
-        model_run.derive_comparator(
-            {"delay_ns": 1.0, "delay_0p1mv_ns": 0.8, "clk_to_tg_ns": 1.1, "decision_errors": 0})
+        model_run.derive_comparator(decision_figures(tau=-30e-12))
 
 
-def test_window_shifts():
-    figures = {}
-    for path in range(8):
-        figures[f"open{path}_ps"] = 100.0 + (2.0 if path == 3 else 0.0)
-        figures[f"close{path}_ps"] = 100.0 + 3125.0 + (-1.0 if path == 5 else 0.0)
-    shifts = model_run.derive_windows(figures)
-    assert shifts["open3"] == pytest.approx(2e-12 - 0.25e-12)
-    assert shifts["open0"] == pytest.approx(-0.25e-12)
-    assert shifts["close5"] == pytest.approx(-1e-12 - 0.25e-12)
-    assert shifts["close3"] == pytest.approx(-0.25e-12)
+def test_comparator_missing_or_wrong_decision_fails():
+    figures = decision_figures()
+    del figures["up6_10mv_ps"]
+    with pytest.raises(model_run.BenchError, match="up6"):
+        model_run.derive_comparator(figures)
+    with pytest.raises(model_run.BenchError):
+        model_run.derive_comparator(decision_figures(errors=1))
+    figures = decision_figures()
+    del figures["decision_errors"]
+    with pytest.raises(model_run.BenchError):
+        model_run.derive_comparator(figures)
+
+
+def test_offset_sources():
+    offsets = [1e-3 * (path + 1) for path in range(8)]
+    edits = model_run.offset_sources(offsets)
+    assert [old for old, _ in edits] == ["voffp    inpo   inps   dc 0", "voffn    inno   inns   dc 0"]
+    values = edits[0][1].split("pwl(")[1].rstrip(")").split()
+    times, levels = [float(item) for item in values[0::2]], [float(item) for item in values[1::2]]
+    assert all(np.diff(times) > 0.0)
+    assert levels[0] == pytest.approx(0.5e-3)
+    # path 3 of frame 1 is clocked at 1 ns + 11 Ts and sees its own offset
+    clock = 1e-9 + 11 * 3.125e-9
+    assert np.interp(clock, times, levels) == pytest.approx(2e-3)
+    assert np.interp(clock - 1.2e-9, times, levels) == pytest.approx(1.5e-3)
+    negative = edits[1][1].split("pwl(")[1].split()
+    assert float(negative[1]) == pytest.approx(-0.5e-3)
+
+
+def window_figures():
+    figures = {"lost_edges": 0}
+    for gate in ("up", "dn"):
+        for path in range(8):
+            figures[f"{gate}{path}_open_ps"] = 1700.0
+            figures[f"{gate}{path}_close_ps"] = 4825.0
+    figures["dn3_open_ps"] = 1702.0
+    figures["up5_close_ps"] = 4824.0
+    return figures
+
+
+def test_window_times():
+    times = model_run.derive_windows(window_figures())
+    assert times["open_up0"] == pytest.approx(1700e-12)
+    assert times["open_dn3"] == pytest.approx(1702e-12)
+    assert times["open_up3"] == pytest.approx(1700e-12)
+    assert times["close_up5"] == pytest.approx(4824e-12)
+    assert times["close_dn5"] == pytest.approx(4825e-12)
+    assert len(times) == 32
+
+
+def test_window_lost_or_missing_edges_fail():
+    figures = window_figures()
+    figures["lost_edges"] = 1
+    with pytest.raises(model_run.BenchError):
+        model_run.derive_windows(figures)
+    figures = window_figures()
+    figures["up2_close_ps"] = 1000.0
+    with pytest.raises(model_run.BenchError, match="up2"):
+        model_run.derive_windows(figures)
+    figures = window_figures()
+    del figures["dn7_open_ps"]
+    with pytest.raises(model_run.BenchError, match="dn7"):
+        model_run.derive_windows(figures)
+
+
+def test_model_names_cover_the_timing():
+    for name in ("open_up7", "close_dn0", "decide_dn4", "weight1_0", "weight2_7", "tau"):
+        assert name in model_run.MODEL_NAMES
+    for name in ("delay_1mv", "tg_delay", "open0", "close7"):
+        assert name not in model_run.MODEL_NAMES
 
 
 def test_band_noise(tmp_path):

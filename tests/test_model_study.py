@@ -15,10 +15,10 @@ import model_study  # noqa: E402
 
 def test_parameters_of_a_log(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("peak_sndr_db = 52.0\ng1_forward = 5.09e+07\ndelay_1mv = 1.34e-09\n"
+    log.write_text("peak_sndr_db = 52.0\ng1_forward = 5.09e+07\ntau = 6.1e-11\n"
                    "offset3 = -2e-3\nnot_a_parameter = 4\n")
     assert model_study.read_parameters(str(log)) == \
-        {"g1_forward": 5.09e7, "delay_1mv": 1.34e-9, "offset3": -2e-3}
+        {"g1_forward": 5.09e7, "tau": 6.1e-11, "offset3": -2e-3}
 
 
 def test_missing_or_empty_log_fails(tmp_path):
