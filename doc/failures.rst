@@ -244,6 +244,10 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - On the 1.406 ns state, 6 µm outpb and outnb NMOS alone gave 1.417 ns at ss_cold.
      - The extra gate on outp slowed the NAND path by 14 ps more than the inverter gained on the PMOS side.
      - Dropped.
+   * - kpath_array
+     - A path's DAC loop (reference pin, spine, TG, spine, DAC pin) measured 96.8 Ω on path 0 and 314.5 Ω on path 7, a DAC1 weight spread of 2.23 % of Rd1 (design review D1). The capacitance-only extraction does not show it.
+     - The references, DAC nets and supplies ran on single 0.6 µm Metal4 spines of 1,160 µm with every pin at the left end, so each path saw a different length of spine (88 mΩ/sq).
+     - Every reference and DAC net on a 4 µm TopMetal2 strap (11 mΩ/sq), the references pinned at the left end and the DAC nets at the right, and each unit's Metal4 segment cut at the unit edges and tied to its strap by one stack. Every path now sees the same strap length, and the DAC1 loops differ by 0.11 Ω (0.0011 % of Rd1). The supplies got straps of the same kind.
    * - modulator bench
      - 16.4 to 19.8 CPU-minutes at ss_cold on the extracted array (CI run of 19d0671), against the architecture's 7.
      - Device evaluation is 90 % of the run, over about 27,000 time points at 400 ns, a quarter of them rejected, with Gear integration. The density window opened 32 slots after the start-up figure, which the window's accuracy does not need (doc/loop_design.rst section 5).

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import subprocess
 import sys
 
 pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
@@ -19,9 +20,10 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
-PIN = {"m3": (30, 2), "m4": (50, 2)}
-TEXT = {"m3": (30, 25), "m4": (50, 25)}
+PIN = {"m3": (30, 2), "m4": (50, 2), "topmetal2": (134, 2)}
+TEXT = {"m3": (30, 25), "m4": (50, 25), "topmetal2": (134, 25)}
 
 CUT       = 0.19     # via1 to via4
 PAD       = 0.26     # via pads and risers across
@@ -37,6 +39,28 @@ DEVICE_GAP = 0.60    # gate contact to the next device
 PORT_SLOT = 0.60
 
 GLOBAL = ["inp", "vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd", "inn"]
+
+# Straps on TopMetal2
+# Each unit's Metal4 segments of the references and DAC nets end short of
+# the unit edges and reach their straps through one stack each, so a path's
+# DAC current runs the same strap length whatever the unit. The stacks sit
+# in the gaps between the switch risers, DAC1 nets in the middle two, and
+# none over the comparator, where TopMetal1 loaded xp and xn unequally.
+STRAPPED  = ["vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
+REFERENCE = ["vrefn", "vrefp", "vss", "vdd"]
+STRAP_WIDE = 4.00    # TopMetal2 strap width, under the 5 um of the wide spacing rule
+STRAP_GAP  = 2.00
+STRAP_Y0   = 0.40
+STACK_X = {
+    "dac2p": 86.35, "dac1p": 89.89, "vrefn": 93.43,
+    "vrefp": 100.10, "dac1n": 103.64, "dac2n": 107.18,
+    "vss": 65.72, "vdd": 71.93,
+}
+M5_WINDOWS = [(86.50, 93.45), (100.24, 107.19)]
+BAR        = 1.90    # TopMetal1 riser, enclosing TopVia2 by 0.5
+TOPVIA1    = 0.42
+TOPVIA2    = 0.90
+SEGMENT_END = 0.15   # Metal4 segment inset at each unit edge
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -557,16 +581,46 @@ def draw_unit(name, dummy_unit=False):
     draw_tracks(canvas, local, local_reach)
     draw_tracks(canvas, steering, main_reach)
     for net, (ty, tw) in spines.items():
-        canvas.rect("m4", 0, ty - tw / 2, width, ty + tw / 2)
+        inset = SEGMENT_END if net in STRAPPED and net not in ("vss", "vdd") else 0
+        canvas.rect("m4", inset, ty - tw / 2, width - inset, ty + tw / 2)
+
+    # Straps and their stacks
+    straps = strap_positions()
+    for net in STRAPPED:
+        sy = straps[net]
+        canvas.rect("topmetal2", 0, sy - STRAP_WIDE / 2, width, sy + STRAP_WIDE / 2)
+        strap_stack(canvas, STACK_X[net], spines[net][0], sy)
     return cell, width, spines, ports
+
+
+def strap_positions():
+    return {net: STRAP_Y0 + STRAP_WIDE / 2 + index * (STRAP_WIDE + STRAP_GAP)
+            for index, net in enumerate(STRAPPED)}
+
+
+def strap_stack(canvas, x, spine_y, strap_y):
+    """Metal4 spine up to its TopMetal2 strap. The Metal5 pad moves into the
+    free window between the switch risers, within the bar's enclosure."""
+    pad_x = x
+    for low, high in M5_WINDOWS:
+        if low - 0.5 < x < high + 0.5:
+            pad_x = min(max(x, low), high)
+    canvas.square("via4", pad_x, spine_y, CUT)
+    canvas.square("m5", pad_x, spine_y, TOPVIA1 + 0.2)
+    canvas.square("topvia1", pad_x, spine_y, TOPVIA1)
+    bottom = min(spine_y - 0.63, strap_y - 1.93)
+    top = max(spine_y + 0.63, strap_y + 1.93)
+    canvas.rect("topmetal1", x - BAR / 2, bottom, x + BAR / 2, top)
+    for offset in (-0.98, 0.98):
+        canvas.square("topvia2", x, strap_y + offset, TOPVIA2)
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
 
-def label(cell, metal, text, x, y):
+def label(cell, metal, text, x, y, size=0.2):
     pin = layout.layer(*PIN[metal])
-    cell.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    cell.shapes(pin).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
     cell.shapes(pin).insert(db.DText(text, x, y))
     cell.shapes(layout.layer(*TEXT[metal])).insert(db.DText(text, x, y))
 
@@ -591,8 +645,16 @@ def build(gds, png):
                 x, y = (trans * db.DPoint(px, 0.2)).x, 0.2
                 label(top, "m3", f"{names[net]}{path}", x, y)
 
+    # Pins: references and supplies at the left end, DAC nets at the right
+    length = len(slots) * width
+    straps = strap_positions()
     for net in GLOBAL:
-        label(top, "m4", net, 0.5, tracks[net][0])
+        if net not in STRAPPED:
+            label(top, "m4", net, 0.5, tracks[net][0])
+        elif net in REFERENCE:
+            label(top, "topmetal2", net, STRAP_WIDE / 2, straps[net], STRAP_WIDE)
+        else:
+            label(top, "topmetal2", net, length - STRAP_WIDE / 2, straps[net], STRAP_WIDE)
 
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     layout.write(gds)
@@ -608,3 +670,8 @@ def build(gds, png):
 
 if __name__ == "__main__":
     build(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+
+    # Series resistance of every path, by the project's python3, because the
+    # kit's python has klayout but no scipy
+    measure = os.path.join(os.path.dirname(os.path.abspath(__file__)), "series_resistance.py")
+    subprocess.run(["python3", measure, sys.argv[1]], check=True)

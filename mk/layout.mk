@@ -11,7 +11,9 @@ LVS_DIR    := build/klayout_lvs
 all: build/gds/kpath_array.gds build/pex/kpath_array.spice
 check: klayout-lvs
 
-build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py
+# The layout script prints the series resistance of every path through the
+# venv's python3, which make puts first on PATH.
+build/gds/kpath_array.gds doc/kpath_array.png &: layout/kpath_array.py layout/series_resistance.py | $(VENV)/ready
 	$(PYTHON_EXE) layout/kpath_array.py build/gds/kpath_array.gds doc/kpath_array.png
 
 # Extraction for the benches
