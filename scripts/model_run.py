@@ -462,6 +462,24 @@ def derive_windows(figures):
     return parameters
 
 
+def weight_parameters(gds=None):
+    """Each path's DAC1 and DAC2 weight from the array's drawn series resistance."""
+    gds = gds or os.path.join(ROOT, "build", "gds", "kpath_array.gds")
+    if not os.path.isfile(gds):
+        raise BenchError(f"{gds} is missing; make builds it")
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    import series_resistance
+    try:
+        first, second = series_resistance.dac_weights(gds, ROOT)
+    except Exception as error:
+        raise BenchError(f"series resistance: {error}") from None
+    parameters = {}
+    for path in range(PATHS):
+        parameters[f"weight1_{path}"] = float(first[path])
+        parameters[f"weight2_{path}"] = float(second[path])
+    return parameters
+
+
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
@@ -625,6 +643,7 @@ def nominal_parameters(runner):
     noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
+    parameters.update(weight_parameters())
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
     return parameters, noise
@@ -695,6 +714,7 @@ def bench_mismatch(executable):
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
     parameters.update(window_parameters(runner))
+    parameters.update(weight_parameters())
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
     model = Model(executable, os.path.join(folder, "model"), parameters)

@@ -457,3 +457,8 @@ def test_nominal_header_drops_only_the_mismatch_sections():
     assert ".lib /pdk/cornerDIO.lib dio_ss\n" in nominal
     assert "mismatch" not in nominal
     assert model_run.nominal_header(nominal) == nominal
+
+
+def test_weight_parameters_missing_gds(tmp_path):
+    with pytest.raises(model_run.BenchError):
+        model_run.weight_parameters(str(tmp_path / "none.gds"))
