@@ -261,7 +261,7 @@ def noise_parameters(runner):
         temperature = analysis_temperature(handle.read())
     path = os.path.join(folder, "input_noise.txt")
     frequency, psd = read_noise_spectrum(path)
-    average = band_noise(path)
+    average = band_average(frequency, psd)
     floor = thermal_floor(figures, temperature)
     if not average >= floor:
         raise BenchError(f"noise: band average {average:.3g} V2/Hz below the thermal floor "
@@ -315,11 +315,15 @@ def read_noise_spectrum(path, first=FIRST_NOISE_HZ, last=BAND):
     return frequency[inside], density[inside] ** 2
 
 
-def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
-    """Mean power density from first to last of a wrdata file of V/sqrt(Hz)."""
-    frequency, psd = read_noise_spectrum(path, first, last)
+def band_average(frequency, psd):
+    """Mean power density over the span of a spectrum."""
     power = np.trapezoid(psd, frequency)
     return float(power / (frequency[-1] - frequency[0]))
+
+
+def band_noise(path, first=FIRST_NOISE_HZ, last=BAND):
+    """Mean power density from first to last of a wrdata file of V/sqrt(Hz)."""
+    return band_average(*read_noise_spectrum(path, first, last))
 
 
 def density_at(frequency, psd, target):
