@@ -212,14 +212,19 @@ the specification or the customer's purpose is lost, minor otherwise.
        at tt with those weights read 52.9 dB and 61.8 dBc at −6 dBFS
        instead of 62.7 dB and 69.8 dBc.
      - serious
-     - Not built yet: every path to see the same spine length by construction
-       (references in at one end, DAC nets out at the other), wide
-       straps on thick metal, each path's loop resistance printed from
-       the drawn shapes, the model given per-path DAC weights. Listed in
-       signoff/pending (review_d1).
-     - A project row on the spread of the DAC1 and DAC2 weights (at most 0.05
-       %), and the model's SNDR and SFDR with the weights, with the
-       redrawn array.
+     - Every reference and DAC net on a 4 µm TopMetal2 strap, the
+       references pinned at the left end and the DAC nets at the right,
+       so every path sees the same strap length; the supplies strapped
+       the same way. layout/series_resistance.py solves each net's drawn
+       metal as a sheet network with the sheet and via resistances of the
+       kit's Magic extraction deck and prints every path's DAC1 and DAC2
+       loop resistance: 65.19 to 65.24 Ω (was 96.8 to 314.5 Ω) and 68.31
+       to 68.36 Ω (was 102.4 to 315.2 Ω). The model takes each path's
+       weights from the same measurement (0.999996 to 1.000000).
+     - series_resistance bench with the rows dac1_weight_spread (0.00108 %
+       of Rd1, at most 0.05 %) and dac2_weight_spread (0.00014 % of Rd2),
+       tests/test_series_resistance.py, and the model benches, which print
+       the weights (commit of doc/datasheet.rst section 5).
    * - D2
      - The SFDR row misses at ss_cold because of the second integrator:
        with no mismatch the model there reads 61.2 dBc at −6 dBFS. OTA2's
@@ -261,18 +266,26 @@ the specification or the customer's purpose is lost, minor otherwise.
        the steering NAND or NOR and its driver (about 0.2 ns at ss_cold),
        and the decision delay was measured to the TG gate.
      - serious
-     - Not built yet: every path's TG gate edges (up, upb, dn, dnb), window-
-       driven and decision-driven, timed from that path's clock line,
-       and absolute opening and closing times in the model. Listed in
-       signoff/pending (review_d5).
-     - model_agreement and the model rows; the datasheet names the timing
-       reference.
+     - window_mismatch.sp times every path's up, upb, dn and dnb gates,
+       window-driven, from that path's clock line, and model_comparator.sp
+       times the decision-driven edges of all eight paths and both signs;
+       the model takes absolute opening and closing times per path and
+       sign and each path's decision time at the TG gate. The windows open
+       at the TG gates 1.449 ns (tt) and 1.38 ns (ss_cold) after the clock,
+       not 1.5625 ns. The model at ss_cold now misses model_peak_sndr
+       (55.5 dB), because small decisions reach the TG gates after the
+       windows open (signoff/pending, model_peak_sndr).
+     - model_agreement and the model rows at every corner; doc/datasheet.rst
+       section 5 names the timing reference and gives the figures before
+       and after.
    * - D6
      - The window widths were timed at the w and wb lines, so the steering
        gates' own mismatch and the dn and dnb chains were never timed.
      - minor
-     - Not built yet: the width and boundary figures taken at the TG gates,
-       both decision signs. Listed in signoff/pending (review_d6).
+     - The width and boundary figures are taken at the TG gates, both
+       decision signs, from each path's clock line (window_mismatch.sp),
+       and the 30-sample results are rerun on them (doc/corners.rst
+       section 9).
      - window_width_mismatch, window_boundary_mismatch and the 30-sample
        results of doc/corners.rst.
    * - D7
@@ -293,9 +306,9 @@ the specification or the customer's purpose is lost, minor otherwise.
        samples against 77 ps nominal, and the model at ss_cold sample 2
        read 51.8 dB instead of 58.2 dB.
      - serious
-     - Not built yet: τ fitted over several inputs from 1 to 10 mV, each path's
-       offset kept from the sample. Listed in signoff/pending
-       (review_d8).
+     - τ is fitted by least squares to the log law over 1, 2, 4 and 10 mV on
+       all eight paths and both signs, each path's offset kept from the
+       sample and added to its own slot.
      - model_mismatch prints τ per sample, within the spread of the nominal
        corners' benches.
    * - D9

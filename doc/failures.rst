@@ -256,3 +256,7 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - With KLU the eight nominal window widths at ss_cold moved by up to 0.9 ps against Sparse.
      - Neither solver reads them better: at reltol 1e-4 both leave about 0.4 ps rms of numerical error (0.45 and 0.41 ps rms), while reltol 1e-5 gives 0.05 ps with either, at twice the time. A 20 ps step limit instead of 40 ps changed nothing (0.39 ps).
      - KLU kept at reltol 1e-4, with the floor stated in the deck. It adds about 0.04 ps in quadrature to a 2 ps sigma.
+   * - model at ss_cold
+     - Timed at the TG gates, the model reads 55.5 dB peak SNDR at ss_cold against 60 dB (65.5 dB at tt), 51.5 dB at −6 dBFS (signoff sim signoff/kpath.toml model --corner ss_cold, commit c23d1be).
+     - The windows open at the TG gates 1.38 ns after the clock at ss_cold, while a 1 mV dn decision arrives there at 1.41 to 1.43 ns and every tenfold smaller input 330 ps later (τ 143 ps), so small decisions lose part of their pulse. With τ at the 71 ps of tt the model reads 60.7 dB at −2 dBFS, with every decision 100 ps earlier 58.7 dB, with the windows 100 ps later 56.9 dB (scripts/model_study.py, one parameter at a time).
+     - Not built yet; listed in signoff/pending (model_peak_sndr).

@@ -127,7 +127,12 @@ def make_deck(source, header, netlist, flat=False, edits=()):
 
 
 class Runner:
-    """Runs decks one after another in folders of one run, keeping CPU times."""
+    """Runs decks in folders of one run, keeping each deck's CPU time.
+
+    A deck may be started ahead with start() and is collected by the run()
+    of the same name, so that independent decks of one bench overlap. Each
+    ngspice runs on one thread; its CPU time comes from its own wait4.
+    """
 
     def __init__(self, folder, header, netlist):
         self.folder = os.path.abspath(folder)
@@ -135,12 +140,11 @@ class Runner:
         self.netlist = netlist
         self.flat = extracted(netlist)
         self.cpu = {}
+        self.pending = {}
 
-    def child_cpu(self):
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
-    def run(self, name, source, edits=(), needed=()):
+    def start(self, name, source, edits=(), needed=()):
+        if name in self.pending:
+            raise BenchError(f"{name}: started twice")
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -151,19 +155,37 @@ class Runner:
         deck = make_deck(source, self.header, self.netlist, self.flat, edits)
         with open(os.path.join(folder, "deck.sp"), "w") as handle:
             handle.write(deck)
-        before = self.child_cpu()
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.cpu[name] = self.child_cpu() - before
-        with open(os.path.join(folder, "deck.log"), "w") as handle:
-            handle.write(result.stdout)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {folder}/deck.log)")
-        figures = parse_figures(result.stdout)
+        with open(os.path.join(folder, "deck.log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        self.pending[name] = (process, folder, (source, tuple(edits)), tuple(needed))
+
+    def run(self, name, source, edits=(), needed=()):
+        if name not in self.pending:
+            self.start(name, source, edits, needed)
+        process, folder, started, wanted = self.pending.pop(name)
+        if started != (source, tuple(edits)) or wanted != tuple(needed):
+            raise BenchError(f"{name}: collected with another deck than it was started with")
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        with open(os.path.join(folder, "deck.log")) as handle:
+            text = handle.read()
+        if process.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {process.returncode} (see {folder}/deck.log)")
+        figures = parse_figures(text)
         missing = [item for item in needed if not math.isfinite(figures.get(item, math.nan))]
         if missing:
             raise BenchError(f"{name}: no figure {', '.join(missing)} (see {folder}/deck.log)")
         return figures
+
+    def stop(self):
+        """Ends the decks still running after a failure, so none is left behind."""
+        for process, _, _, _ in self.pending.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+        self.pending.clear()
 
 
 # ------------------------------------------------------------------------------
@@ -244,11 +266,16 @@ def comparator_parameters(runner, offsets=None):
     offsets, in volts by path, are added to each path's input in its own slot,
     so that every path sees 1 to 10 mV of overdrive in a mismatch sample.
     """
+    figures = runner.run(*comparator_deck(offsets))
+    return derive_comparator(figures)
+
+
+def comparator_deck(offsets=None):
+    """Name, source, edits and needed figures of the comparator deck."""
     edits = offset_sources(offsets) if offsets is not None else []
     names = [f"{gate}{path}_{level}mv_ps" for level in DECISION_LEVELS_MV for gate in GATES
              for path in range(PATHS)] + ["decision_errors"]
-    figures = runner.run("comparator", "model_comparator.sp", edits=edits, needed=names)
-    return derive_comparator(figures)
+    return "comparator", "model_comparator.sp", edits, names
 
 
 def fit_regeneration(times):
@@ -298,7 +325,7 @@ def noise_parameters(runner):
     The band average may not fall below the thermal noise of Rin and Rd1,
     which an open DAC node or a noiseless resistor would bring about.
     """
-    figures = runner.run("noise", "model_noise.sp", needed=NOISE_FIGURES)
+    figures = runner.run(*noise_deck())
     folder = os.path.join(runner.folder, "noise")
     with open(os.path.join(folder, "deck.log")) as handle:
         temperature = analysis_temperature(handle.read())
@@ -317,6 +344,11 @@ def noise_parameters(runner):
 
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def noise_deck():
+    """Name, source, edits and needed figures of the noise deck."""
+    return "noise", "model_noise.sp", [], NOISE_FIGURES
 
 
 def analysis_temperature(log):
@@ -436,17 +468,26 @@ def model_noise_psd(frequency, noise_psd, flicker):
 
 
 def offset_parameters(runner):
-    names = [f"offset{path}_mv" for path in range(PATHS)]
-    figures = runner.run("offsets", "array_offset.sp", needed=names)
+    figures = runner.run(*offset_deck())
     return {f"offset{path}": figures[f"offset{path}_mv"] * 1e-3 for path in range(PATHS)}
+
+
+def offset_deck():
+    """Name, source, edits and needed figures of the offset deck."""
+    return "offsets", "array_offset.sp", [], [f"offset{path}_mv" for path in range(PATHS)]
 
 
 def window_parameters(runner):
     """Window-driven opening and closing of the TG gates of each path and sign."""
-    figures = runner.run("windows", "window_mismatch.sp", needed=["lost_edges"] + [
-        f"{gate}{path}_{edge}_ps" for gate in GATES for path in range(PATHS)
-        for edge in ("open", "close")])
+    figures = runner.run(*window_deck())
     return derive_windows(figures)
+
+
+def window_deck():
+    """Name, source, edits and needed figures of the window deck."""
+    return "windows", "window_mismatch.sp", [], ["lost_edges"] + [
+        f"{gate}{path}_{edge}_ps" for gate in GATES for path in range(PATHS)
+        for edge in ("open", "close")]
 
 
 def derive_windows(figures):
@@ -642,6 +683,8 @@ def seed_of_run():
 
 
 def nominal_parameters(runner):
+    runner.start(*comparator_deck())
+    runner.start(*noise_deck())
     parameters = integrator_parameters(runner)
     parameters.update(comparator_parameters(runner))
     noise, _ = noise_parameters(runner)
@@ -656,8 +699,12 @@ def nominal_parameters(runner):
 def bench_model(executable):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    parameters, noise = nominal_parameters(runner)
-    parameters.update(window_parameters(runner))
+    try:
+        runner.start(*window_deck())
+        parameters, noise = nominal_parameters(runner)
+        parameters.update(window_parameters(runner))
+    finally:
+        runner.stop()
     model = Model(executable, os.path.join(folder, "model"), parameters)
 
     started = time.process_time()
@@ -708,16 +755,23 @@ def bench_mismatch(executable):
     with open(plain, "w") as handle:
         handle.write(nominal_header(text))
     nominal = Runner(folder, plain, netlist)
-    parameters = integrator_parameters(nominal)
-    noise, _ = noise_parameters(nominal)
+    try:
+        runner.start(*window_deck())
+        runner.start(*offset_deck())
+        nominal.start(*noise_deck())
+        parameters = integrator_parameters(nominal)
+        noise, _ = noise_parameters(nominal)
+        offsets = offset_parameters(runner)
+        parameters.update(offsets)
+        parameters.update(comparator_parameters(
+            runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
+        parameters.update(window_parameters(runner))
+    finally:
+        runner.stop()
+        nominal.stop()
     runner.cpu.update(nominal.cpu)
-    offsets = offset_parameters(runner)
-    parameters.update(offsets)
-    parameters.update(comparator_parameters(
-        runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
-    parameters.update(window_parameters(runner))
     parameters.update(weight_parameters())
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
@@ -738,16 +792,21 @@ def bench_mismatch(executable):
 def bench_agreement(executable, level=0.5):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    parameters, noise = nominal_parameters(runner)
-    model = Model(executable, os.path.join(folder, "model"), parameters)
-    started = time.process_time()
-    bits = model.bits(SWEEP_BITS, level=level)
-    model_density = 2.0 * float(np.mean(bits)) - 1.0
-    model_cpu = model.cpu + (time.process_time() - started)
+    modulator = ("modulator", "modulator.sp",
+                 [(".param xin      = 0", f".param xin      = {level}")])
+    try:
+        runner.start(*modulator)
+        parameters, noise = nominal_parameters(runner)
+        model = Model(executable, os.path.join(folder, "model"), parameters)
+        started = time.process_time()
+        bits = model.bits(SWEEP_BITS, level=level)
+        model_density = 2.0 * float(np.mean(bits)) - 1.0
+        model_cpu = model.cpu + (time.process_time() - started)
+        runner.run(*modulator)
+    finally:
+        runner.stop()
 
     import density
-    runner.run("modulator", "modulator.sp",
-               edits=[(".param xin      = 0", f".param xin      = {level}")])
     try:
         transistor = density.figures(os.path.join(folder, "modulator"))
     except density.RunError as error:

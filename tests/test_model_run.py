@@ -462,3 +462,69 @@ def test_nominal_header_drops_only_the_mismatch_sections():
 def test_weight_parameters_missing_gds(tmp_path):
     with pytest.raises(model_run.BenchError):
         model_run.weight_parameters(str(tmp_path / "none.gds"))
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice stand-in on PATH that runs a shell body in the deck's folder."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    osdi = tmp_path / "osdi"
+    osdi.mkdir()
+    monkeypatch.setattr(model_run, "OSDI_DIR", str(osdi))
+    return model_run.Runner(str(tmp_path / "run"), str(header), str(netlist))
+
+
+def test_runner_overlaps_decks_and_keeps_each_cpu(tmp_path, monkeypatch):
+    # each deck burns CPU for a while and prints the folder's name as a figure
+    runner = fake_ngspice(tmp_path, monkeypatch,
+                          'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\n'
+                          'echo "deck_$(basename $PWD) = 7"')
+    runner.start("windows", "window_mismatch.sp", needed=["deck_windows"])
+    runner.start("noise", "model_noise.sp", needed=["deck_noise"])
+    assert runner.run("noise", "model_noise.sp", needed=["deck_noise"])["deck_noise"] == 7.0
+    assert runner.run("windows", "window_mismatch.sp",
+                      needed=["deck_windows"])["deck_windows"] == 7.0
+    # a deck run without start is run at once
+    assert runner.run("offsets", "array_offset.sp", needed=["deck_offsets"])["deck_offsets"] == 7.0
+    assert set(runner.cpu) == {"windows", "noise", "offsets"}
+    assert all(seconds > 0.01 for seconds in runner.cpu.values())
+    assert not runner.pending
+
+
+def test_runner_collects_only_the_deck_it_started(tmp_path, monkeypatch):
+    runner = fake_ngspice(tmp_path, monkeypatch, 'echo "x = 1"')
+    runner.start("windows", "window_mismatch.sp", needed=["x"])
+    with pytest.raises(model_run.BenchError, match="another deck"):
+        runner.run("windows", "window_mismatch.sp", needed=["y"])
+    runner.start("noise", "model_noise.sp")
+    with pytest.raises(model_run.BenchError, match="started twice"):
+        runner.start("noise", "model_noise.sp")
+    runner.stop()
+    assert not runner.pending
+
+
+def test_runner_failed_or_silent_deck_fails(tmp_path, monkeypatch):
+    runner = fake_ngspice(tmp_path, monkeypatch, 'echo "x = 1"; exit 3')
+    with pytest.raises(model_run.BenchError, match="exited with 3"):
+        runner.run("noise", "model_noise.sp", needed=["x"])
+    second = tmp_path / "second"
+    second.mkdir()
+    runner = fake_ngspice(second, monkeypatch, 'echo "x = nan"')
+    with pytest.raises(model_run.BenchError, match="no figure x"):
+        runner.run("noise", "model_noise.sp", needed=["x"])
+
+
+def test_runner_stop_ends_a_running_deck(tmp_path, monkeypatch):
+    runner = fake_ngspice(tmp_path, monkeypatch, 'exec sleep 30')
+    runner.start("windows", "window_mismatch.sp")
+    process = runner.pending["windows"][0]
+    runner.stop()
+    assert process.poll() is not None
