@@ -148,22 +148,41 @@ printed digit at ss_cold, and took 39 and 67 CPU-seconds instead of 312 and
 CPU-minutes at ss_cold instead of 16.6 (`signoff sim signoff/kpath.toml
 model --corner ss_cold`, commit 3dce581), 269 CPU-seconds of it in the
 window deck.
+Timed at the TG gates, the model bench takes 16.5 to 19.0 CPU-minutes
+(commit c23d1be, about eight simulations at once), most of it in the
+window deck (61 ns, 535 to 592 CPU-seconds) and the eight-path comparator
+deck (278 to 303), and a model_mismatch sample 22 CPU-minutes with its
+offset search (335). The decks of one run now start together, which cut a
+model run's wall time at tt from about 27 to 11.3 minutes under the same
+load, not its CPU (listed in signoff/pending, model_cpu_budget).
 
 ### 1.5 Model and sequencer
 
 The real-number model (model/kpath_modulator.sv, run by Verilator) takes
-its block parameters from benches at its own corner. The figures below come
-from the model and model_mismatch benches of the CI run of section 1.6
-(`signoff sim signoff/kpath.toml model --corner CORNER` repeats one), and
-doc/datasheet.rst gives the rest. Every corner meets 60 dB since the array's
-comparator channel and steering gates were reworked. SFDR with mismatch
-misses 68 dBc at ss_cold (listed in signoff/pending).
+its block parameters from benches at its own corner. Since commit c23d1be
+it is timed at the TG gates, as the circuit is: each path's window opening
+and closing and its decision times at those gates, for both signs, from
+that path's clock line, with the regeneration constant fitted over 1 to 10
+mV; and it takes each path's DAC1 and DAC2 weight from the drawn array's
+series resistance. The figures below come from `signoff sim
+signoff/kpath.toml model --corner CORNER` and `model_mismatch --corner
+CORNER --samples 3` on commit c23d1be (schematic OTAs and phase generator,
+extracted array), each beside the figure before in brackets: the model
+benches of commit 38b88cd, which opened every window half a clock after the
+comparator's clock and ran on the first drawing of the spines with equal
+weights; its SFDR at ss_cold from model_mismatch on 38b88cd, at tt from
+the unfinished clean-clone CI run of ed17b07 and at ff_hot from the CI run
+of b639bb9. Peak SNDR now misses 60 dB at ss_cold, because decisions of
+small inputs reach the TG gates after the windows open there; that row is
+listed in signoff/pending with a study of one parameter at a time
+(doc/datasheet.rst section 5). SFDR with mismatch now meets 68 dBc in
+every sample. doc/datasheet.rst gives the rest.
 
-| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, worst |
+| Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, 3 samples |
 |---|---|---|---|---|
-| tt | 65.2 dB | 62.8 dB | 70.9 dB | 69.2 dBc |
-| ss_cold | 62.9 dB | 58.0 dB | 66.8 dB | 61.6 dBc (2 of 3 samples) |
-| ff_hot | 65.3 dB | 64.3 dB | 70.4 dB | 79.0 dBc |
+| tt | 65.5 dB at −3 dBFS (64.9) | 63.0 dB (62.6) | 68.1 dB (69.0) | 73.0 to 73.2 dBc (68.9 to 69.8) |
+| ss_cold | 55.5 dB at −3 dBFS (63.3) | 51.5 dB (58.4) | 54.8 dB (67.1) | 72.2 to 73.9 dBc (61.8 and 61.9, 2 samples) |
+| ff_hot | 65.1 dB at −4 dBFS (64.8) | 63.5 dB (63.5) | 70.4 dB (70.0) | 75.7 to 76.3 dBc (79.0 to 80.3) |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
