@@ -116,10 +116,10 @@ cy7      y7      0       10f
 * reverse edges. Both are timed from the rising clock of the same path at the
 * array, the edge on which its comparator samples. Paths 2 to 7 decide up in
 * the first frame and dn in the second, paths 0 and 1 one frame later, because
-* their first windows start from the reset state. Widths and window centres are
-* printed against the mean of the sixteen, because a shift common to every
-* path is a delay of the whole loop, which the model takes from the opening
-* and closing times.
+* their first windows start from the reset state. Widths, and window centres on
+* the common grid (below), are printed against the mean of the sixteen, because
+* a shift common to every path is a delay of the whole loop, which the model
+* takes from the opening and closing times.
 
 .control
 set num_threads=1
@@ -230,7 +230,12 @@ echo "lost_edges = $&lost_edges"
 
 * widths and centres about their means
 let width_deviations  = (widths - mean(widths))*1e12
-let centre_deviations = (centres - mean(centres))*1e12
+* A centre on the common grid is its time from its own clock edge plus that
+* clock's offset from the mean of the eight: the boundary as the DAC sees it.
+* The clock offset alone moves the path's sampling instant, which the loop
+* shapes, and is printed apart.
+let clock_deviations  = (clocks - mean(clocks))*1e12
+let centre_deviations = (centres + clocks - mean(centres + clocks))*1e12
 let sign = 0
 foreach gate up dn
  foreach n 0 1 2 3 4 5 6 7
@@ -239,6 +244,8 @@ foreach gate up dn
   let boundary_ps = centre_deviations[index]
   echo "{$gate}{$n}_width_ps = $&width_ps"
   echo "{$gate}{$n}_boundary_ps = $&boundary_ps"
+  let clock_ps = clock_deviations[index]
+  echo "{$gate}{$n}_clock_ps = $&clock_ps"
  end
  let sign = sign + 1
 end

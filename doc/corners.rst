@@ -507,6 +507,54 @@ other simulations sharing the eight cores.
 9. Thirty samples on the final array
 ====================================
 
+9.1 At the TG gates, redrawn spines
+-----------------------------------
+
+window_mismatch times each path's up, upb, dn and dnb gates, both decision
+signs, from that path's clock line (design review D6). `signoff sim
+corners/mismatch.toml window_mismatch --corner ss_cold --samples 30 -j 7`
+and the tt run of `make mismatch` on commit d2f83d5 (redrawn spines,
+merged extraction) gave the widths below, printed by
+scripts/corner_figures.py from the run folders. The tt run was ended after
+21 of its 30 samples to leave the cores to the clean-clone CI run, so its
+σ rests on 21 values (known to about 16 %), the ss_cold σ on 30 (about 13
+%). array_offset ran its 30 samples at tt (3 at ss_cold before it was
+ended). The seeds are fixed: samples 1 to 6 at ss_cold gave the same
+widths to every printed digit in two runs.
+
+==============================  ========  =========  =================
+Figure                          tt        ss_cold    Budget (σ)
+==============================  ========  =========  =================
+Samples                         21        30
+Width, up, worst path σ         2.10 ps   3.43 ps    2 ps
+Width, up, pooled σ             1.87 ps   3.16 ps    2 ps
+Width, dn, worst path σ         1.82 ps   3.17 ps    2 ps
+Width, dn, pooled σ             1.48 ps   2.84 ps    2 ps
+Offset, worst path σ (30 at tt) 5.84 mV   —          10 mV
+Offset, pooled σ                4.52 mV   —          10 mV
+==============================  ========  =========  =================
+
+The widths at the TG gates are wider spread than at the w lines (section
+9.2: 1.36 and 2.87 ps worst path), since the steering gates add their own
+mismatch. The up windows, steered by the NAND and its PMOS driver, spread
+more than the dn windows. Both miss the budget at ss_cold on every path,
+and the up windows exceed it slightly at tt on paths 2 and 6 (2.10 and 2.07
+ps; signoff/pending, window_width_ss_cold). The CI row window_width_mismatch, the rms of the
+sixteen widths of one sample at tt, reads 1.12 and 1.66 ps in samples 1
+and 2.
+
+The boundaries of these runs were timed from each path's own clock edge,
+which carried the clock-line offset of that path (clock_skew_rms_ps 1.7 to
+6.5 ps at tt) into them; the sampling instant that such an offset moves is
+shaped by the loop, while the DAC pulse stays on the window lines' grid
+(doc/failures.rst). The deck now puts every boundary on the common grid;
+`signoff sim signoff/kpath.toml window_mismatch --corner tt --samples 2`
+with it reads 1.30 and 1.45 ps rms against 2 ps. Thirty samples of the
+boundaries on the common grid have not been run.
+
+9.2 At the w lines, first spines
+--------------------------------
+
 ``make mismatch MISMATCH_JOBS=2`` ran window_mismatch and array_offset with
 30 samples at tt and ss_cold on commit 84a921c, with the merged extraction
 of the final array, and scripts/corner_figures.py printed the figures below

@@ -285,9 +285,11 @@ the specification or the customer's purpose is lost, minor otherwise.
        gates' own mismatch and the dn and dnb chains were never timed.
      - minor
      - The width and boundary figures are taken at the TG gates, both
-       decision signs, from each path's clock line (window_mismatch.sp),
-       and the 30-sample results are rerun on them (doc/corners.rst
-       section 9).
+       decision signs, from each path's clock line (window_mismatch.sp);
+       the boundaries are put on the common grid by adding each clock's
+       offset from the mean of the eight, since a clock offset moves the
+       sampling instant, not the DAC pulse (doc/failures.rst). The
+       30-sample results are rerun on them (doc/corners.rst section 9).
      - window_width_mismatch, window_boundary_mismatch and the 30-sample
        results of doc/corners.rst.
    * - D7

@@ -477,28 +477,54 @@ def offset_deck():
     return "offsets", "array_offset.sp", [], [f"offset{path}_mv" for path in range(PATHS)]
 
 
-def window_parameters(runner):
-    """Window-driven opening and closing of the TG gates of each path and sign."""
+def window_parameters(runner, parameters):
+    """Window-driven opening and closing of the TG gates of each path and sign.
+
+    The model samples every path on the ideal grid. A path's clock line that
+    runs early or late moves its sampling instant, which the loop shapes and
+    the model leaves out, and moves its decision with it, which the model
+    keeps: each decision time from the comparator deck, where every clock is
+    ideal, is moved by that path's clock offset from the window deck.
+    """
     figures = runner.run(*window_deck())
-    return derive_windows(figures)
+    parameters.update(derive_windows(figures))
+    for name, offset in clock_offsets(figures).items():
+        if f"decide_{name}" not in parameters:
+            raise BenchError(f"windows: no decision time decide_{name} to refer to the grid")
+        parameters[f"decide_{name}"] += offset
 
 
 def window_deck():
     """Name, source, edits and needed figures of the window deck."""
     return "windows", "window_mismatch.sp", [], ["lost_edges"] + [
         f"{gate}{path}_{edge}_ps" for gate in GATES for path in range(PATHS)
-        for edge in ("open", "close")]
+        for edge in ("open", "close", "clock")]
+
+
+def clock_offsets(figures):
+    """Each path's clock edge against the mean of the eight, in seconds, by gate."""
+    offsets = {}
+    for gate in GATES:
+        for path in range(PATHS):
+            value = figures.get(f"{gate}{path}_clock_ps", math.nan)
+            if not abs(value) < 100.0:
+                raise BenchError(f"windows: {gate}{path} clock offset {value} ps")
+            offsets[f"{gate}{path}"] = value * 1e-12
+    return offsets
 
 
 def derive_windows(figures):
-    """Absolute times from each path's clock edge, the common delay kept."""
+    """Opening and closing on the common grid: from each path's clock edge,
+    the common delay kept, plus that clock's offset from the mean of the eight."""
     if figures.get("lost_edges") != 0.0:
         raise BenchError(f"windows: {figures.get('lost_edges')} TG edges outside their slot")
+    offsets = clock_offsets(figures)
     parameters = {}
     for gate in GATES:
         for path in range(PATHS):
-            opening = figures.get(f"{gate}{path}_open_ps", math.nan) * 1e-12
-            closing = figures.get(f"{gate}{path}_close_ps", math.nan) * 1e-12
+            offset = offsets[f"{gate}{path}"]
+            opening = figures.get(f"{gate}{path}_open_ps", math.nan) * 1e-12 + offset
+            closing = figures.get(f"{gate}{path}_close_ps", math.nan) * 1e-12 + offset
             if not 0.0 < opening < closing < 3.0 * SLOT_S:
                 raise BenchError(f"windows: {gate}{path} opens at {opening * 1e12:.1f} ps and "
                                  f"closes at {closing * 1e12:.1f} ps")
@@ -702,7 +728,7 @@ def bench_model(executable):
     try:
         runner.start(*window_deck())
         parameters, noise = nominal_parameters(runner)
-        parameters.update(window_parameters(runner))
+        window_parameters(runner, parameters)
     finally:
         runner.stop()
     model = Model(executable, os.path.join(folder, "model"), parameters)
@@ -765,7 +791,7 @@ def bench_mismatch(executable):
         parameters.update(offsets)
         parameters.update(comparator_parameters(
             runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
-        parameters.update(window_parameters(runner))
+        window_parameters(runner, parameters)
     finally:
         runner.stop()
         nominal.stop()

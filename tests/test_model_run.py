@@ -135,6 +135,7 @@ def window_figures():
         for path in range(8):
             figures[f"{gate}{path}_open_ps"] = 1700.0
             figures[f"{gate}{path}_close_ps"] = 4825.0
+            figures[f"{gate}{path}_clock_ps"] = 0.0
     figures["dn3_open_ps"] = 1702.0
     figures["up5_close_ps"] = 4824.0
     return figures
@@ -150,6 +151,35 @@ def test_window_times():
     assert len(times) == 32
 
 
+def test_window_times_on_the_common_grid():
+    # path 4's clock 3 ps late: its gates open and close 3 ps later on the grid,
+    # and its decisions, timed with ideal clocks, move with it
+    figures = window_figures()
+    figures["up4_clock_ps"] = 3.0
+    figures["dn4_clock_ps"] = 3.0
+    figures["dn6_clock_ps"] = -2.0
+    times = model_run.derive_windows(figures)
+    assert times["open_up4"] == pytest.approx(1703e-12)
+    assert times["close_dn4"] == pytest.approx(4828e-12)
+    assert times["open_dn6"] == pytest.approx(1698e-12)
+    assert times["open_up3"] == pytest.approx(1700e-12)
+
+    class Runner:
+        def run(self, name, source, edits, needed):
+            assert name == "windows" and "dn7_clock_ps" in needed
+            return figures
+
+    parameters = {f"decide_{gate}{path}": 1.0e-9 for gate in ("up", "dn") for path in range(8)}
+    model_run.window_parameters(Runner(), parameters)
+    assert parameters["decide_up4"] == pytest.approx(1.003e-9)
+    assert parameters["decide_dn6"] == pytest.approx(0.998e-9)
+    assert parameters["decide_up6"] == pytest.approx(1.0e-9)
+    assert parameters["open_up4"] == pytest.approx(1703e-12)
+    del parameters["decide_dn2"]
+    with pytest.raises(model_run.BenchError, match="decide_dn2"):
+        model_run.window_parameters(Runner(), parameters)
+
+
 def test_window_lost_or_missing_edges_fail():
     figures = window_figures()
     figures["lost_edges"] = 1
@@ -162,6 +192,10 @@ def test_window_lost_or_missing_edges_fail():
     figures = window_figures()
     del figures["dn7_open_ps"]
     with pytest.raises(model_run.BenchError, match="dn7"):
+        model_run.derive_windows(figures)
+    figures = window_figures()
+    del figures["up1_clock_ps"]
+    with pytest.raises(model_run.BenchError, match="up1 clock"):
         model_run.derive_windows(figures)
 
 
