@@ -513,7 +513,7 @@ other simulations sharing the eight cores.
 window_mismatch times each path's up, upb, dn and dnb gates, both decision
 signs, from that path's clock line (design review D6). `signoff sim
 corners/mismatch.toml window_mismatch --corner ss_cold --samples 30 -j 7`
-and the tt run of `make mismatch` on commit d2f83d5 (redrawn spines,
+and the tt run of `make mismatch` on commit c23d1be (redrawn spines,
 merged extraction) gave the widths below, printed by
 scripts/corner_figures.py from the run folders. The tt run was ended after
 21 of its 30 samples to leave the cores to the clean-clone CI run, so its

@@ -261,6 +261,6 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - The windows open at the TG gates 1.38 ns after the clock at ss_cold, while a 1 mV dn decision arrives there at 1.41 to 1.43 ns and every tenfold smaller input 330 ps later (τ 143 ps), so small decisions lose part of their pulse. With τ at the 71 ps of tt the model reads 60.7 dB at −2 dBFS, with every decision 100 ps earlier 58.7 dB, with the windows 100 ps later 56.9 dB (scripts/model_study.py, one parameter at a time).
      - Not built yet; listed in signoff/pending (model_peak_sndr).
    * - window deck
-     - Timed at the TG gates from each path's own clock edge, window_boundary_mismatch read 6.32, 3.76 and 2.17 ps rms at tt in samples 1 to 3 against 2 ps (make mismatch, commit d2f83d5), where the w lines had read 0.8 ps σ.
+     - Timed at the TG gates from each path's own clock edge, window_boundary_mismatch read 6.32, 3.76 and 2.17 ps rms at tt in samples 1 to 3 against 2 ps (make mismatch, commit c23d1be), where the w lines had read 0.8 ps σ.
      - The centres then carried each path's clock-line offset: the deck's clock_skew_rms_ps read 6.46, 4.09 and 1.71 ps in the same samples. A late clock moves the path's sampling instant, which the loop shapes, not its DAC pulse, which lies on the common grid of the window lines.
      - Centres put on the common grid (their own clock edge plus that clock's offset from the mean of the eight) for the row, and the model's openings, closings and decision times moved by each path's clock offset; the offsets are printed per path and sign.
