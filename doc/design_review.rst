@@ -275,7 +275,7 @@ the specification or the customer's purpose is lost, minor otherwise.
        sign and each path's decision time at the TG gate. The windows open
        at the TG gates 1.449 ns (tt) and 1.38 ns (ss_cold) after the clock,
        not 1.5625 ns. The model at ss_cold now misses model_peak_sndr
-       (55.5 dB), because small decisions reach the TG gates after the
+       (56.1 dB in the clean-clone CI run of 364dd16), because small decisions reach the TG gates after the
        windows open (signoff/pending, model_peak_sndr).
      - model_agreement and the model rows at every corner; doc/datasheet.rst
        section 5 names the timing reference and gives the figures before

@@ -159,30 +159,32 @@ load, not its CPU (listed in signoff/pending, model_cpu_budget).
 ### 1.5 Model and sequencer
 
 The real-number model (model/kpath_modulator.sv, run by Verilator) takes
-its block parameters from benches at its own corner. Since commit c23d1be
-it is timed at the TG gates, as the circuit is: each path's window opening
-and closing and its decision times at those gates, for both signs, from
-that path's clock line, with the regeneration constant fitted over 1 to 10
-mV; and it takes each path's DAC1 and DAC2 weight from the drawn array's
-series resistance. The figures below come from `signoff sim
-signoff/kpath.toml model --corner CORNER` and `model_mismatch --corner
-CORNER --samples 3` on commit c23d1be (schematic OTAs and phase generator,
-extracted array), each beside the figure before in brackets: the model
-benches of commit 38b88cd, which opened every window half a clock after the
-comparator's clock and ran on the first drawing of the spines with equal
-weights; its SFDR at ss_cold from model_mismatch on 38b88cd, at tt from
-the unfinished clean-clone CI run of ed17b07 and at ff_hot from the CI run
-of b639bb9. Peak SNDR now misses 60 dB at ss_cold, because decisions of
-small inputs reach the TG gates after the windows open there; that row is
-listed in signoff/pending with a study of one parameter at a time
-(doc/datasheet.rst section 5). SFDR with mismatch now meets 68 dBc in
-every sample. doc/datasheet.rst gives the rest.
+its block parameters from benches at its own corner. It is timed at the TG
+gates, as the circuit is: each path's window opening and closing and its
+decision times at those gates, for both signs, from that path's clock
+line, put on the common grid by that clock's offset from the mean of the
+eight, with the regeneration constant fitted over 1 to 10 mV; and it takes
+each path's DAC1 and DAC2 weight from the drawn array's series resistance.
+The figures below come from the model and model_mismatch benches (three
+samples a corner) of the clean-clone CI run of commit 364dd16 (section
+1.6; `signoff sim signoff/kpath.toml model --corner CORNER` repeats one),
+with schematic OTAs and phase generator and the extracted array, each
+beside the figure before in brackets: the model benches of commit 38b88cd,
+which opened every window half a clock after the comparator's clock and
+ran on the first drawing of the spines with equal weights; its SFDR at
+ss_cold from model_mismatch on 38b88cd, at tt from the unfinished
+clean-clone CI run of ed17b07 and at ff_hot from the CI run of b639bb9.
+Peak SNDR now misses 60 dB at ss_cold, because decisions of small inputs
+reach the TG gates after the windows open there; that row is listed in
+signoff/pending with a study of one parameter at a time (doc/datasheet.rst
+section 5). SFDR with mismatch now meets 68 dBc in every sample.
+doc/datasheet.rst gives the rest.
 
 | Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, 3 samples |
 |---|---|---|---|---|
-| tt | 65.5 dB at −3 dBFS (64.9) | 63.0 dB (62.6) | 68.1 dB (69.0) | 73.0 to 73.2 dBc (68.9 to 69.8) |
-| ss_cold | 55.5 dB at −3 dBFS (63.3) | 51.5 dB (58.4) | 54.8 dB (67.1) | 72.2 to 73.9 dBc (61.8 and 61.9, 2 samples) |
-| ff_hot | 65.1 dB at −4 dBFS (64.8) | 63.5 dB (63.5) | 70.4 dB (70.0) | 75.7 to 76.3 dBc (79.0 to 80.3) |
+| tt | 65.8 dB at −3 dBFS (64.9 at −3) | 62.9 dB (62.6) | 67.4 dB (69.0) | 73.0 to 73.7 dBc (68.9 to 69.8) |
+| ss_cold | 56.1 dB at −2 dBFS (63.3 at −3) | 51.9 dB (58.4) | 55.7 dB (67.1) | 73.6 to 74.6 dBc (61.8 and 61.9, 2 samples) |
+| ff_hot | 65.2 dB at −3 dBFS (64.8 at −3) | 63.8 dB (63.5) | 70.4 dB (70.0) | 75.7 to 76.8 dBc (79.0 to 80.3) |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
@@ -192,6 +194,29 @@ corners and a 5 % derate, its outputs timed against the retiming window
 that retime_window measures.
 
 ### 1.6 Clean-clone CI
+
+The clean-clone CI run of commit 364dd16 (`bash .ci/run` in a temporary
+folder with an empty HOME and no ../shared beside it, 2026-12-24), the
+first with the redrawn spines and the model timed at the TG gates, took
+93.8 minutes (5,626 s) and 619.5 CPU-minutes on eight cores and ended with
+exit 2. Its verdicts were `SIGNOFF PASS array: 5 passed; not applicable:
+lock, lef, rebuilt, goals` and `SIGNOFF FAIL kpath (not signed off): 0
+passed; failed: spec, faults`, with 36 of 40 spec items and 2 of 3 faults
+passed. Besides model_peak_sndr (listed) and model_idle_tone (listed), two
+rows met on the first drawing missed on the redrawn array at ss_cold:
+clock_to_tg 1.428 ns against 1.4 (1.391 before) and
+integrator1_feedback_tg 1.091 % against 1 % (0.793 before); and the fault
+rz_decimal_slip caught nothing, since its row fails without it. All three
+are listed in signoff/pending since that run; no CI has run with them
+listed. Every other row was met: model_sfdr 73.0 to 76.8 dBc in all nine
+samples, model_agreement 0.895 %FS at ss_cold (at most 1), window_width_mismatch 1.66 ps and
+window_boundary_mismatch 1.45 ps worst (tt), dac1_weight_spread 0.00108 %
+and dac2_weight_spread 0.00014 %, density_zero_mismatch 1.114 %FS,
+startup_time 0.0400 µs and power 3.63 mW. The twelve modulator runs read
+1,013 to 1,086 s of ngspice elapsed time each at ss_cold and 1,028 to 1,335
+s at tt and ff_hot, with the model benches' decks running beside them; the
+model bench took 843 to 967 CPU-seconds a corner and a model_mismatch
+sample 1,097 to 1,205.
 
 The clean-clone CI run of commit b639bb9 (`bash .ci/run` with an empty
 HOME, 2026-12-24) took 72.1 minutes and 435.9 CPU-minutes (user and
