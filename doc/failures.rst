@@ -248,6 +248,10 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - A path's DAC loop (reference pin, spine, TG, spine, DAC pin) measured 96.8 Ω on path 0 and 314.5 Ω on path 7, a DAC1 weight spread of 2.23 % of Rd1 (design review D1). The capacitance-only extraction does not show it.
      - The references, DAC nets and supplies ran on single 0.6 µm Metal4 spines of 1,160 µm with every pin at the left end, so each path saw a different length of spine (88 mΩ/sq).
      - Every reference and DAC net on a 4 µm TopMetal2 strap (11 mΩ/sq), the references pinned at the left end and the DAC nets at the right, and each unit's Metal4 segment cut at the unit edges and tied to its strap by one stack. Every path now sees the same strap length, and the DAC1 loops differ by 0.11 Ω (0.0011 % of Rd1). The supplies got straps of the same kind.
+   * - kpath_array
+     - On the first strapped drawing clock_to_tg read 1.428 ns at ss_cold against 1.4 (1.391 ns on the Metal4 spines), comparator_delay_extracted 1.142 ns (1.107 ns) and integrator1_feedback_tg 1.091 % of Rd1 against 1 % (0.793 %), in the clean-clone CI run of 364dd16.
+     - The eight straps lay over the whole unit at a 6 µm pitch. The dac1p strap covered xp but not xn (0.232 against 0.172 fF) and the dac2p strap covered the inp spine (4.79 fF against 1.16 fF to inn), so every DAC edge kicked the comparator unequally. With only these couplings set back to their first-drawing values in the extracted netlist, array_decision read 1.393 ns at ss_cold; the comparator's own nets alone gave 1.410 ns and the inputs alone 1.410 ns. The dac2p spine ran beside dac1n (268 fF). DAC2 settles through its small TG for nanoseconds after its window opens, and its pull through that capacitance still flowed in the DAC1 TG when integrator1_dc read the drop 3.5 ns into the window (the drop fell from 6.2 to 2.0 mV between 1 and 4.5 ns against 4.7 to 1.8 mV on the first drawing).
+     - Only quiet straps cross the comparator, vss centred on the xp and xn tracks, vrefn and vdd beside it, and vrefp over the inn spine. The DAC1 straps run above the steering PMOS row, where the comparator has no shapes, and the DAC2 straps below the unit, which grew from 46.8 to 70.0 µm. VREFP now runs between the DAC1 and DAC2 spines (dac1n to dac2p 5.3 fF). At ss_cold: clock_to_tg 1.385 ns, comparator delay 1.099 ns, integrator1_feedback_tg 0.719 % and integrator2_feedback_tg 0.875 % (signoff sim signoff/kpath.toml, one bench each). A DAC1 strap with its edge 6 µm above the inn spine still coupled 3.2 fF into inn against 0.5 fF into inp, so the DAC1 straps start 14 µm above it, where dac1p and dac1n each couple 2.0 to 2.1 fF into inn and 0.5 fF into inp, and their opposite edges cancel.
    * - modulator bench
      - 16.4 to 19.8 CPU-minutes at ss_cold on the extracted array (CI run of 19d0671), against the architecture's 7.
      - Device evaluation is 90 % of the run, over about 27,000 time points at 400 ns, a quarter of them rejected, with Gear integration. The density window opened 32 slots after the start-up figure, which the window's accuracy does not need (doc/loop_design.rst section 5).

@@ -38,7 +38,9 @@ GATE_SIDE = 0.60     # gate contact beyond the outer diffusion column
 DEVICE_GAP = 0.60    # gate contact to the next device
 PORT_SLOT = 0.60
 
-GLOBAL = ["inp", "vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd", "inn"]
+# A DAC2 net settles through its small TG for nanoseconds, so it never runs
+# beside a DAC1 spine, where it pulled current through the DAC1 TG.
+GLOBAL = ["inp", "vss", "vrefn", "dac1p", "dac1n", "vrefp", "dac2p", "dac2n", "vdd", "inn"]
 
 # Straps on TopMetal2
 # Each unit's Metal4 segments of the references and DAC nets end short of
@@ -46,11 +48,19 @@ GLOBAL = ["inp", "vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "v
 # DAC current runs the same strap length whatever the unit. The stacks sit
 # in the gaps between the switch risers, DAC1 nets in the middle two, and
 # none over the comparator, where TopMetal1 loaded xp and xn unequally.
+# Only quiet straps cross the comparator, vss centred on its xp and xn
+# tracks. The DAC straps moved at every decision and coupled into xp, xn
+# and the inputs unequally, so DAC1 runs above the steering PMOS row, where
+# the comparator has no shapes, and DAC2 below the unit. VREFP lies over
+# the inn spine, between it and DAC1.
 STRAPPED  = ["vss", "vrefn", "dac1p", "dac1n", "dac2p", "dac2n", "vrefp", "vdd"]
 REFERENCE = ["vrefn", "vrefp", "vss", "vdd"]
 STRAP_WIDE = 4.00    # TopMetal2 strap width, under the 5 um of the wide spacing rule
-STRAP_GAP  = 2.00
-STRAP_Y0   = 0.40
+STRAP_Y = {
+    "dac2n": -9.08, "dac2p": -3.08,
+    "vrefn": 6.92, "vss": 12.92, "vdd": 18.92, "vrefp": 36.92,
+    "dac1p": 50.92, "dac1n": 56.92,
+}
 STACK_X = {
     "dac2p": 86.35, "dac1p": 89.89, "vrefn": 93.43,
     "vrefp": 100.10, "dac1n": 103.64, "dac2n": 107.18,
@@ -468,6 +478,7 @@ def draw_unit(name, dummy_unit=False):
     tallest_p = max(spec[0] for spec in STEERING_PMOS)
     channel = NMOS_Y + tallest_n + NMOS_GAP
     local, local_top = track_positions(channel, LOCAL_TRACKS)
+    assert abs(STRAP_Y["vss"] - (local["xn"][0] + local["xp"][0]) / 2) < 0.005, "vss strap off the xp and xn tracks"
     island_y = local_top + ISLAND_GAP + tallest_cp
     island_tap_y = island_y + NTAP_GAP
     steering = steering_positions(channel, island_tap_y + 0.9, local)
@@ -594,8 +605,7 @@ def draw_unit(name, dummy_unit=False):
 
 
 def strap_positions():
-    return {net: STRAP_Y0 + STRAP_WIDE / 2 + index * (STRAP_WIDE + STRAP_GAP)
-            for index, net in enumerate(STRAPPED)}
+    return dict(STRAP_Y)
 
 
 def strap_stack(canvas, x, spine_y, strap_y):

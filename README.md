@@ -206,9 +206,11 @@ passed. Besides model_peak_sndr (listed) and model_idle_tone (listed), two
 rows met on the first drawing missed on the redrawn array at ss_cold:
 clock_to_tg 1.428 ns against 1.4 (1.391 before) and
 integrator1_feedback_tg 1.091 % against 1 % (0.793 before); and the fault
-rz_decimal_slip caught nothing, since its row fails without it. All three
-are listed in signoff/pending since that run; no CI has run with them
-listed. Every other row was met: model_sfdr 73.0 to 76.8 dBc in all nine
+rz_decimal_slip caught nothing, since its row fails without it. The fault
+is listed in signoff/pending. The two rows were traced to DAC straps drawn
+over the comparators and a DAC2 spine beside a DAC1 spine, and the straps
+were rearranged (doc/failures.rst); one bench each at ss_cold then read
+1.385 ns and 0.719 %. Every other row was met: model_sfdr 73.0 to 76.8 dBc in all nine
 samples, model_agreement 0.895 %FS at ss_cold (at most 1), window_width_mismatch 1.66 ps and
 window_boundary_mismatch 1.45 ps worst (tt), dac1_weight_spread 0.00108 %
 and dac2_weight_spread 0.00014 %, density_zero_mismatch 1.114 %FS,
