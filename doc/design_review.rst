@@ -218,8 +218,8 @@ the specification or the customer's purpose is lost, minor otherwise.
        the same way. layout/series_resistance.py solves each net's drawn
        metal as a sheet network with the sheet and via resistances of the
        kit's Magic extraction deck and prints every path's DAC1 and DAC2
-       loop resistance: 65.19 to 65.24 Ω (was 96.8 to 314.5 Ω) and 68.31
-       to 68.36 Ω (was 102.4 to 315.2 Ω). The model takes each path's
+       loop resistance: 65.26 to 65.31 Ω (was 96.8 to 314.5 Ω) and 68.67
+       to 68.72 Ω (was 102.4 to 315.2 Ω). The model takes each path's
        weights from the same measurement (0.999996 to 1.000000).
      - series_resistance bench with the rows dac1_weight_spread (0.00108 %
        of Rd1, at most 0.05 %) and dac2_weight_spread (0.00014 % of Rd2),
