@@ -2,9 +2,9 @@
 .. loop_design.rst : loop filter values from the loop coefficients
 .. ==============================================================================
 
-=================
+==================
 Loop filter values
-=================
+==================
 
 1. Loop
 =======
@@ -135,7 +135,7 @@ the ideal loop, 62.1 dB with the lags and the first values, and 68.1 dB with
 the lags and the circuit's values (2^14 slots, lags of the extracted array).
 
 5. Density window and run length
----------------------------------
+================================
 
 The modulator bench reads its density through a sinc3 window of three 24-bit
 boxcars (70 bits), which it opens a guard of eight slots after the start-up
@@ -170,3 +170,107 @@ within a third of the 1.5 % row, and a tenth of the row (0.15 %) needs about
 modulator bench therefore runs 320 ns: a 10 ns supply edge, the enable at
 about 39 ns, the start-up figure, eight slots and 70 slots (219 ns), with
 about 25 ns left for a slower start.
+
+6. Second integrator over the corners
+=====================================
+
+The coefficients k0, k1 and k2 were fitted to OTA2's lag at tt (section 4),
+while its loop crossover moves with process, supply, temperature and the
+passives. Both loop benches were run on commit 24ae00f at the three corners
+of the limits file with ``signoff sim signoff/kpath.toml integrator2_loop
+--corner C`` (and integrator1_loop), and at the crossings of doc/corners.rst
+section 4 and at sf and fs with ``signoff sim corners/crossings.toml BENCH
+--corner C``. These are schematic OTAs with the extracted array as load. The
+table below gives each differential loop's crossover, phase margin and loaded
+DC gain, the k0 that ``compensate()`` fits to that corner's lags
+(``python3 scripts/loop_design.py --corners``, ideal loop with the lags), and
+the model's SFDR and SNDR at −6 dBFS with that OTA2 crossover and every other
+parameter of ss_cold (mean of seeds 1 to 5, method below).
+
+===============  =======  =======  =======  =======  =======  =======  ======  ========  =======
+Corner           OTA1     OTA1     OTA1     OTA2     OTA2     OTA2     k0      Model     Model
+                 (MHz)    (°)      (dB)     (MHz)    (°)      (dB)     fitted  SFDR      SNDR
+                                                                               (dBc)     (dB)
+===============  =======  =======  =======  =======  =======  =======  ======  ========  =======
+tt               440.0    62.8     54.8     328.8    62.9     55.0     0.602   74.4      52.1
+ss_cold          436.7    65.2     56.8     310.5    65.5     57.0     0.618   73.9      52.0
+ff_hot           437.1    62.2     53.0     336.6    60.1     53.0     0.593   74.6      52.5
+slow_cold        430.4    62.9     56.8     311.7    60.9     57.0     0.615   74.2      52.1
+fast_hot_low     394.1    62.2     50.2     303.6    59.0     50.4     0.629   73.7      52.2
+ss_rc_fast_cold  427.6    60.5     56.7     318.2    55.9     57.0     0.609   74.6      52.3
+ss_rc_fast_hot   336.6    63.4     51.1     262.7    59.5     51.4     0.692   65.8      51.6
+ff_rc_slow_cold  615.3    60.2     56.7     434.2    65.5     56.9     0.542   66.2      51.8
+ff_rc_slow_hot   453.3    66.7     53.0     332.1    70.0     53.0     0.607   74.6      52.1
+sf               425.8    63.2     55.0     320.9    63.6     55.2     0.611   74.9      52.5
+fs               457.8    62.2     54.7     338.0    62.3     54.9     0.592   73.7      51.9
+===============  =======  =======  =======  =======  =======  =======  ======  ========  =======
+
+At the three corners OTA2 crosses at 310.5 to 336.6 MHz with 53.0 to 57.0 dB
+of DC gain, so the 220 MHz and 41 dB that design review D2 read at ss_cold
+belong to an earlier OTA. The crossings spread it from 262.7 MHz
+(ss_rc_fast_hot) to 434.2 MHz (ff_rc_slow_cold), and OTA1 moves in the same
+way. OTA2's margin at ss_rc_fast_cold is 55.9° against the 55° row. The
+table in doc/corners.rst section 4 gave 62.3° there for the netlists of
+commit 0bf74ce, before Rc of OTA2 was raised to 6 kΩ and the array was
+redrawn. Every loop row is met at every corner. Both ff_hot loops found their
+operating point by dynamic gmin stepping in these runs. The circuit's k0 of
+0.621 lies nearest the ss_cold fit. In the ideal loop with each corner's
+lags, the circuit's coefficients give 66.0 to 66.4 dB of SQNR at −6 dBFS at
+the three corners, and each corner's own fit 1.3 to 2.5 dB more.
+
+The model figures come from one run of the model bench at ss_cold
+(``signoff sim signoff/kpath.toml model --corner ss_cold``, commit 24ae00f,
+no mismatch), which read fc2 = 313.2 MHz on the bench's coarser frequency
+grid, gain2 = 709 and 52.1 dB of SNDR at −6 dBFS. The model was then rerun on
+that log with fc2 alone changed, ``python3 scripts/model_study.py LOG --sfdr
+fc2=F seed=N`` for seeds 1 to 5. The SFDR moves by up to 4.3 dB from seed to
+seed, so the table below gives the mean and the lowest of the five.
+
+=============  ==========  ============  ==========
+OTA2 (MHz)     SFDR mean   SFDR lowest   SNDR mean
+               (dBc)       (dBc)         (dB)
+=============  ==========  ============  ==========
+150            64.5        63.5          51.4
+200            60.6        60.1          51.5
+250            64.3        63.9          51.5
+275            68.2        66.9          51.6
+285            70.9        69.5          51.6
+290            70.8        69.4          51.8
+295            72.8        71.1          52.0
+300            72.6        71.7          51.8
+313.2 (run)    74.7        73.8          51.8
+330            74.5        73.5          51.9
+350            73.5        72.2          51.7
+375            72.5        70.8          52.2
+385            71.3        69.8          52.1
+400            68.5        66.1          51.9
+=============  ==========  ============  ==========
+
+The SFDR is highest, 73.7 to 74.9 dBc, from 304 to 338 MHz, around the tt
+crossover to which the coefficients were fitted. It falls on both sides,
+because another lag leaves the pulse response off the NTF's. The mean falls
+to 71 dBc between 290 and 295 MHz, and from 295 to 350 MHz every seed reads
+at least 71.1 dBc. A project
+row on OTA2's crossover therefore needs at least 295 MHz at every corner. The
+model also falls to about 71 dBc between 375 and 385 MHz, but the ideal loop
+of ``loop_design.py --corners``, whose lag carries the second pole, reads
+66.9 dB of SQNR at 400 MHz against 66.4 dB at 330 MHz, so that upper edge
+rests on the model's single-pole lag alone. The SNDR stays at 51.0 to 52.5 dB
+over the whole range, because at ss_cold it is set by the late windows
+(kpath:spec:model_peak_sndr in signoff/pending) and not by OTA2. With one
+other parameter changed instead, at the same seeds, gain2 at the 560 of tt
+(55.0 dB) gives 74.4 dBc and fc1 at 440 MHz 75.2 dBc, both within the seed
+spread of the run's 74.7 dBc.
+
+The three corners lie inside the 295 MHz limit with 15 MHz to spare at
+ss_cold, so OTA2 does not set model_sfdr there. Two crossings fall outside,
+ss_rc_fast_hot at 262.7 MHz and ff_rc_slow_cold at 434.2 MHz. Their model
+rows above keep the ss_cold passives, so they give the cost of OTA2's lag
+alone and not the SFDR at those crossings. Temperature makes most of that
+spread. From −40 °C to 105 °C at the same process, supply and passives,
+OTA2's crossover falls by 17 % (ss_rc_fast_cold to ss_rc_fast_hot) and by
+24 % (ff_rc_slow_cold to ff_rc_slow_hot), while the passives' corners move it
+by 3 % at most (ss_cold, slow_cold and ss_rc_fast_cold). A bias for OTA2
+alone whose gm holds over temperature, such as a constant-gm reference on an
+rppd resistor, fits these figures. It is not built, and the OTA and bias
+cells are unchanged.

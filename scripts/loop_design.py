@@ -37,6 +37,24 @@ CZ         = 15e-15
 # with the extracted array as load (unity loop-gain frequency and margin).
 LAGS = {"ota1_hz": 439.6e6, "ota1_pm": 62.8, "ota2_hz": 327.8e6, "ota2_pm": 62.5, "cz": CZ}
 
+# Loop lags at each corner and crossing, from the same benches on commit
+# 24ae00f (schematic OTAs, extracted array). The crossings keep their own
+# passives, which these lags alone do not carry into the loop.
+CORNER_LAGS = {
+    "tt":              {"ota1_hz": 439.97e6, "ota1_pm": 62.75, "ota2_hz": 328.79e6, "ota2_pm": 62.95, "cz": CZ},
+    "ss_cold":         {"ota1_hz": 436.74e6, "ota1_pm": 65.16, "ota2_hz": 310.47e6, "ota2_pm": 65.46, "cz": CZ},
+    "ff_hot":          {"ota1_hz": 437.10e6, "ota1_pm": 62.16, "ota2_hz": 336.55e6, "ota2_pm": 60.09, "cz": CZ},
+    "slow_cold":       {"ota1_hz": 430.40e6, "ota1_pm": 62.92, "ota2_hz": 311.72e6, "ota2_pm": 60.87, "cz": CZ},
+    "fast_hot_low":    {"ota1_hz": 394.07e6, "ota1_pm": 62.23, "ota2_hz": 303.62e6, "ota2_pm": 59.04, "cz": CZ},
+    "ss_rc_fast_cold": {"ota1_hz": 427.58e6, "ota1_pm": 60.53, "ota2_hz": 318.16e6, "ota2_pm": 55.86, "cz": CZ},
+    "ss_rc_fast_hot":  {"ota1_hz": 336.56e6, "ota1_pm": 63.45, "ota2_hz": 262.74e6, "ota2_pm": 59.53, "cz": CZ},
+    "ff_rc_slow_cold": {"ota1_hz": 615.28e6, "ota1_pm": 60.19, "ota2_hz": 434.22e6, "ota2_pm": 65.50, "cz": CZ},
+    "ff_rc_slow_hot":  {"ota1_hz": 453.28e6, "ota1_pm": 66.68, "ota2_hz": 332.14e6, "ota2_pm": 70.04, "cz": CZ},
+    "sf":              {"ota1_hz": 425.83e6, "ota1_pm": 63.22, "ota2_hz": 320.89e6, "ota2_pm": 63.57, "cz": CZ},
+    "fs":              {"ota1_hz": 457.76e6, "ota1_pm": 62.23, "ota2_hz": 338.00e6, "ota2_pm": 62.32, "cz": CZ},
+}
+OTA2_SWEEP_HZ = (150e6, 200e6, 250e6, 300e6, 330e6, 400e6)
+
 # Coefficients of the circuit, fitted by compensate() in two passes on the
 # schematic array with Rc of OTA2 at 3 kohm (OTA2 at 292 MHz and 67 deg).
 # With the extracted array and 6 kohm, compensate(LAGS) gives k0 = 0.602,
@@ -329,6 +347,17 @@ def guard_error(guards, levels=49, slots=400, steps=16):
     return worst
 
 
+def sine_figures(parts, lags, level_db=-6.0, count=16384, tone_bin=43):
+    """In-band SQNR and SFDR of the lagged loop, as spectrum.py reads the model."""
+    import spectrum
+
+    sine = 10 ** (level_db / 20) * np.sin(2.0 * math.pi * tone_bin / count * np.arange(count))
+    bits = run_loop(sine, parts, lags, steps=32).bits
+    band = count // 128 / count / SLOT_S
+    return (spectrum.sndr_db(bits, 1.0 / SLOT_S, band, tone_bin),
+            spectrum.sfdr_dbc(bits, 1.0 / SLOT_S, band, tone_bin))
+
+
 def patterns(parts, lags, levels=(-0.5, 0.0, 0.5), slots=600, settle=100, shown=48):
     """Bit pattern, longest run and first integrator span at each DC input."""
     rows = []
@@ -350,6 +379,8 @@ def main(argv):
                         help="bit patterns and SQNR of the loop with the circuit's lags")
     parser.add_argument("--compensate", action="store_true",
                         help="fit the circuit coefficients to the measured lags")
+    parser.add_argument("--corners", action="store_true",
+                        help="coefficients and -6 dBFS figures at each corner's lags")
     options = parser.parse_args(argv[1:])
 
     parts = values()
@@ -392,6 +423,21 @@ def main(argv):
         print(f"Coefficients for the measured lags: k0 = {k[0]:.4f}  k1 = {k[1]:.4f}  k2 = {k[2]:.4f}")
         print(f"  r2 {fitted['r2'] * 1e-3:.3f} kohm  c2 {fitted['c2'] * 1e15:.2f} fF  "
               f"rd2 {fitted['rd2'] * 1e-3:.3f} kohm  rz {fitted['rz'] * 1e-3:.3f} kohm")
+    if options.corners:
+        circuit = values(*CIRCUIT_K, rd2=RD2)
+        print("Coefficients fitted at each corner's lags, and SQNR and SFDR at -6 dBFS")
+        print(f"  {'corner':16s} {'k0':>7s} {'k1':>7s} {'k2':>7s}   circuit coefficients   fitted coefficients")
+        for corner, lags in CORNER_LAGS.items():
+            k = compensate(lags)
+            fixed = sine_figures(circuit, lags)
+            fitted = sine_figures(values(*k, rd2=RD2), lags)
+            print(f"  {corner:16s} {k[0]:7.4f} {k[1]:7.4f} {k[2]:7.4f}   "
+                  f"{fixed[0]:5.1f} dB {fixed[1]:5.1f} dBc    {fitted[0]:5.1f} dB {fitted[1]:5.1f} dBc")
+        print("OTA2 crossover at the ss_cold lags, circuit coefficients")
+        for crossover in OTA2_SWEEP_HZ:
+            lags = dict(CORNER_LAGS["ss_cold"], ota2_hz=crossover)
+            sqnr, sfdr = sine_figures(circuit, lags)
+            print(f"  {crossover * 1e-6:5.0f} MHz  {sqnr:5.1f} dB {sfdr:5.1f} dBc")
     if options.lags:
         circuit = values(*CIRCUIT_K, rd2=RD2)
         cases = (("ideal loop", parts, None), ("lags, first coefficients", parts, LAGS),

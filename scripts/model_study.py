@@ -8,6 +8,7 @@ them replaced, and prints the SNDR at three levels and the idle tones.
     python3 scripts/model_study.py build/.../model/ss_cold/command.log tau=60e-12
     python3 scripts/model_study.py LOG --ideal noise_psd=1.44e-15
     python3 scripts/model_study.py LOG --first-order
+    python3 scripts/model_study.py LOG --sfdr fc2=250e6
 """
 
 import argparse
@@ -69,6 +70,8 @@ def main(argv):
     parser.add_argument("--ideal", action="store_true", help="ideal blocks before the settings")
     parser.add_argument("--first-order", action="store_true",
                         help="idle tones of a first-order loop with the log's noise")
+    parser.add_argument("--sfdr", action="store_true",
+                        help="SFDR and SNDR at -6 dBFS only, as the model bench reads them")
     parser.add_argument("--executable", default=model_run.EXECUTABLE)
     arguments = parser.parse_intermixed_args(argv)
 
@@ -85,6 +88,13 @@ def main(argv):
             return 0
         with tempfile.TemporaryDirectory() as folder:
             model = model_run.Model(arguments.executable, folder, parameters)
+            if arguments.sfdr:
+                bits, signal_bin = model_run.sine(model, -6.0)
+                sfdr = spectrum.sfdr_dbc(bits, model_run.FS, model_run.BAND, signal_bin)
+                sndr = spectrum.sndr_db(bits, model_run.FS, model_run.BAND, signal_bin)
+                print(f"sfdr_6dbfs_dbc = {sfdr:.2f}")
+                print(f"sndr_6dbfs_db = {sndr:.2f}")
+                return 0
             for level in LEVELS_DBFS:
                 bits, signal_bin = model_run.sine(model, level)
                 value = spectrum.sndr_db(bits, model_run.FS, model_run.BAND, signal_bin)

@@ -88,6 +88,14 @@ def test_circuit_coefficients_restore_the_loop():
     assert all(longest <= 4 for _, _, longest, _ in rows)
 
 
+def test_corner_lags_keep_the_circuit_loop_near_the_ntf():
+    parts = loop_design.values(*loop_design.CIRCUIT_K, rd2=loop_design.RD2)
+    sqnr, sfdr = loop_design.sine_figures(parts, loop_design.CORNER_LAGS["ss_cold"], count=4096,
+                                          tone_bin=11)
+    assert sqnr > 60.0
+    assert sfdr > sqnr
+
+
 # ------------------------------------------------------------------------------
 # In-band SQNR
 # ------------------------------------------------------------------------------
