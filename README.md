@@ -166,7 +166,7 @@ line, put on the common grid by that clock's offset from the mean of the
 eight, with the regeneration constant fitted over 1 to 10 mV; and it takes
 each path's DAC1 and DAC2 weight from the drawn array's series resistance.
 The figures below come from the model and model_mismatch benches (three
-samples a corner) of the clean-clone CI run of commit 364dd16 (section
+samples a corner) of the clean-clone CI run of commit 24ae00f (section
 1.6; `signoff sim signoff/kpath.toml model --corner CORNER` repeats one),
 with schematic OTAs and phase generator and the extracted array, each
 beside the figure before in brackets: the model benches of commit 38b88cd,
@@ -182,9 +182,9 @@ doc/datasheet.rst gives the rest.
 
 | Corner | Peak SNDR | SNDR at −6 dBFS | Dynamic range | SFDR with mismatch, 3 samples |
 |---|---|---|---|---|
-| tt | 65.8 dB at −3 dBFS (64.9 at −3) | 62.9 dB (62.6) | 67.4 dB (69.0) | 73.0 to 73.7 dBc (68.9 to 69.8) |
-| ss_cold | 56.1 dB at −2 dBFS (63.3 at −3) | 51.9 dB (58.4) | 55.7 dB (67.1) | 73.6 to 74.6 dBc (61.8 and 61.9, 2 samples) |
-| ff_hot | 65.2 dB at −3 dBFS (64.8 at −3) | 63.8 dB (63.5) | 70.4 dB (70.0) | 75.7 to 76.8 dBc (79.0 to 80.3) |
+| tt | 65.8 dB at −3 dBFS (64.9 at −3) | 63.3 dB (62.6) | 67.8 dB (69.0) | 73.4 to 74.1 dBc (68.9 to 69.8) |
+| ss_cold | 56.1 dB at −2 dBFS (63.3 at −3) | 52.1 dB (58.4) | 56.1 dB (67.1) | 74.3 to 75.5 dBc (61.8 and 61.9, 2 samples) |
+| ff_hot | 65.1 dB at −3 dBFS (64.8 at −3) | 63.7 dB (63.5) | 70.3 dB (70.0) | 76.0 to 76.9 dBc (79.0 to 80.3) |
 
 With ideal blocks (`make model-ideal`) the model gives 64.87 dB of SQNR at
 −6 dBFS. The sequencer's self-checking bench makes 31,738 checks with no
@@ -194,6 +194,28 @@ corners and a 5 % derate, its outputs timed against the retiming window
 that retime_window measures.
 
 ### 1.6 Clean-clone CI
+
+The clean-clone CI run of commit 24ae00f (`bash .ci/run` in a temporary
+folder with an empty HOME and no ../shared beside it, 2026-12-24), with
+only quiet straps over the comparators, ended with exit 0. It took 109.8
+minutes (6,587 s) and 639.4 CPU-minutes on eight cores. Other simulations,
+up to three ngspice at a time, ran beside it for most of the run, so its
+wall time is longer than that of the run of 364dd16 below. Its verdicts
+were `SIGNOFF PASS array: 5 passed; not applicable: lock, lef, rebuilt,
+goals` and `SIGNOFF OPEN kpath (not signed off): 0 passed; open: spec,
+faults`, with 38 of 40 spec items and 2 of 3 faults passed. The open items
+are model_peak_sndr (56.1 dB at ss_cold), model_idle_tone and the fault
+rz_decimal_slip, all listed in signoff/pending. model_idle_tone stood as
+an error in that run, because its out_of_reach named its three attempts
+in text where signoff reads files; they are recorded in doc/attempts since.
+At ss_cold clock_to_tg read 1.385 ns, comparator_delay 1.099 ns,
+integrator1_feedback_tg 0.719 % and integrator2_feedback_tg 0.875 %.
+model_agreement read 0.247 to 0.303 %FS, model_sfdr 73.4 to 76.9 dBc in
+all nine samples, window_width_mismatch 1.94 ps and
+window_boundary_mismatch 1.34 ps worst (tt, at most 2 ps),
+density_zero_mismatch 1.20 %FS and power 3.63 mW. The twelve modulator
+runs read 1,387 to 1,413 s of ngspice analysis time each at ss_cold under
+that load.
 
 The clean-clone CI run of commit 364dd16 (`bash .ci/run` in a temporary
 folder with an empty HOME and no ../shared beside it, 2026-12-24), the
