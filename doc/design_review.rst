@@ -321,7 +321,10 @@ the specification or the customer's purpose is lost, minor otherwise.
        operating point converged only by ngspice's transient fallback: at
        ff_hot gmin and source stepping fail at the second OTA's CMFB load,
        so the ff_hot margins and crossovers rest on a point not shown
-       settled (clean-clone CI run of b639bb9).
+       settled (clean-clone CI run of b639bb9). In the clean-clone CI run
+       of f238494 the note names integrator1_loop only: at ss_cold its
+       log shows every stepping method failing with a singular matrix at
+       node x1p, while both ff_hot loops converge by gmin stepping.
      - minor
      - Not built yet: a nodeset on the CMFB nodes or the loop bench's DC
        feedback, or the figures shown read after the point has settled.
