@@ -8,7 +8,8 @@ PYTHON  := $(VENV)/bin/python
 
 # Benches and their post scripts call python3, which must be the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CORES   ?= $(shell nproc)
 
 ARRAY_PARTS := cells/kpath_comparator.spice cells/kpath_feedback_switch.spice \
                cells/kpath_unit.spice cells/kpath_array.spice
@@ -58,19 +59,17 @@ demo: all
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the array's few runs would
-# otherwise leave most cores idle ahead of the modulator's. Each log is
-# printed whole once its run ends.
+# One configuration at a time, each with one job a core. signoff counts one
+# core for each run, so two configurations side by side would run twice as
+# many simulations as there are cores, and every run's CPU time grows with the
+# load. Each log is printed whole once its run ends.
 signoff: all
-	@mkdir -p build/logs; status=0; pids=""; \
+	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/logs/signoff.$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
-	done; \
-	for entry in $$pids; do \
-	  pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
-	  wait $$pid || status=1; \
-	  echo "== $(SIGNOFF) run $$config"; cat build/logs/signoff.$$name.log; \
+	  echo "== $(SIGNOFF) run -j $(CORES) $$config"; \
+	  $(SIGNOFF) run -j $(CORES) $$config > build/logs/signoff.$$name.log 2>&1 || status=1; \
+	  cat build/logs/signoff.$$name.log; \
 	done; exit $$status
 
 check: all test signoff
