@@ -55,3 +55,22 @@ model-plots: all
 	$(PYTHON) scripts/plot_spectrum.py $(CURVES_DIR)/ss_cold/bits_m6dbfs.txt --fs 320e6 --band 2.5e6 \
 	    --signal-bin $$(cat $(CURVES_DIR)/ss_cold/signal_bin.txt) --out doc/model_spectrum.png \
 	    --title "model, ss_cold (worst corner), -6 dBFS"
+
+# ------------------------------------------------------------------------------
+# Tables of a clean-clone CI run
+# ------------------------------------------------------------------------------
+
+# The row table of the README and of doc/datasheet.rst section 4, and the
+# README's CPU table, from a finished run. RUN is its commit and RUNS the
+# run's build/signoff folder, which lies in the clone.
+RUNS ?= build/signoff
+RUN_TEXT = the clean-clone CI run of commit $(RUN) (bash .ci/run)
+
+.PHONY: tables
+
+tables: $(VENV)/ready
+	@test -n "$(RUN)" || { echo "tables: give the run's commit, make tables RUN=COMMIT RUNS=FOLDER"; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py --config signoff/kpath.toml --config signoff/array.toml \
+	    --values $(RUNS)/kpath/spec/values.csv --values $(RUNS)/array/spec/values.csv \
+	    --run "$(RUN_TEXT)" --write README.md --write doc/datasheet.rst
+	$(PYTHON) scripts/cpu_table.py $(RUNS)/kpath $(RUNS)/array --run "$(RUN_TEXT)" --write README.md

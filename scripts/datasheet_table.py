@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# datasheet_table.py : datasheet table of every row from a signoff run
+# datasheet_table.py : table of every row from a signoff run
 # ==============================================================================
-"""Writes the datasheet's table of rows, limits and worst figures per corner.
+"""Prints the table of rows, limits and worst figures of a signoff run.
 
 Reads the [[spec]] rows of the given configurations (with their included
 limits files) and the values.csv that `signoff run` leaves beside each
-one's table.md, and prints an RST list-table, one line per row, with the
-worst figure of every corner and sample at each corner.
+one's table.md. Each row gets its worst figure over every corner, input
+and sample, where it was found and what was simulated, as a Markdown table
+for the README or an RST list-table for the datasheet.
 """
 
 import argparse
@@ -15,12 +16,20 @@ import csv
 import sys
 import tomllib
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+import marked_block
+
+BLOCK   = "datasheet_table"
+COLUMNS = ("Row", "Limit", "Worst", "At", "Source")
+WIDTHS  = "30 18 12 26 14"
 
 
 class TableError(Exception):
     pass
 
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
 
 def rows_of(config):
     """[[spec]] rows of a configuration and the files it includes, in order."""
@@ -47,8 +56,10 @@ def read_values(path):
             for record in reader:
                 try:
                     number = float(record["value"])
-                except ValueError as error:
+                except (TypeError, ValueError) as error:
                     raise TableError(f"{path}: unreadable value {record['value']!r}") from error
+                if number != number:
+                    raise TableError(f"{path}: row {record['row']} has no value")
                 values.setdefault(record["row"], []).append(
                     (record["where"], number, record["netlist"]))
     except OSError as error:
@@ -58,22 +69,31 @@ def read_values(path):
     return values
 
 
-def worst(row, figures):
+# ------------------------------------------------------------------------------
+# Worst figure
+# ------------------------------------------------------------------------------
+
+def worst(row, figures, value=lambda figure: figure):
     """The figure farthest on the wrong side of the row's limits."""
     low, high = row.get("min"), row.get("max")
     if low is None and high is None:
         raise TableError(f"row {row['name']} has no limit")
 
-    def shortfall(value):
+    def shortfall(figure):
+        number = value(figure)
         margins = []
         if high is not None:
-            margins.append(value - high)
+            margins.append(number - high)
         if low is not None:
-            margins.append(low - value)
+            margins.append(low - number)
         return max(margins)
 
     return max(figures, key=shortfall)
 
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
 
 def limit_text(row):
     unit = row.get("unit", "")
@@ -85,58 +105,98 @@ def limit_text(row):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def figure_text(number):
+    if number == int(number) and abs(number) < 1e9:
+        return str(int(number))
+    text = f"{number:.4g}"
+    if "e" in text and 1e-4 <= abs(number) < 1e9:
+        text = f"{number:.4f}".rstrip("0")
+    return text
+
+
 def source(row, netlists):
+    """What the row's figures were simulated on."""
     bench = row["figure"].split(".")[0]
     if bench.startswith("model"):
         return "model"
     if bench.startswith("sequencer"):
         return "logic"
-    if netlists == {"layout"}:
-        return "extracted array"
+    if bench == "series_resistance":
+        return "drawn layout"
+    # signoff writes schematic where a bench holds a cell without layout
+    # (here the OTAs and the phase generator beside the extracted array),
+    # and configured or layout where every cell is extracted.
+    if netlists <= {"configured", "layout"}:
+        return "extracted layout"
     return "transistors"
 
 
-def table(configs, value_files):
+def cells_of(row, figures):
+    label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+    if not figures:
+        return [label, limit_text(row), "—", "—", "not measured"]
+    where, number, _ = worst(row, figures, value=lambda figure: figure[1])
+    netlists = {netlist for _, _, netlist in figures}
+    return [label, limit_text(row), figure_text(number), where, source(row, netlists)]
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def table_cells(configs, value_files):
     values = {}
     for path in value_files:
         for name, figures in read_values(path).items():
             values.setdefault(name, []).extend(figures)
+    return [cells_of(row, values.get(row["name"], []))
+            for config in configs for row in rows_of(config)]
 
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 12 12 12 20", "",
-             "   * - Row", "     - Limit"]
-    lines += [f"     - {corner}" for corner in CORNERS]
-    lines += ["     - Source"]
-    for config in configs:
-        for row in rows_of(config):
-            figures = values.get(row["name"], [])
-            cells = []
-            for corner in CORNERS:
-                here = [value for where, value, _ in figures if where.split()[0] == corner]
-                if here:
-                    cells.append(f"{worst(row, here):.4g}")
-                else:
-                    cells.append("—")
-            label = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            lines += [f"   * - {label}", f"     - {limit_text(row)}"]
-            lines += [f"     - {cell}" for cell in cells]
-            netlists = {netlist for _, _, netlist in figures}
-            lines += [f"     - {source(row, netlists) if figures else 'not measured'}"]
+
+def markdown(rows):
+    lines = ["| " + " | ".join(COLUMNS) + " |", "|---|---|---:|---|---|"]
+    return lines + ["| " + " | ".join(cells) + " |" for cells in rows]
+
+
+def rst(rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {WIDTHS}", ""]
+    for cells in [list(COLUMNS)] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
     return lines
+
+
+def table(configs, value_files, form="rst"):
+    rows = table_cells(configs, value_files)
+    return markdown(rows) if form == "markdown" else rst(rows)
+
+
+def block(configs, value_files, run, form):
+    """The table with the sentence that names its run, as a document holds it."""
+    generated = f"generated by scripts/datasheet_table.py from {' and '.join(value_files)}"
+    sentence = f"The worst figure of every row in {run} is given below."
+    head = [f"<!-- {generated} -->"] if form == "markdown" else [f".. {generated}"]
+    return head + ["", sentence, ""] + table(configs, value_files, form)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", action="append", required=True)
     parser.add_argument("--values", action="append", required=True)
+    parser.add_argument("--run", required=True, help="names the run, as in 'the clean-clone CI run of commit X'")
+    parser.add_argument("--format", choices=("markdown", "rst"), default="rst")
+    parser.add_argument("--write", action="append", default=[],
+                        help="replace the table between the markers of this README.md or .rst file")
     args = parser.parse_args(argv)
     try:
-        lines = table(args.config, args.values)
-    except TableError as error:
+        if not args.write:
+            print("\n".join(block(args.config, args.values, args.run, args.format)))
+        for path in args.write:
+            form = marked_block.form_of(path)
+            marked_block.replace(path, BLOCK, block(args.config, args.values, args.run, form))
+    except (TableError, marked_block.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(f".. generated by scripts/datasheet_table.py from {' and '.join(args.values)}")
-    print()
-    print("\n".join(lines))
     return 0
 
 

@@ -1,0 +1,1 @@
+cd . && bash -e -o pipefail -c 'python3 scripts/model_run.py model'

@@ -1,0 +1,1 @@
+cd . && bash -e -o pipefail -c flow/run_flow.sh
