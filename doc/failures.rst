@@ -252,10 +252,6 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - On the first strapped drawing clock_to_tg read 1.428 ns at ss_cold against 1.4 (1.391 ns on the Metal4 spines), comparator_delay_extracted 1.142 ns (1.107 ns) and integrator1_feedback_tg 1.091 % of Rd1 against 1 % (0.793 %), in the clean-clone CI run of 364dd16.
      - The eight straps lay over the whole unit at a 6 µm pitch. The dac1p strap covered xp but not xn (0.232 against 0.172 fF) and the dac2p strap covered the inp spine (4.79 fF against 1.16 fF to inn), so every DAC edge kicked the comparator unequally. With only these couplings set back to their first-drawing values in the extracted netlist, array_decision read 1.393 ns at ss_cold; the comparator's own nets alone gave 1.410 ns and the inputs alone 1.410 ns. The dac2p spine ran beside dac1n (268 fF). DAC2 settles through its small TG for nanoseconds after its window opens, and its pull through that capacitance still flowed in the DAC1 TG when integrator1_dc read the drop 3.5 ns into the window (the drop fell from 6.2 to 2.0 mV between 1 and 4.5 ns against 4.7 to 1.8 mV on the first drawing).
      - Only quiet straps cross the comparator, vss centred on the xp and xn tracks, vrefn and vdd beside it, and vrefp over the inn spine. The DAC1 straps run above the steering PMOS row, where the comparator has no shapes, and the DAC2 straps below the unit, which grew from 46.8 to 70.0 µm. VREFP now runs between the DAC1 and DAC2 spines (dac1n to dac2p 5.3 fF). At ss_cold: clock_to_tg 1.385 ns, comparator delay 1.099 ns, integrator1_feedback_tg 0.719 % and integrator2_feedback_tg 0.875 % (signoff sim signoff/kpath.toml, one bench each). A DAC1 strap with its edge 6 µm above the inn spine still coupled 3.2 fF into inn against 0.5 fF into inp, so the DAC1 straps start 14 µm above it, where dac1p and dac1n each couple 2.0 to 2.1 fF into inn and 0.5 fF into inp, and their opposite edges cancel.
-   * - modulator bench
-     - 16.4 to 19.8 CPU-minutes at ss_cold on the extracted array (CI run of 19d0671), against the architecture's 7.
-     - Device evaluation is 90 % of the run, over about 27,000 time points at 400 ns, a quarter of them rejected, with Gear integration. The density window opened 32 slots after the start-up figure, which the window's accuracy does not need (doc/loop_design.rst section 5).
-     - Trapezoidal integration (14,700 points at tt for 320 ns against 21,400 with Gear, 27 % less CPU), a guard of eight slots and a 320 ns run. The densities at tt agree with Gear's within the window's own error (README section 1.4). In the clean-clone CI run of b639bb9 the bench took 12.5 to 13.2 CPU-minutes at ss_cold, eight runs at once; the budget is still missed (signoff/pending).
    * - window deck
      - With KLU the eight nominal window widths at ss_cold moved by up to 0.9 ps against Sparse.
      - Neither solver reads them better: at reltol 1e-4 both leave about 0.4 ps rms of numerical error (0.45 and 0.41 ps rms), while reltol 1e-5 gives 0.05 ps with either, at twice the time. A 20 ps step limit instead of 40 ps changed nothing (0.39 ps).
@@ -268,3 +264,93 @@ cause and the fix that was made. Figures are from the schematic benches named.
      - Timed at the TG gates from each path's own clock edge, window_boundary_mismatch read 6.32, 3.76 and 2.17 ps rms at tt in samples 1 to 3 against 2 ps (make mismatch, commit c23d1be), where the w lines had read 0.8 ps σ.
      - The centres then carried each path's clock-line offset: the deck's clock_skew_rms_ps read 6.46, 4.09 and 1.71 ps in the same samples. A late clock moves the path's sampling instant, which the loop shapes, not its DAC pulse, which lies on the common grid of the window lines.
      - Centres put on the common grid (their own clock edge plus that clock's offset from the mean of the eight) for the row, and the model's openings, closings and decision times moved by each path's clock offset; the offsets are printed per path and sign.
+
+2. Simulation time
+==================
+
+The simulation time of the check is listed below with its cause and the fix
+that was made, from the first modulator runs to the clean-clone CI runs
+before the configurations ran one after the other. A model bench's time is
+the sum of the cpu_NAME_s figures that it prints. The modulator's times come
+from ngspice's own time lines, which this build takes from the wall clock
+(last row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Bench
+     - Failure
+     - Cause
+     - Fix
+   * - modulator bench
+     - On the schematic at tt, 400 ns, the runs at −0.5, 0 and +0.5 of full scale took 1,331 s, 1,723 s and 1,714 s.
+     - Any XSPICE device (here the bridges and d_cosim of the sequencer) makes ngspice lower trtol from 7 to 1 for the whole circuit.
+     - `set xtrtol=7`, which keeps the default, and KLU halve the time points: 749 s, 640 s and 748 s, with densities of −0.50289, +0.00014 and +0.50289 against −0.49363, −0.00058 and +0.49870. The zero input agrees within 0.072 % of full scale. At ±0.5 the first 40 bits after the enable are the same, and the runs then drift apart by a few bits in the bursts of the first coefficients, so the densities differ by 0.42 % and 0.93 % of full scale, inside the 1.5 % row both ways.
+   * - modulator bench
+     - 16.4 to 19.8 CPU-minutes at ss_cold on the extracted array (CI run of 19d0671), against the architecture's 7.
+     - Device evaluation is 90 % of the run, over about 27,000 time points at 400 ns, a quarter of them rejected, with Gear integration. The density window opened 32 slots after the start-up figure, which the window's accuracy does not need (doc/loop_design.rst section 5).
+     - Trapezoidal integration (14,700 points at tt for 320 ns against 21,400 with Gear, 27 % less CPU), a guard of eight slots and a 320 ns run. The densities at tt agree with Gear's within the window's own error (section 2.1). In the clean-clone CI run of b639bb9 the bench took 12.5 to 13.2 CPU-minutes at ss_cold, eight runs at once; the budget is still missed (signoff/pending).
+   * - integrator1_loop, integrator2_loop
+     - 312 and 280 CPU-seconds at ss_cold.
+     - Each bench opens its OTA loop with the extracted array as load and runs four AC sweeps, each after its own operating point, on Sparse 1.3.
+     - KLU, with the same margins, crossovers and DC gains to every printed digit in 39 and 67 CPU-seconds (8 points a decade, as in the model benches).
+   * - model bench
+     - 16.6 CPU-minutes at ss_cold.
+     - Its loop decks ran on Sparse 1.3, as the loop benches above.
+     - KLU in the loop decks: 6.9 CPU-minutes (`signoff sim signoff/kpath.toml model --corner ss_cold`, commit 3dce581), 269 CPU-seconds of it in the window deck.
+   * - block decks
+     - At ss_cold integrator1_dc took 167 CPU-seconds, integrator2_dc 173, retime_window 140 and phase_generator 655.
+     - Sparse 1.3.
+     - KLU, with the same figures in 138, 148, 119 and 364 CPU-seconds (phase_generator's disabled check at reltol 1e-3). array_decision read 1.1072 ns instead of 1.1073 ns. In the model benches at tt the integrator gains moved by 3e-5 of their value and the path offsets not at all. The window deck keeps reltol 1e-4, where either solver leaves about 0.4 ps rms of numerical error on the nominal widths (section 1, window deck).
+   * - model bench
+     - Timed at the TG gates, a run took 16.5 to 19.0 CPU-minutes and a model_mismatch sample 22 (commit c23d1be, about eight simulations at once), against the architecture's 3.
+     - The window deck, 61 ns of the phase generator with the extracted array (535 to 592 CPU-seconds), the eight-path comparator deck (278 to 303) and in model_mismatch the offset search (335).
+     - The decks of one run start together, which cut a model run's wall time at tt from about 27 to 11.3 minutes under the same load but not its CPU. Listed in signoff/pending (model_cpu_budget).
+   * - clean-clone CI
+     - 78.9 minutes and 510 CPU-minutes on eight cores (commit 19d0671) and 82 minutes and 500 CPU-minutes (commit 9f658a4, on a shared machine), against the 240 CPU-minutes of design review D7.
+     - Twelve modulator runs of 16.4 to 19.8 CPU-minutes each.
+     - The modulator changes above. The run of b639bb9 (`bash .ci/run` with an empty HOME) took 72.1 minutes and 435.9 CPU-minutes, 163 of them in the twelve modulator runs (748 to 791 s each at ss_cold and 816 to 867 s at tt and ff_hot, eight at once). A run of a51c5d4 in a temporary folder with no ../shared beside it took 75.8 minutes and 466.7 CPU-minutes, its modulator runs 765 to 826 s at ss_cold. `signoff run signoff/array.toml` alone, after the run of b639bb9, took 2.3 minutes and 6.5 CPU-minutes, its three array_decision runs 126 s side by side.
+   * - clean-clone CI
+     - 93.8 minutes and 619.5 CPU-minutes on eight cores (commit 364dd16) and 109.8 minutes and 639.4 CPU-minutes (commit 24ae00f, with up to three other ngspice beside it for most of the run).
+     - The model benches timed at the TG gates run the window and eight-path comparator decks in each of their sixteen runs, and start their decks together. On 364dd16 the model bench took 843 to 967 CPU-seconds a corner and a model_mismatch sample 1,097 to 1,205, and the twelve modulator runs read 1,013 to 1,086 s of ngspice elapsed time at ss_cold and 1,028 to 1,335 s at tt and ff_hot with the model decks beside them. On 24ae00f they read 1,387 to 1,413 s of ngspice analysis time at ss_cold.
+     - None in those commits (next row).
+   * - clean-clone CI
+     - 85.8 minutes and 587 CPU-minutes on eight cores on a quiet machine (commit 178952b), with up to 25 ngspice at once, a load over 20, and two to four ngspice in the last 20 minutes. By bench: modulator, 12 runs, 196 CPU-minutes (806 to 1,341 s each); model_mismatch, 9 runs, 173 (1,059 to 1,236 s); model_agreement, 3 runs, 61; model, 3 runs, 45 (803 to 980 s); the fault rz_decimal_slip, the model bench at three corners, 23; everything else about 89. A model bench at ss_cold spent 447 CPU-seconds in its window deck, 269 in the comparator deck, 165 in both loop decks, 41 in the noise deck and 20 in the model.
+     - make check started both configurations side by side, each with signoff's default of one job a core, and every model bench starts up to four ngspice of its own on the one core that signoff counts for it. The load stretches every run.
+     - The configurations one after the other, each with `signoff run -j N` and N from nproc, and the project's own rows ordered longest first (README section 1.4). The model benches still start their decks together.
+   * - ngspice time lines
+     - The modulator's times of the runs above grew with the load, 748 to 791 s at ss_cold eight at once (b639bb9) and 1,387 to 1,413 s beside other decks (24ae00f).
+     - This ngspice build takes its analysis time and its elapsed time from the wall clock. A small RC deck of 2,002,405 time points read 6.80 s of analysis time alone, with 6.80 s of user and system time, and 18.24 s sharing its core with a busy loop, with 9.13 s of user and system time.
+     - scripts/cpu_table.py names how each run was timed, and the check runs one simulation a core, where the clock time of a single-threaded run is its CPU time.
+
+2.1 Gear and trapezoidal integration
+------------------------------------
+
+The modulator deck runs 320 ns with trapezoidal integration, `set
+xtrtol=7` and KLU, and opens its density window eight slots after the
+start-up figure. doc/loop_design.rst (section 5) shows on the loop model
+that a longer guard reads DC no better and that the 70-bit window cannot be
+shortened. Gear and trapezoidal integration are compared below on the
+extracted array at tt, commit 0f8c5ad (`signoff sim signoff/kpath.toml
+modulator --corner tt --at xin=-0.5,0,0.5 --samples 0 -j 3`, once with
+`.options method=gear` in a copy), six runs sharing the eight cores.
+
+======  ============  ============  ==========  ================  =============
+Input   Gear density  Trapezoidal   Difference  Time points,      CPU,
+                      density                   Gear / trap       Gear / trap
+======  ============  ============  ==========  ================  =============
+−0.5    −0.49812      −0.49812      0           21,412 / 14,695   1,061 / 785 s
+0       −0.00188      +0.00087      0.275 %FS   21,503 / 14,682   1,067 / 776 s
++0.5    +0.50333      +0.50260      0.073 %FS   21,404 / 14,698   1,074 / 783 s
+======  ============  ============  ==========  ================  =============
+
+At ±0.5 the bits after 150 ns are the same, and the first integrator spans
+0.388 to 0.389 V both ways. At zero input both sit in the same limit cycle
+(runs of three, 0.577 V) at another phase, which the window reads 0.275 %
+of full scale apart. That is within the window's own error on the loop
+model (0.38 % with the loop's start, 0.45 % on the ideal loop), but above
+the 0.1 % that the adoption of xtrtol was held to. One bit in the middle of
+the window weighs 6.25 % of full scale, so the two readings differ by a
+phase of the pattern, not by a bit. Start-up reads 0.0397 µs and power 3.61
+to 3.63 mW both ways.
