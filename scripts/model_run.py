@@ -127,11 +127,11 @@ def make_deck(source, header, netlist, flat=False, edits=()):
 
 
 class Runner:
-    """Runs decks in folders of one run, keeping each deck's CPU time.
+    """Runs the decks of one bench one after another, keeping each deck's CPU time.
 
-    A deck may be started ahead with start() and is collected by the run()
-    of the same name, so that independent decks of one bench overlap. Each
-    ngspice runs on one thread; its CPU time comes from its own wait4.
+    signoff counts a command bench as one core, so no two ngspice of one
+    bench run at once. Each ngspice runs on one thread; its CPU time comes
+    from its own wait4.
     """
 
     def __init__(self, folder, header, netlist):
@@ -140,11 +140,10 @@ class Runner:
         self.netlist = netlist
         self.flat = extracted(netlist)
         self.cpu = {}
-        self.pending = {}
 
-    def start(self, name, source, edits=(), needed=()):
-        if name in self.pending:
-            raise BenchError(f"{name}: started twice")
+    def run(self, name, source, edits=(), needed=()):
+        if name in self.cpu:
+            raise BenchError(f"{name}: run twice")
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -158,17 +157,17 @@ class Runner:
         with open(os.path.join(folder, "deck.log"), "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
-        self.pending[name] = (process, folder, (source, tuple(edits)), tuple(needed))
 
-    def run(self, name, source, edits=(), needed=()):
-        if name not in self.pending:
-            self.start(name, source, edits, needed)
-        process, folder, started, wanted = self.pending.pop(name)
-        if started != (source, tuple(edits)) or wanted != tuple(needed):
-            raise BenchError(f"{name}: collected with another deck than it was started with")
-        _, status, usage = os.wait4(process.pid, 0)
+        # A bench stopped while waiting (a time-out, a signal) leaves no ngspice behind.
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
+
         with open(os.path.join(folder, "deck.log")) as handle:
             text = handle.read()
         if process.returncode != 0:
@@ -178,14 +177,6 @@ class Runner:
         if missing:
             raise BenchError(f"{name}: no figure {', '.join(missing)} (see {folder}/deck.log)")
         return figures
-
-    def stop(self):
-        """Ends the decks still running after a failure, so none is left behind."""
-        for process, _, _, _ in self.pending.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-        self.pending.clear()
 
 
 # ------------------------------------------------------------------------------
@@ -709,8 +700,6 @@ def seed_of_run():
 
 
 def nominal_parameters(runner):
-    runner.start(*comparator_deck())
-    runner.start(*noise_deck())
     parameters = integrator_parameters(runner)
     parameters.update(comparator_parameters(runner))
     noise, _ = noise_parameters(runner)
@@ -725,12 +714,8 @@ def nominal_parameters(runner):
 def bench_model(executable):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    try:
-        runner.start(*window_deck())
-        parameters, noise = nominal_parameters(runner)
-        window_parameters(runner, parameters)
-    finally:
-        runner.stop()
+    parameters, noise = nominal_parameters(runner)
+    window_parameters(runner, parameters)
     model = Model(executable, os.path.join(folder, "model"), parameters)
 
     started = time.process_time()
@@ -781,20 +766,13 @@ def bench_mismatch(executable):
     with open(plain, "w") as handle:
         handle.write(nominal_header(text))
     nominal = Runner(folder, plain, netlist)
-    try:
-        runner.start(*window_deck())
-        runner.start(*offset_deck())
-        nominal.start(*noise_deck())
-        parameters = integrator_parameters(nominal)
-        noise, _ = noise_parameters(nominal)
-        offsets = offset_parameters(runner)
-        parameters.update(offsets)
-        parameters.update(comparator_parameters(
-            runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
-        window_parameters(runner, parameters)
-    finally:
-        runner.stop()
-        nominal.stop()
+    parameters = integrator_parameters(nominal)
+    noise, _ = noise_parameters(nominal)
+    offsets = offset_parameters(runner)
+    parameters.update(offsets)
+    parameters.update(comparator_parameters(
+        runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
+    window_parameters(runner, parameters)
     runner.cpu.update(nominal.cpu)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
@@ -820,17 +798,13 @@ def bench_agreement(executable, level=0.5):
     runner = Runner(folder, header, netlist)
     modulator = ("modulator", "modulator.sp",
                  [(".param xin      = 0", f".param xin      = {level}")])
-    try:
-        runner.start(*modulator)
-        parameters, noise = nominal_parameters(runner)
-        model = Model(executable, os.path.join(folder, "model"), parameters)
-        started = time.process_time()
-        bits = model.bits(SWEEP_BITS, level=level)
-        model_density = 2.0 * float(np.mean(bits)) - 1.0
-        model_cpu = model.cpu + (time.process_time() - started)
-        runner.run(*modulator)
-    finally:
-        runner.stop()
+    parameters, noise = nominal_parameters(runner)
+    model = Model(executable, os.path.join(folder, "model"), parameters)
+    started = time.process_time()
+    bits = model.bits(SWEEP_BITS, level=level)
+    model_density = 2.0 * float(np.mean(bits)) - 1.0
+    model_cpu = model.cpu + (time.process_time() - started)
+    runner.run(*modulator)
 
     import density
     try:

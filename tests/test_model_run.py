@@ -516,33 +516,24 @@ def fake_ngspice(tmp_path, monkeypatch, body):
     return model_run.Runner(str(tmp_path / "run"), str(header), str(netlist))
 
 
-def test_runner_overlaps_decks_and_keeps_each_cpu(tmp_path, monkeypatch):
-    # each deck burns CPU for a while and prints the folder's name as a figure
+def test_runner_runs_decks_one_after_another_and_keeps_each_cpu(tmp_path, monkeypatch):
+    # each deck burns CPU for a while, notes its start and end, and prints the
+    # folder's name as a figure
+    log = tmp_path / "order.txt"
     runner = fake_ngspice(tmp_path, monkeypatch,
+                          f'echo "start $(basename $PWD)" >> {log}\n'
                           'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\n'
+                          f'echo "end $(basename $PWD)" >> {log}\n'
                           'echo "deck_$(basename $PWD) = 7"')
-    runner.start("windows", "window_mismatch.sp", needed=["deck_windows"])
-    runner.start("noise", "model_noise.sp", needed=["deck_noise"])
+    assert runner.run("windows", "window_mismatch.sp", needed=["deck_windows"])["deck_windows"] == 7.0
     assert runner.run("noise", "model_noise.sp", needed=["deck_noise"])["deck_noise"] == 7.0
-    assert runner.run("windows", "window_mismatch.sp",
-                      needed=["deck_windows"])["deck_windows"] == 7.0
-    # a deck run without start is run at once
     assert runner.run("offsets", "array_offset.sp", needed=["deck_offsets"])["deck_offsets"] == 7.0
+    assert log.read_text().split("\n")[:-1] == ["start windows", "end windows", "start noise",
+                                                "end noise", "start offsets", "end offsets"]
     assert set(runner.cpu) == {"windows", "noise", "offsets"}
     assert all(seconds > 0.01 for seconds in runner.cpu.values())
-    assert not runner.pending
-
-
-def test_runner_collects_only_the_deck_it_started(tmp_path, monkeypatch):
-    runner = fake_ngspice(tmp_path, monkeypatch, 'echo "x = 1"')
-    runner.start("windows", "window_mismatch.sp", needed=["x"])
-    with pytest.raises(model_run.BenchError, match="another deck"):
-        runner.run("windows", "window_mismatch.sp", needed=["y"])
-    runner.start("noise", "model_noise.sp")
-    with pytest.raises(model_run.BenchError, match="started twice"):
-        runner.start("noise", "model_noise.sp")
-    runner.stop()
-    assert not runner.pending
+    with pytest.raises(model_run.BenchError, match="run twice"):
+        runner.run("noise", "model_noise.sp")
 
 
 def test_runner_failed_or_silent_deck_fails(tmp_path, monkeypatch):
@@ -556,9 +547,20 @@ def test_runner_failed_or_silent_deck_fails(tmp_path, monkeypatch):
         runner.run("noise", "model_noise.sp", needed=["x"])
 
 
-def test_runner_stop_ends_a_running_deck(tmp_path, monkeypatch):
+def test_runner_interrupted_ends_its_deck(tmp_path, monkeypatch):
     runner = fake_ngspice(tmp_path, monkeypatch, 'exec sleep 30')
-    runner.start("windows", "window_mismatch.sp")
-    process = runner.pending["windows"][0]
-    runner.stop()
-    assert process.poll() is not None
+    started = []
+    popen = model_run.subprocess.Popen
+
+    def keep(*args, **kwargs):
+        started.append(popen(*args, **kwargs))
+        return started[-1]
+
+    def interrupted(pid, options):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(model_run.subprocess, "Popen", keep)
+    monkeypatch.setattr(model_run.os, "wait4", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        runner.run("windows", "window_mismatch.sp")
+    assert started[0].poll() is not None
