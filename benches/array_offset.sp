@@ -127,9 +127,10 @@ cy7 y7 0 10f
 * Search
 * ------------------------------------------------------------------------------
 
-* Ten halvings of +-64 mV leave a bracket of 0.125 mV around each threshold.
-* A path whose threshold lies outside the range ends at its edge, and the run
-* then fails.
+* Eight halvings of +-16 mV leave a bracket of 0.125 mV around each threshold,
+* on the grid of ten halvings of +-64 mV. A path whose threshold lies within
+* 1 mV of +-16 mV sends the search round again over +-64 mV in ten halvings,
+* and a path still at that edge fails the run.
 
 .control
 set num_threads=1
@@ -137,37 +138,44 @@ save v(vdd) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)
 
 let ts     = 3.125e-9
 let tstart = 1e-9
-let range  = 64e-3
-let low    = -range*(vector(8)*0 + 1)
-let high   = range*(vector(8)*0 + 1)
-let trial  = vector(8)*0
-let step   = 0
+let range  = 16e-3
+let steps  = 8
 
-while step < 10
-  let trial = (low + high)/2
-  foreach n 0 1 2 3 4 5 6 7
-    let level = trial[$n]
-    alterparam vtrial{$n} = $&level
-  end
-  reset
-  tran 20p 25.6n
-  let half = v(vdd)[0]/2
-  foreach n 0 1 2 3 4 5 6 7
-    let tread = tstart + $n*ts + 2.5e-9
-    meas tran decision find v(y{$n}) at=$&tread
-    if decision > half
-      let high[$n] = trial[$n]
-    else
-      let low[$n] = trial[$n]
+while 1
+  let low   = -range*(vector(8)*0 + 1)
+  let high  = range*(vector(8)*0 + 1)
+  let trial = vector(8)*0
+  let step  = 0
+  while step < steps
+    let trial = (low + high)/2
+    foreach n 0 1 2 3 4 5 6 7
+      let level = trial[$n]
+      alterparam vtrial{$n} = $&level
     end
+    reset
+    tran 20p 25.6n
+    let half = v(vdd)[0]/2
+    foreach n 0 1 2 3 4 5 6 7
+      let tread = tstart + $n*ts + 2.5e-9
+      meas tran decision find v(y{$n}) at=$&tread
+      if decision > half
+        let high[$n] = trial[$n]
+      else
+        let low[$n] = trial[$n]
+      end
+    end
+    let step = step + 1
   end
-  let step = step + 1
-end
-
-let offsets = (low + high)/2
-if vecmax(abs(offsets)) > range - 1e-3
-  echo "error: a comparator threshold lies outside +-64 mV"
-  quit 1
+  let offsets = (low + high)/2
+  if vecmax(abs(offsets)) < range - 1e-3
+    break
+  end
+  if range > 32e-3
+    echo "error: a comparator threshold lies outside +-64 mV"
+    quit 1
+  end
+  let range = 64e-3
+  let steps = 10
 end
 
 let offset_mv = offsets*1e3

@@ -66,6 +66,10 @@ xload  out2p out2n dac1p dac1n dac2p dac2n vcm vdd 0 loop_load
 .control
 save out2p out2n drvp drvn x2p x2n vprobep#branch vproben#branch
 
+* The model benches read the differential loop alone and clear this flag,
+* which leaves out both common-mode sweeps and their operating points.
+let common_mode = 1
+
 * differential: voltage, then current injection
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = 1
@@ -79,18 +83,20 @@ alter @iproben[acphase] = 180
 ac dec 20 1k 20g
 
 * common mode: voltage, then current injection
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = 1
-alter @vproben[acphase] = 0
-ac dec 20 1k 20g
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = 1
-alter @iproben[acphase] = 0
-ac dec 20 1k 20g
+if common_mode
+ alter @iprobep[acmag] = 0
+ alter @iproben[acmag] = 0
+ alter @vprobep[acmag] = 1
+ alter @vproben[acmag] = 1
+ alter @vproben[acphase] = 0
+ ac dec 20 1k 20g
+ alter @vprobep[acmag] = 0
+ alter @vproben[acmag] = 0
+ alter @iprobep[acmag] = 1
+ alter @iproben[acmag] = 1
+ alter @iproben[acphase] = 0
+ ac dec 20 1k 20g
+end
 
 * return ratios
 * Tv = -v(driver)/v(load) under voltage injection, Ti = -i(driver)/i(load)
@@ -100,15 +106,8 @@ let tv_dm = -(ac1.v(drvp) - ac1.v(drvn)) / (ac1.v(out2p) - ac1.v(out2n))
 let ia_dm = -(ac2.vprobep#branch - ac2.vproben#branch)
 let ti_dm = -ia_dm / (ia_dm + 2)
 let t_dm  = (tv_dm * ti_dm - 1) / (tv_dm + ti_dm + 2)
-let tv_cm = -(ac3.v(drvp) + ac3.v(drvn)) / (ac3.v(out2p) + ac3.v(out2n))
-let ia_cm = -(ac4.vprobep#branch + ac4.vproben#branch)
-let ti_cm = -ia_cm / (ia_cm + 2)
-let t_cm  = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
-
 let dm_db = db(t_dm)
 let dm_ph = 180 / pi * cph(t_dm)
-let cm_db = db(t_cm)
-let cm_ph = 180 / pi * cph(t_cm)
 
 * loaded OTA gain
 * Both runs give v(driver) = A v(in) - Zo i(driver), which yields A and Zo.
@@ -127,20 +126,28 @@ let gain_db = db(gain_open * zload / (zload + zout))
 * A crossing that is not found leaves every figure below it undefined, so
 * the bench prints no number rather than a stale one.
 meas ac crossover_hz when dm_db=0 fall=1
-meas ac cm_crossover_hz when cm_db=0 fall=1
 meas ac dm_phase find dm_ph at=crossover_hz
-meas ac cm_phase find cm_ph at=cm_crossover_hz
 let phase_margin = 180 + dm_phase
-let cm_phase_margin = 180 + cm_phase
 let crossover_mhz = crossover_hz / 1e6
-let cm_crossover_mhz = cm_crossover_hz / 1e6
 let dc_gain = gain_db[0]
-
 echo "phase_margin_deg = $&phase_margin"
-echo "cm_phase_margin_deg = $&cm_phase_margin"
 echo "crossover_mhz = $&crossover_mhz"
-echo "cm_crossover_mhz = $&cm_crossover_mhz"
 echo "dc_gain_db = $&dc_gain"
+
+if common_mode
+ let tv_cm = -(ac3.v(drvp) + ac3.v(drvn)) / (ac3.v(out2p) + ac3.v(out2n))
+ let ia_cm = -(ac4.vprobep#branch + ac4.vproben#branch)
+ let ti_cm = -ia_cm / (ia_cm + 2)
+ let t_cm  = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
+ let cm_db = db(t_cm)
+ let cm_ph = 180 / pi * cph(t_cm)
+ meas ac cm_crossover_hz when cm_db=0 fall=1
+ meas ac cm_phase find cm_ph at=cm_crossover_hz
+ let cm_phase_margin = 180 + cm_phase
+ let cm_crossover_mhz = cm_crossover_hz / 1e6
+ echo "cm_phase_margin_deg = $&cm_phase_margin"
+ echo "cm_crossover_mhz = $&cm_crossover_mhz"
+end
 .endc
 
 .end

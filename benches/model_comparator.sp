@@ -11,8 +11,8 @@ model_comparator testbench
 
 * The circuit of array_decision with every window held open, so that the TG
 * gates follow the decision. Each frame of 8 Ts gives every path one input,
-* 1, 2, 4 and 10 mV in turn, each of both signs and each after a decision of
-* the opposite sign, so that latch memory would show. The frame's input steps
+* 1 and 10 mV in turn, each of both signs and each after a decision of the
+* opposite sign, so that latch memory would show. The frame's input steps
 * 1.1 ns before the clock edge of path 0, after path 7 has decided. voffp and
 * voffn carry each path's own offset in its slot when the model bench sets
 * them, so that every path sees the same overdrive.
@@ -26,21 +26,13 @@ model_comparator testbench
 .param v0      = -50m
 .param v1      = 1m
 .param v2      = -1m
-.param v3      = 2m
-.param v4      = -2m
-.param v5      = 4m
-.param v6      = -4m
-.param v7      = 10m
-.param v8      = -10m
+.param v3      = 10m
+.param v4      = -10m
 
 .param tstep1 = {tstart+1*tframe-1.1n}
 .param tstep2 = {tstart+2*tframe-1.1n}
 .param tstep3 = {tstart+3*tframe-1.1n}
 .param tstep4 = {tstart+4*tframe-1.1n}
-.param tstep5 = {tstart+5*tframe-1.1n}
-.param tstep6 = {tstart+6*tframe-1.1n}
-.param tstep7 = {tstart+7*tframe-1.1n}
-.param tstep8 = {tstart+8*tframe-1.1n}
 
 * ------------------------------------------------------------------------------
 * Supply and references
@@ -65,20 +57,12 @@ vinpsrc  inps   0      pwl(0 {vcm+v0/2}
 + {tstep1} {vcm+v0/2} {tstep1+tramp} {vcm+v1/2}
 + {tstep2} {vcm+v1/2} {tstep2+tramp} {vcm+v2/2}
 + {tstep3} {vcm+v2/2} {tstep3+tramp} {vcm+v3/2}
-+ {tstep4} {vcm+v3/2} {tstep4+tramp} {vcm+v4/2}
-+ {tstep5} {vcm+v4/2} {tstep5+tramp} {vcm+v5/2}
-+ {tstep6} {vcm+v5/2} {tstep6+tramp} {vcm+v6/2}
-+ {tstep7} {vcm+v6/2} {tstep7+tramp} {vcm+v7/2}
-+ {tstep8} {vcm+v7/2} {tstep8+tramp} {vcm+v8/2})
++ {tstep4} {vcm+v3/2} {tstep4+tramp} {vcm+v4/2})
 vinnsrc  inns   0      pwl(0 {vcm-v0/2}
 + {tstep1} {vcm-v0/2} {tstep1+tramp} {vcm-v1/2}
 + {tstep2} {vcm-v1/2} {tstep2+tramp} {vcm-v2/2}
 + {tstep3} {vcm-v2/2} {tstep3+tramp} {vcm-v3/2}
-+ {tstep4} {vcm-v3/2} {tstep4+tramp} {vcm-v4/2}
-+ {tstep5} {vcm-v4/2} {tstep5+tramp} {vcm-v5/2}
-+ {tstep6} {vcm-v5/2} {tstep6+tramp} {vcm-v6/2}
-+ {tstep7} {vcm-v6/2} {tstep7+tramp} {vcm-v7/2}
-+ {tstep8} {vcm-v7/2} {tstep8+tramp} {vcm-v8/2})
++ {tstep4} {vcm-v3/2} {tstep4+tramp} {vcm-v4/2})
 voffp    inpo   inps   dc 0
 voffn    inno   inns   dc 0
 rinp     inpo   inp    100
@@ -146,8 +130,8 @@ save v(xa.xunit5.outp) v(xa.xunit5.outn) v(xa.xunit5.xswitch.up) v(xa.xunit5.xsw
 save v(xa.xunit6.outp) v(xa.xunit6.outn) v(xa.xunit6.xswitch.up) v(xa.xunit6.xswitch.upb) v(xa.xunit6.xswitch.dn) v(xa.xunit6.xswitch.dnb)
 save v(xa.xunit7.outp) v(xa.xunit7.outn) v(xa.xunit7.xswitch.up) v(xa.xunit7.xswitch.upb) v(xa.xunit7.xswitch.dn) v(xa.xunit7.xswitch.dnb)
 
-* ends 2.5 ns after the last clock edge of frame 8
-tran 20p 226n 0 100p
+* ends 2.5 ns after the last clock edge of frame 4
+tran 20p 126n 0 100p
 
 let outp0 = v(xa.xunit0.outp)
 let outp1 = v(xa.xunit1.outp)
@@ -210,7 +194,7 @@ let tstart = 1e-9
 let errors = 0
 
 let k = 1
-foreach level 1 2 4 10
+foreach level 1 10
  let sign = 1
  foreach gate up dn
   foreach n 0 1 2 3 4 5 6 7

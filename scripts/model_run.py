@@ -197,11 +197,24 @@ def integrator_parameters(runner):
                                 "r2_ohm", "rz_ohm", "rd2_ohm"))
     loops = {}
     for stage in ("1", "2"):
-        loops[stage] = runner.run(
-            f"integrator{stage}_loop", f"integrator{stage}_loop.sp",
-            edits=[("ac dec 20 1k 20g", "ac dec 8 1k 20g")],
-            needed=("crossover_mhz", "dc_gain_db"))
+        loops[stage] = runner.run(*loop_deck(stage))
     return derive_integrators(first, second, loops["1"], loops["2"])
+
+
+def loop_deck(stage):
+    """Name, source, edits and needed figures of a loop deck, differential loop only.
+
+    The operating points of the two differential sweeps take most of the
+    deck's time. At ss_cold Sparse 1.3 finds them by gmin stepping in a ninth
+    of the iterations that KLU takes on the second loop, where KLU drops to a
+    transient operating point on the first. At tt and ff_hot both solvers
+    give the same crossovers and gains in about the same time.
+    """
+    edits = [("ac dec 20 1k 20g", "ac dec 8 1k 20g"),
+             ("let common_mode = 1", "let common_mode = 0"),
+             (".options klu", "* Sparse 1.3")]
+    return (f"integrator{stage}_loop", f"integrator{stage}_loop.sp", edits,
+            ("crossover_mhz", "dc_gain_db"))
 
 
 def derive_integrators(first, second, loop1, loop2):
@@ -229,8 +242,12 @@ def derive_integrators(first, second, loop1, loop2):
     }
 
 
-DECISION_LEVELS_MV = (1, 2, 4, 10)
+# tau is the chord of the log law from 1 to 10 mV. The least-squares fit over
+# 1, 2, 4 and 10 mV gave the same tau within 0.03 % at ss_cold and took nine
+# frames of the comparator deck instead of five.
+DECISION_LEVELS_MV = (1, 10)
 GATES              = ("up", "dn")
+FRAMES             = 1 + 2 * len(DECISION_LEVELS_MV)
 
 
 def offset_sources(offsets):
@@ -242,7 +259,7 @@ def offset_sources(offsets):
     edits = []
     for side, sign in (("p", 0.5), ("n", -0.5)):
         points = [f"0 {sign * offsets[0]:.6g}"]
-        for slot in range(1, 9 * PATHS):
+        for slot in range(1, FRAMES * PATHS):
             step = 1e-9 + slot * SLOT_S - 1.1e-9
             points.append(f"{step:.6g} {sign * offsets[(slot - 1) % PATHS]:.6g}")
             points.append(f"{step + 0.2e-9:.6g} {sign * offsets[slot % PATHS]:.6g}")

@@ -62,7 +62,7 @@ def decision_figures(tau=60e-12, first=800e-12, errors=0):
     figures = {"decision_errors": errors}
     for gate, extra in (("up", 0.0), ("dn", 20e-12)):
         for path in range(8):
-            for level in (1, 2, 4, 10):
+            for level in model_run.DECISION_LEVELS_MV:
                 seconds = first + extra + 1e-12 * path + tau * math.log(1.0 / level)
                 figures[f"{gate}{path}_{level}mv_ps"] = seconds * 1e12
     return figures
@@ -76,21 +76,29 @@ def test_comparator_law():
     assert parameters["decide_dn3"] == pytest.approx(823e-12)
 
 
+def test_comparator_levels_span_a_decade():
+    assert model_run.DECISION_LEVELS_MV[0] == 1
+    assert model_run.DECISION_LEVELS_MV[-1] == 10
+    assert model_run.FRAMES == 1 + 2 * len(model_run.DECISION_LEVELS_MV)
+
+
 def test_comparator_fit_of_scattered_points():
-    # +-2 ps alternating about a law of 40 ps leaves the common slope near it
+    # 10 mV points +-4.6 ps off a law of 40 ps, alternating by path, leave the
+    # common slope on it; all of them 4.6 ps late take 2 ps off it
     figures = decision_figures(tau=40e-12)
     for name in figures:
-        if name.endswith("_2mv_ps"):
-            figures[name] += 2.0
-        if name.endswith("_4mv_ps"):
-            figures[name] -= 2.0
-    tau = model_run.derive_comparator(figures)["tau"]
-    assert 35e-12 < tau < 45e-12
+        if name.endswith("_10mv_ps"):
+            figures[name] += 4.6 if int(name[2]) % 2 else -4.6
+    assert model_run.derive_comparator(figures)["tau"] == pytest.approx(40e-12, rel=1e-6)
+    for name in figures:
+        if name.endswith("_10mv_ps") and not int(name[2]) % 2:
+            figures[name] += 9.2
+    assert model_run.derive_comparator(figures)["tau"] == pytest.approx(38e-12, rel=1e-3)
 
 
 def test_comparator_points_out_of_order_fail():
     figures = decision_figures()
-    figures["dn5_4mv_ps"], figures["dn5_2mv_ps"] = figures["dn5_2mv_ps"], figures["dn5_4mv_ps"]
+    figures["dn5_10mv_ps"], figures["dn5_1mv_ps"] = figures["dn5_1mv_ps"], figures["dn5_10mv_ps"]
     with pytest.raises(model_run.BenchError, match="dn5"):
         model_run.derive_comparator(figures)
 
@@ -127,6 +135,10 @@ def test_offset_sources():
     assert np.interp(clock - 1.2e-9, times, levels) == pytest.approx(1.5e-3)
     negative = edits[1][1].split("pwl(")[1].split()
     assert float(negative[1]) == pytest.approx(-0.5e-3)
+    # the last path of the last frame keeps its own offset
+    last = 1e-9 + (8 * model_run.FRAMES - 1) * 3.125e-9
+    assert times[-1] == pytest.approx(last - 0.9e-9)
+    assert levels[-1] == pytest.approx(4e-3)
 
 
 def window_figures():
@@ -564,3 +576,21 @@ def test_runner_interrupted_ends_its_deck(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         runner.run("windows", "window_mismatch.sp")
     assert started[0].poll() is not None
+
+
+# ------------------------------------------------------------------------------
+# Decks of the benches
+# ------------------------------------------------------------------------------
+
+def test_loop_decks_run_the_differential_loop_alone():
+    for stage in ("1", "2"):
+        name, source, edits, needed = model_run.loop_deck(stage)
+        deck = model_run.make_deck(source, "h", "n", edits=edits)
+        assert "let common_mode = 0" in deck and "let common_mode = 1" not in deck
+        assert "ac dec 8 1k 20g" in deck and "ac dec 20" not in deck
+        assert ".options klu" not in deck
+        assert set(needed) == {"crossover_mhz", "dc_gain_db"}
+        # the loop bench itself keeps both common-mode sweeps
+        with open(os.path.join(model_run.ROOT, "benches", source)) as handle:
+            bench = handle.read()
+        assert bench.count("ac dec 20 1k 20g") == 4 and "let common_mode = 1" in bench
