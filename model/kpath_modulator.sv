@@ -20,6 +20,8 @@ module kpath_modulator (
 
     // Defaults give the ideal loop of k0 = 0.360, k1 = 0.775, k2 = 0.2165.
     // Every value can be replaced by a plusarg of the same name (+tz=8.5e-9).
+    // The window and decision times have no default: a run stops when one
+    // is missing, unless +ideal_timing asks for the ideal loop's.
     real g1_forward  = 6.4e7;        // V/s per unit input
     real g1_feedback = 6.4e7;        // V/s per unit feedback
     real gain1       = 0.0;          // OTA1 DC gain, V/V, 0 for infinite
@@ -93,6 +95,18 @@ module kpath_modulator (
         return fallback;
     endfunction
 
+    // ideal timing, or the measured value, or a stop
+    int missing_timing = 0;
+
+    function automatic real timing(input string name, input real ideal);
+        real given;
+        if ($value$plusargs({name, "=%f"}, given)) return given;
+        if ($test$plusargs("ideal_timing")) return ideal;
+        $display("no %s given, and no +ideal_timing", name);
+        missing_timing++;
+        return ideal;
+    endfunction
+
     initial begin
         g1_forward = plusarg("g1_forward", g1_forward);
         g1_feedback = plusarg("g1_feedback", g1_feedback);
@@ -114,14 +128,18 @@ module kpath_modulator (
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         for (int n = 0; n < 8; n++) begin
             offset[n] = plusarg($sformatf("offset%0d", n), 0.0);
-            decide_up[n] = plusarg($sformatf("decide_up%0d", n), 0.0);
-            decide_dn[n] = plusarg($sformatf("decide_dn%0d", n), 0.0);
-            open_up[n] = plusarg($sformatf("open_up%0d", n), HALF_SLOT);
-            close_up[n] = plusarg($sformatf("close_up%0d", n), HALF_SLOT + SLOT);
-            open_dn[n] = plusarg($sformatf("open_dn%0d", n), HALF_SLOT);
-            close_dn[n] = plusarg($sformatf("close_dn%0d", n), HALF_SLOT + SLOT);
+            decide_up[n] = timing($sformatf("decide_up%0d", n), 0.0);
+            decide_dn[n] = timing($sformatf("decide_dn%0d", n), 0.0);
+            open_up[n] = timing($sformatf("open_up%0d", n), HALF_SLOT);
+            close_up[n] = timing($sformatf("close_up%0d", n), HALF_SLOT + SLOT);
+            open_dn[n] = timing($sformatf("open_dn%0d", n), HALF_SLOT);
+            close_dn[n] = timing($sformatf("close_dn%0d", n), HALF_SLOT + SLOT);
             weight1[n] = plusarg($sformatf("weight1_%0d", n), 1.0);
             weight2[n] = plusarg($sformatf("weight2_%0d", n), 1.0);
+        end
+        if (missing_timing > 0) begin
+            $display("%0d window and decision times missing", missing_timing);
+            $fatal(1);
         end
         random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
         repeat (4) void'(uniform());

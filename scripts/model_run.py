@@ -582,9 +582,13 @@ MODEL_NAMES = ("g1_forward", "g1_feedback", "gain1", "leak_ratio1", "fc1", "g2_f
 
 
 class Model:
-    """The model executable, run once for each stimulus."""
+    """The model executable, run once for each stimulus.
 
-    def __init__(self, executable, folder, parameters):
+    The model stops when a window or decision time is missing, unless
+    ideal_timing asks for the ideal loop's times.
+    """
+
+    def __init__(self, executable, folder, parameters, ideal_timing=False):
         if not os.access(executable, os.X_OK):
             raise BenchError(f"{executable} is missing; make builds it")
         unknown = sorted(set(parameters) - set(MODEL_NAMES))
@@ -593,6 +597,7 @@ class Model:
         self.executable = os.path.abspath(executable)
         self.folder = os.path.abspath(folder)
         self.parameters = dict(parameters)
+        self.ideal_timing = ideal_timing
         self.cpu = 0.0
         self.runs = 0
         os.makedirs(self.folder, exist_ok=True)
@@ -607,6 +612,8 @@ class Model:
                    f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}",
                    f"+level={level:.12g}", f"+slope={slope:.12g}", f"+out={path}"]
         command += plusargs(parameters)
+        if self.ideal_timing:
+            command.append("+ideal_timing")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(command, cwd=self.folder, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -716,12 +723,14 @@ def seed_of_run():
     return int(text) if text.isdigit() else 1
 
 
-def nominal_parameters(runner):
+def block_parameters(runner):
+    """Every block parameter of the model at the run's corner, and the noise figures."""
     parameters = integrator_parameters(runner)
     parameters.update(comparator_parameters(runner))
     noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
+    window_parameters(runner, parameters)
     parameters.update(weight_parameters())
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
@@ -731,8 +740,7 @@ def nominal_parameters(runner):
 def bench_model(executable):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    parameters, noise = nominal_parameters(runner)
-    window_parameters(runner, parameters)
+    parameters, noise = block_parameters(runner)
     model = Model(executable, os.path.join(folder, "model"), parameters)
 
     started = time.process_time()
@@ -811,11 +819,13 @@ def bench_mismatch(executable):
 
 
 def bench_agreement(executable, level=0.5):
+    """Density at a DC input from the model on the model bench's parameters and from
+    the transistor modulator."""
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
     modulator = ("modulator", "modulator.sp",
                  [(".param xin      = 0", f".param xin      = {level}")])
-    parameters, noise = nominal_parameters(runner)
+    parameters, _ = block_parameters(runner)
     model = Model(executable, os.path.join(folder, "model"), parameters)
     started = time.process_time()
     bits = model.bits(SWEEP_BITS, level=level)
@@ -844,7 +854,7 @@ def bench_ideal(executable, folder):
     """Ideal blocks at -6 dBFS against the Python loop of the same coefficients."""
     import loop_design
 
-    model = Model(executable, folder, {})
+    model = Model(executable, folder, {}, ideal_timing=True)
     frequency = IDEAL_BIN * FS / IDEAL_BITS
     bits = model.bits(IDEAL_BITS, amplitude=0.5, frequency=frequency)
     inputs = 0.5 * np.sin(2.0 * math.pi * IDEAL_BIN / IDEAL_BITS * np.arange(IDEAL_BITS))

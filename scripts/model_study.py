@@ -87,7 +87,8 @@ def main(argv):
                 print(f"first_order_idle_tone_{level:g}_db = {model_run.idle_tone_db(bits):.2f}")
             return 0
         with tempfile.TemporaryDirectory() as folder:
-            model = model_run.Model(arguments.executable, folder, parameters)
+            model = model_run.Model(arguments.executable, folder, parameters,
+                                    ideal_timing=arguments.ideal)
             if arguments.sfdr:
                 bits, signal_bin = model_run.sine(model, -6.0)
                 sfdr = spectrum.sfdr_dbc(bits, model_run.FS, model_run.BAND, signal_bin)

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -594,3 +595,87 @@ def test_loop_decks_run_the_differential_loop_alone():
         with open(os.path.join(model_run.ROOT, "benches", source)) as handle:
             bench = handle.read()
         assert bench.count("ac dec 20 1k 20g") == 4 and "let common_mode = 1" in bench
+
+
+class BlockRunner(NoiseRunner):
+    """Stands in for every block deck of the model bench and keeps their order."""
+
+    def __init__(self, folder):
+        super().__init__(folder)
+        self.decks = []
+
+    def run(self, name, source, edits=(), needed=()):
+        self.decks.append(name)
+        if name == "noise":
+            return super().run(name, source, edits, needed)
+        figures = {"integrator1": {"forward_slope_v_per_us": 64.0, "feedback_slope_v_per_us": -32.0},
+                   "integrator2": {"forward_slope_v_per_us": 13.0, "feedback_slope_v_per_us": -14.0,
+                                   "r2_ohm": 20e3, "rz_ohm": 10e3, "rd2_ohm": 80e3},
+                   "integrator1_loop": {"dc_gain_db": 60.0, "crossover_mhz": 400.0},
+                   "integrator2_loop": {"dc_gain_db": 40.0, "crossover_mhz": 300.0},
+                   "comparator": decision_figures(),
+                   "windows": window_figures()}[name]
+        assert all(item in figures for item in needed)
+        return figures
+
+
+def test_block_parameters_hold_every_timing_parameter(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_run, "weight_parameters", lambda: {"weight1_0": 1.0})
+    runner = BlockRunner(tmp_path)
+    parameters, noise = model_run.block_parameters(runner)
+    assert runner.decks == ["integrator1", "integrator2", "integrator1_loop", "integrator2_loop",
+                            "comparator", "noise", "windows"]
+    for kind in ("open_up", "close_up", "open_dn", "close_dn", "decide_up", "decide_dn"):
+        for path in range(8):
+            assert f"{kind}{path}" in parameters
+    assert parameters["open_dn3"] == pytest.approx(1702e-12)
+    assert parameters["decide_dn3"] == pytest.approx(823e-12)
+    assert parameters["noise_psd"] == noise["noise_psd"]
+    assert not set(parameters) - set(model_run.MODEL_NAMES)
+
+
+# ------------------------------------------------------------------------------
+# Model executable
+# ------------------------------------------------------------------------------
+
+def run_executable(tmp_path, arguments):
+    # make builds the executable, so a missing one fails here
+    assert os.access(model_run.EXECUTABLE, os.X_OK), f"{model_run.EXECUTABLE} is missing; run make"
+    path = tmp_path / "bits.txt"
+    command = [model_run.EXECUTABLE, "+count=256", "+settle=64", "+level=0.25", f"+out={path}"]
+    result = subprocess.run(command + arguments, cwd=tmp_path, text=True, timeout=60,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return result, path
+
+
+def timing_arguments(skip=None):
+    arguments = []
+    for path in range(8):
+        for gate in ("up", "dn"):
+            values = {"decide": 1.2e-9, "open": 1.4e-9, "close": 4.5e-9}
+            for kind, value in values.items():
+                name = f"{kind}_{gate}{path}"
+                if name != skip:
+                    arguments.append(f"+{name}={value}")
+    return arguments
+
+
+def test_model_refuses_a_run_without_its_timing(tmp_path):
+    result, path = run_executable(tmp_path, timing_arguments())
+    assert result.returncode == 0, result.stdout
+    bits = model_run.read_model_bits(str(path))
+    assert bits.size == 256 and 0.55 < bits.mean() < 0.70
+
+    for missing in ("open_up3", "close_dn7", "decide_dn0"):
+        result, _ = run_executable(tmp_path, timing_arguments(skip=missing))
+        assert result.returncode != 0
+        assert f"no {missing} given" in result.stdout
+        assert "1 window and decision times missing" in result.stdout
+
+    result, _ = run_executable(tmp_path, [])
+    assert result.returncode != 0 and "48 window and decision times missing" in result.stdout
+
+    # the ideal loop asks for its own timing
+    result, path = run_executable(tmp_path, ["+ideal_timing"])
+    assert result.returncode == 0, result.stdout
+    assert 0.55 < model_run.read_model_bits(str(path)).mean() < 0.70
