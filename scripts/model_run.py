@@ -127,11 +127,11 @@ def make_deck(source, header, netlist, flat=False, edits=()):
 
 
 class Runner:
-    """Runs decks in folders of one run, keeping each deck's CPU time.
+    """Runs the decks of one bench one after another, keeping each deck's CPU time.
 
-    A deck may be started ahead with start() and is collected by the run()
-    of the same name, so that independent decks of one bench overlap. Each
-    ngspice runs on one thread; its CPU time comes from its own wait4.
+    signoff counts a command bench as one core, so no two ngspice of one
+    bench run at once. Each ngspice runs on one thread; its CPU time comes
+    from its own wait4.
     """
 
     def __init__(self, folder, header, netlist):
@@ -140,11 +140,10 @@ class Runner:
         self.netlist = netlist
         self.flat = extracted(netlist)
         self.cpu = {}
-        self.pending = {}
 
-    def start(self, name, source, edits=(), needed=()):
-        if name in self.pending:
-            raise BenchError(f"{name}: started twice")
+    def run(self, name, source, edits=(), needed=()):
+        if name in self.cpu:
+            raise BenchError(f"{name}: run twice")
         folder = os.path.join(self.folder, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -158,17 +157,17 @@ class Runner:
         with open(os.path.join(folder, "deck.log"), "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
-        self.pending[name] = (process, folder, (source, tuple(edits)), tuple(needed))
 
-    def run(self, name, source, edits=(), needed=()):
-        if name not in self.pending:
-            self.start(name, source, edits, needed)
-        process, folder, started, wanted = self.pending.pop(name)
-        if started != (source, tuple(edits)) or wanted != tuple(needed):
-            raise BenchError(f"{name}: collected with another deck than it was started with")
-        _, status, usage = os.wait4(process.pid, 0)
+        # A bench stopped while waiting (a time-out, a signal) leaves no ngspice behind.
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
         process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
+
         with open(os.path.join(folder, "deck.log")) as handle:
             text = handle.read()
         if process.returncode != 0:
@@ -178,14 +177,6 @@ class Runner:
         if missing:
             raise BenchError(f"{name}: no figure {', '.join(missing)} (see {folder}/deck.log)")
         return figures
-
-    def stop(self):
-        """Ends the decks still running after a failure, so none is left behind."""
-        for process, _, _, _ in self.pending.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-        self.pending.clear()
 
 
 # ------------------------------------------------------------------------------
@@ -206,11 +197,24 @@ def integrator_parameters(runner):
                                 "r2_ohm", "rz_ohm", "rd2_ohm"))
     loops = {}
     for stage in ("1", "2"):
-        loops[stage] = runner.run(
-            f"integrator{stage}_loop", f"integrator{stage}_loop.sp",
-            edits=[("ac dec 20 1k 20g", "ac dec 8 1k 20g")],
-            needed=("crossover_mhz", "dc_gain_db"))
+        loops[stage] = runner.run(*loop_deck(stage))
     return derive_integrators(first, second, loops["1"], loops["2"])
+
+
+def loop_deck(stage):
+    """Name, source, edits and needed figures of a loop deck, differential loop only.
+
+    The operating points of the two differential sweeps take most of the
+    deck's time. At ss_cold Sparse 1.3 finds them by gmin stepping in a ninth
+    of the iterations that KLU takes on the second loop, where KLU drops to a
+    transient operating point on the first. At tt and ff_hot both solvers
+    give the same crossovers and gains in about the same time.
+    """
+    edits = [("ac dec 20 1k 20g", "ac dec 8 1k 20g"),
+             ("let common_mode = 1", "let common_mode = 0"),
+             (".options klu", "* Sparse 1.3")]
+    return (f"integrator{stage}_loop", f"integrator{stage}_loop.sp", edits,
+            ("crossover_mhz", "dc_gain_db"))
 
 
 def derive_integrators(first, second, loop1, loop2):
@@ -238,8 +242,12 @@ def derive_integrators(first, second, loop1, loop2):
     }
 
 
-DECISION_LEVELS_MV = (1, 2, 4, 10)
+# tau is the chord of the log law from 1 to 10 mV. The least-squares fit over
+# 1, 2, 4 and 10 mV gave the same tau within 0.03 % at ss_cold and took nine
+# frames of the comparator deck instead of five.
+DECISION_LEVELS_MV = (1, 10)
 GATES              = ("up", "dn")
+FRAMES             = 1 + 2 * len(DECISION_LEVELS_MV)
 
 
 def offset_sources(offsets):
@@ -251,7 +259,7 @@ def offset_sources(offsets):
     edits = []
     for side, sign in (("p", 0.5), ("n", -0.5)):
         points = [f"0 {sign * offsets[0]:.6g}"]
-        for slot in range(1, 9 * PATHS):
+        for slot in range(1, FRAMES * PATHS):
             step = 1e-9 + slot * SLOT_S - 1.1e-9
             points.append(f"{step:.6g} {sign * offsets[(slot - 1) % PATHS]:.6g}")
             points.append(f"{step + 0.2e-9:.6g} {sign * offsets[slot % PATHS]:.6g}")
@@ -574,9 +582,13 @@ MODEL_NAMES = ("g1_forward", "g1_feedback", "gain1", "leak_ratio1", "fc1", "g2_f
 
 
 class Model:
-    """The model executable, run once for each stimulus."""
+    """The model executable, run once for each stimulus.
 
-    def __init__(self, executable, folder, parameters):
+    The model stops when a window or decision time is missing, unless
+    ideal_timing asks for the ideal loop's times.
+    """
+
+    def __init__(self, executable, folder, parameters, ideal_timing=False):
         if not os.access(executable, os.X_OK):
             raise BenchError(f"{executable} is missing; make builds it")
         unknown = sorted(set(parameters) - set(MODEL_NAMES))
@@ -585,6 +597,7 @@ class Model:
         self.executable = os.path.abspath(executable)
         self.folder = os.path.abspath(folder)
         self.parameters = dict(parameters)
+        self.ideal_timing = ideal_timing
         self.cpu = 0.0
         self.runs = 0
         os.makedirs(self.folder, exist_ok=True)
@@ -599,6 +612,8 @@ class Model:
                    f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}",
                    f"+level={level:.12g}", f"+slope={slope:.12g}", f"+out={path}"]
         command += plusargs(parameters)
+        if self.ideal_timing:
+            command.append("+ideal_timing")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(command, cwd=self.folder, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -708,14 +723,14 @@ def seed_of_run():
     return int(text) if text.isdigit() else 1
 
 
-def nominal_parameters(runner):
-    runner.start(*comparator_deck())
-    runner.start(*noise_deck())
+def block_parameters(runner):
+    """Every block parameter of the model at the run's corner, and the noise figures."""
     parameters = integrator_parameters(runner)
     parameters.update(comparator_parameters(runner))
     noise, _ = noise_parameters(runner)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
+    window_parameters(runner, parameters)
     parameters.update(weight_parameters())
     parameters["jitter"] = JITTER_S
     parameters["seed"] = seed_of_run()
@@ -725,12 +740,7 @@ def nominal_parameters(runner):
 def bench_model(executable):
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
-    try:
-        runner.start(*window_deck())
-        parameters, noise = nominal_parameters(runner)
-        window_parameters(runner, parameters)
-    finally:
-        runner.stop()
+    parameters, noise = block_parameters(runner)
     model = Model(executable, os.path.join(folder, "model"), parameters)
 
     started = time.process_time()
@@ -781,20 +791,13 @@ def bench_mismatch(executable):
     with open(plain, "w") as handle:
         handle.write(nominal_header(text))
     nominal = Runner(folder, plain, netlist)
-    try:
-        runner.start(*window_deck())
-        runner.start(*offset_deck())
-        nominal.start(*noise_deck())
-        parameters = integrator_parameters(nominal)
-        noise, _ = noise_parameters(nominal)
-        offsets = offset_parameters(runner)
-        parameters.update(offsets)
-        parameters.update(comparator_parameters(
-            runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
-        window_parameters(runner, parameters)
-    finally:
-        runner.stop()
-        nominal.stop()
+    parameters = integrator_parameters(nominal)
+    noise, _ = noise_parameters(nominal)
+    offsets = offset_parameters(runner)
+    parameters.update(offsets)
+    parameters.update(comparator_parameters(
+        runner, offsets=[offsets[f"offset{path}"] for path in range(PATHS)]))
+    window_parameters(runner, parameters)
     runner.cpu.update(nominal.cpu)
     parameters["noise_psd"] = noise["noise_psd"]
     parameters["noise_flicker"] = noise["noise_flicker"]
@@ -816,21 +819,19 @@ def bench_mismatch(executable):
 
 
 def bench_agreement(executable, level=0.5):
+    """Density at a DC input from the model on the model bench's parameters and from
+    the transistor modulator."""
     header, netlist, folder = environment()
     runner = Runner(folder, header, netlist)
     modulator = ("modulator", "modulator.sp",
                  [(".param xin      = 0", f".param xin      = {level}")])
-    try:
-        runner.start(*modulator)
-        parameters, noise = nominal_parameters(runner)
-        model = Model(executable, os.path.join(folder, "model"), parameters)
-        started = time.process_time()
-        bits = model.bits(SWEEP_BITS, level=level)
-        model_density = 2.0 * float(np.mean(bits)) - 1.0
-        model_cpu = model.cpu + (time.process_time() - started)
-        runner.run(*modulator)
-    finally:
-        runner.stop()
+    parameters, _ = block_parameters(runner)
+    model = Model(executable, os.path.join(folder, "model"), parameters)
+    started = time.process_time()
+    bits = model.bits(SWEEP_BITS, level=level)
+    model_density = 2.0 * float(np.mean(bits)) - 1.0
+    model_cpu = model.cpu + (time.process_time() - started)
+    runner.run(*modulator)
 
     import density
     try:
@@ -853,7 +854,7 @@ def bench_ideal(executable, folder):
     """Ideal blocks at -6 dBFS against the Python loop of the same coefficients."""
     import loop_design
 
-    model = Model(executable, folder, {})
+    model = Model(executable, folder, {}, ideal_timing=True)
     frequency = IDEAL_BIN * FS / IDEAL_BITS
     bits = model.bits(IDEAL_BITS, amplitude=0.5, frequency=frequency)
     inputs = 0.5 * np.sin(2.0 * math.pi * IDEAL_BIN / IDEAL_BITS * np.arange(IDEAL_BITS))

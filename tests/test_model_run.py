@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -62,7 +63,7 @@ def decision_figures(tau=60e-12, first=800e-12, errors=0):
     figures = {"decision_errors": errors}
     for gate, extra in (("up", 0.0), ("dn", 20e-12)):
         for path in range(8):
-            for level in (1, 2, 4, 10):
+            for level in model_run.DECISION_LEVELS_MV:
                 seconds = first + extra + 1e-12 * path + tau * math.log(1.0 / level)
                 figures[f"{gate}{path}_{level}mv_ps"] = seconds * 1e12
     return figures
@@ -76,21 +77,29 @@ def test_comparator_law():
     assert parameters["decide_dn3"] == pytest.approx(823e-12)
 
 
+def test_comparator_levels_span_a_decade():
+    assert model_run.DECISION_LEVELS_MV[0] == 1
+    assert model_run.DECISION_LEVELS_MV[-1] == 10
+    assert model_run.FRAMES == 1 + 2 * len(model_run.DECISION_LEVELS_MV)
+
+
 def test_comparator_fit_of_scattered_points():
-    # +-2 ps alternating about a law of 40 ps leaves the common slope near it
+    # 10 mV points +-4.6 ps off a law of 40 ps, alternating by path, leave the
+    # common slope on it; all of them 4.6 ps late take 2 ps off it
     figures = decision_figures(tau=40e-12)
     for name in figures:
-        if name.endswith("_2mv_ps"):
-            figures[name] += 2.0
-        if name.endswith("_4mv_ps"):
-            figures[name] -= 2.0
-    tau = model_run.derive_comparator(figures)["tau"]
-    assert 35e-12 < tau < 45e-12
+        if name.endswith("_10mv_ps"):
+            figures[name] += 4.6 if int(name[2]) % 2 else -4.6
+    assert model_run.derive_comparator(figures)["tau"] == pytest.approx(40e-12, rel=1e-6)
+    for name in figures:
+        if name.endswith("_10mv_ps") and not int(name[2]) % 2:
+            figures[name] += 9.2
+    assert model_run.derive_comparator(figures)["tau"] == pytest.approx(38e-12, rel=1e-3)
 
 
 def test_comparator_points_out_of_order_fail():
     figures = decision_figures()
-    figures["dn5_4mv_ps"], figures["dn5_2mv_ps"] = figures["dn5_2mv_ps"], figures["dn5_4mv_ps"]
+    figures["dn5_10mv_ps"], figures["dn5_1mv_ps"] = figures["dn5_1mv_ps"], figures["dn5_10mv_ps"]
     with pytest.raises(model_run.BenchError, match="dn5"):
         model_run.derive_comparator(figures)
 
@@ -127,6 +136,10 @@ def test_offset_sources():
     assert np.interp(clock - 1.2e-9, times, levels) == pytest.approx(1.5e-3)
     negative = edits[1][1].split("pwl(")[1].split()
     assert float(negative[1]) == pytest.approx(-0.5e-3)
+    # the last path of the last frame keeps its own offset
+    last = 1e-9 + (8 * model_run.FRAMES - 1) * 3.125e-9
+    assert times[-1] == pytest.approx(last - 0.9e-9)
+    assert levels[-1] == pytest.approx(4e-3)
 
 
 def window_figures():
@@ -516,33 +529,24 @@ def fake_ngspice(tmp_path, monkeypatch, body):
     return model_run.Runner(str(tmp_path / "run"), str(header), str(netlist))
 
 
-def test_runner_overlaps_decks_and_keeps_each_cpu(tmp_path, monkeypatch):
-    # each deck burns CPU for a while and prints the folder's name as a figure
+def test_runner_runs_decks_one_after_another_and_keeps_each_cpu(tmp_path, monkeypatch):
+    # each deck burns CPU for a while, notes its start and end, and prints the
+    # folder's name as a figure
+    log = tmp_path / "order.txt"
     runner = fake_ngspice(tmp_path, monkeypatch,
+                          f'echo "start $(basename $PWD)" >> {log}\n'
                           'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\n'
+                          f'echo "end $(basename $PWD)" >> {log}\n'
                           'echo "deck_$(basename $PWD) = 7"')
-    runner.start("windows", "window_mismatch.sp", needed=["deck_windows"])
-    runner.start("noise", "model_noise.sp", needed=["deck_noise"])
+    assert runner.run("windows", "window_mismatch.sp", needed=["deck_windows"])["deck_windows"] == 7.0
     assert runner.run("noise", "model_noise.sp", needed=["deck_noise"])["deck_noise"] == 7.0
-    assert runner.run("windows", "window_mismatch.sp",
-                      needed=["deck_windows"])["deck_windows"] == 7.0
-    # a deck run without start is run at once
     assert runner.run("offsets", "array_offset.sp", needed=["deck_offsets"])["deck_offsets"] == 7.0
+    assert log.read_text().split("\n")[:-1] == ["start windows", "end windows", "start noise",
+                                                "end noise", "start offsets", "end offsets"]
     assert set(runner.cpu) == {"windows", "noise", "offsets"}
     assert all(seconds > 0.01 for seconds in runner.cpu.values())
-    assert not runner.pending
-
-
-def test_runner_collects_only_the_deck_it_started(tmp_path, monkeypatch):
-    runner = fake_ngspice(tmp_path, monkeypatch, 'echo "x = 1"')
-    runner.start("windows", "window_mismatch.sp", needed=["x"])
-    with pytest.raises(model_run.BenchError, match="another deck"):
-        runner.run("windows", "window_mismatch.sp", needed=["y"])
-    runner.start("noise", "model_noise.sp")
-    with pytest.raises(model_run.BenchError, match="started twice"):
-        runner.start("noise", "model_noise.sp")
-    runner.stop()
-    assert not runner.pending
+    with pytest.raises(model_run.BenchError, match="run twice"):
+        runner.run("noise", "model_noise.sp")
 
 
 def test_runner_failed_or_silent_deck_fails(tmp_path, monkeypatch):
@@ -556,9 +560,122 @@ def test_runner_failed_or_silent_deck_fails(tmp_path, monkeypatch):
         runner.run("noise", "model_noise.sp", needed=["x"])
 
 
-def test_runner_stop_ends_a_running_deck(tmp_path, monkeypatch):
+def test_runner_interrupted_ends_its_deck(tmp_path, monkeypatch):
     runner = fake_ngspice(tmp_path, monkeypatch, 'exec sleep 30')
-    runner.start("windows", "window_mismatch.sp")
-    process = runner.pending["windows"][0]
-    runner.stop()
-    assert process.poll() is not None
+    started = []
+    popen = model_run.subprocess.Popen
+
+    def keep(*args, **kwargs):
+        started.append(popen(*args, **kwargs))
+        return started[-1]
+
+    def interrupted(pid, options):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(model_run.subprocess, "Popen", keep)
+    monkeypatch.setattr(model_run.os, "wait4", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        runner.run("windows", "window_mismatch.sp")
+    assert started[0].poll() is not None
+
+
+# ------------------------------------------------------------------------------
+# Decks of the benches
+# ------------------------------------------------------------------------------
+
+def test_loop_decks_run_the_differential_loop_alone():
+    for stage in ("1", "2"):
+        name, source, edits, needed = model_run.loop_deck(stage)
+        deck = model_run.make_deck(source, "h", "n", edits=edits)
+        assert "let common_mode = 0" in deck and "let common_mode = 1" not in deck
+        assert "ac dec 8 1k 20g" in deck and "ac dec 20" not in deck
+        assert ".options klu" not in deck
+        assert set(needed) == {"crossover_mhz", "dc_gain_db"}
+        # the loop bench itself keeps both common-mode sweeps
+        with open(os.path.join(model_run.ROOT, "benches", source)) as handle:
+            bench = handle.read()
+        assert bench.count("ac dec 20 1k 20g") == 4 and "let common_mode = 1" in bench
+
+
+class BlockRunner(NoiseRunner):
+    """Stands in for every block deck of the model bench and keeps their order."""
+
+    def __init__(self, folder):
+        super().__init__(folder)
+        self.decks = []
+
+    def run(self, name, source, edits=(), needed=()):
+        self.decks.append(name)
+        if name == "noise":
+            return super().run(name, source, edits, needed)
+        figures = {"integrator1": {"forward_slope_v_per_us": 64.0, "feedback_slope_v_per_us": -32.0},
+                   "integrator2": {"forward_slope_v_per_us": 13.0, "feedback_slope_v_per_us": -14.0,
+                                   "r2_ohm": 20e3, "rz_ohm": 10e3, "rd2_ohm": 80e3},
+                   "integrator1_loop": {"dc_gain_db": 60.0, "crossover_mhz": 400.0},
+                   "integrator2_loop": {"dc_gain_db": 40.0, "crossover_mhz": 300.0},
+                   "comparator": decision_figures(),
+                   "windows": window_figures()}[name]
+        assert all(item in figures for item in needed)
+        return figures
+
+
+def test_block_parameters_hold_every_timing_parameter(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_run, "weight_parameters", lambda: {"weight1_0": 1.0})
+    runner = BlockRunner(tmp_path)
+    parameters, noise = model_run.block_parameters(runner)
+    assert runner.decks == ["integrator1", "integrator2", "integrator1_loop", "integrator2_loop",
+                            "comparator", "noise", "windows"]
+    for kind in ("open_up", "close_up", "open_dn", "close_dn", "decide_up", "decide_dn"):
+        for path in range(8):
+            assert f"{kind}{path}" in parameters
+    assert parameters["open_dn3"] == pytest.approx(1702e-12)
+    assert parameters["decide_dn3"] == pytest.approx(823e-12)
+    assert parameters["noise_psd"] == noise["noise_psd"]
+    assert not set(parameters) - set(model_run.MODEL_NAMES)
+
+
+# ------------------------------------------------------------------------------
+# Model executable
+# ------------------------------------------------------------------------------
+
+def run_executable(tmp_path, arguments):
+    # make builds the executable, so a missing one fails here
+    assert os.access(model_run.EXECUTABLE, os.X_OK), f"{model_run.EXECUTABLE} is missing; run make"
+    path = tmp_path / "bits.txt"
+    command = [model_run.EXECUTABLE, "+count=256", "+settle=64", "+level=0.25", f"+out={path}"]
+    result = subprocess.run(command + arguments, cwd=tmp_path, text=True, timeout=60,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    return result, path
+
+
+def timing_arguments(skip=None):
+    arguments = []
+    for path in range(8):
+        for gate in ("up", "dn"):
+            values = {"decide": 1.2e-9, "open": 1.4e-9, "close": 4.5e-9}
+            for kind, value in values.items():
+                name = f"{kind}_{gate}{path}"
+                if name != skip:
+                    arguments.append(f"+{name}={value}")
+    return arguments
+
+
+def test_model_refuses_a_run_without_its_timing(tmp_path):
+    result, path = run_executable(tmp_path, timing_arguments())
+    assert result.returncode == 0, result.stdout
+    bits = model_run.read_model_bits(str(path))
+    assert bits.size == 256 and 0.55 < bits.mean() < 0.70
+
+    for missing in ("open_up3", "close_dn7", "decide_dn0"):
+        result, _ = run_executable(tmp_path, timing_arguments(skip=missing))
+        assert result.returncode != 0
+        assert f"no {missing} given" in result.stdout
+        assert "1 window and decision times missing" in result.stdout
+
+    result, _ = run_executable(tmp_path, [])
+    assert result.returncode != 0 and "48 window and decision times missing" in result.stdout
+
+    # the ideal loop asks for its own timing
+    result, path = run_executable(tmp_path, ["+ideal_timing"])
+    assert result.returncode == 0, result.stdout
+    assert 0.55 < model_run.read_model_bits(str(path)).mean() < 0.70
