@@ -121,7 +121,9 @@ save vdd i(vsupply) vrefp i(vrefp_source) vrefn i(vrefn_source) vcm i(vcm_source
 + xdut.out1p xdut.out1n xdut.out2p xdut.out2n
 * The step stays under 100 ps. With trtol at 7 and 1 ns allowed, the ss_cold
 * run stopped with 'timestep too small' 5.6 ns into the supply edge.
-tran 20p 320n 0 100p
+* The density window's last strobe falls at about 275 ns at tt, so 290 ns
+* leaves five slots for a slower start (doc/loop_design.rst section 5).
+tran 20p 290n 0 100p
 rusage all
 
 * pin energies

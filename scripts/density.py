@@ -21,15 +21,14 @@ import numpy as np
 PATHS           = 8
 SLOT_S          = 3.125e-9
 BOXCAR_BITS     = 24
-GUARD_SLOTS     = 8
 CM_TOLERANCE_V  = 0.030
 MAX_RUN_BITS    = 16
 MIN_CLOCK_SLOTS = 2.25
 
-# The window opens one round of the eight paths after the start-up figure.
-# The loop leaves reset with both integrators at zero, and on the lagged loop
-# the window reads as well from its first decision as 256 slots later
-# (scripts/loop_design.py --window), so a longer guard only costs run time.
+# The window opens with the first decision after the start-up figure, with no
+# guard. The loop leaves reset with both integrators at zero, and on the lagged
+# loop the window reads DC as well from its first decisions as 256 slots later
+# (scripts/loop_design.py --window), so a guard would only lengthen the run.
 
 # Pins whose power is printed beside the supply's. The input's is the signal
 # source's and stays out of the total.
@@ -265,8 +264,7 @@ def figures(folder):
     startup = startup_time(time, common_modes, info["vcm"], info["ramp_end"], strobes[0])
 
     # density window
-    opens = info["ramp_end"] + startup + GUARD_SLOTS * SLOT_S
-    first = int(np.searchsorted(decided, opens))
+    first = int(np.searchsorted(decided, info["ramp_end"] + startup))
     value, ones, start = density(bits, first)
     window = sinc3_weights().size
     stop = decided[start + window - 1] + SLOT_S

@@ -260,8 +260,23 @@ def test_figures_of_a_run(tmp_path):
     assert result["enable_us"] == pytest.approx(0.5 * density.SLOT_S * 1e6, abs=1e-4)
     # the first full clock rises one slot in and lasts 2.5 slots
     assert result["startup_us"] == pytest.approx(3.5 * density.SLOT_S * 1e6, abs=1e-4)
-    opens = (3.5 + density.GUARD_SLOTS) * density.SLOT_S * 1e6
-    assert opens <= result["window_start_us"] < opens + density.SLOT_S * 1e6
+
+
+def test_window_opens_at_the_first_decision_after_startup(tmp_path):
+    bits = first_order(0.41, 260)
+    write_run(tmp_path, bits, 0.41)
+    result = density.figures(str(tmp_path))
+    # start-up ends 3.5 slots in, and bit 3 is decided 4 slots in
+    assert result["window_start_us"] == pytest.approx(4 * density.SLOT_S * 1e6, abs=3e-5)
+    assert result["density"] == pytest.approx(density.density(bits, 3)[0], abs=1e-12)
+    for other in (0, 4):
+        assert abs(result["density"] - density.density(bits, other)[0]) > 1e-4
+
+
+@pytest.mark.parametrize("count, fits", [(73, True), (72, False)])
+def test_run_must_hold_the_window_after_startup(tmp_path, count, fits):
+    write_run(tmp_path, first_order(0.0, count), 0.0)
+    assert density.main(["density.py", str(tmp_path)]) == (0 if fits else 1)
 
 
 def test_decision_before_the_enable_fails(tmp_path):
