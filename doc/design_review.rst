@@ -92,9 +92,9 @@ the specification or the customer's purpose is lost, minor otherwise.
      - The density window could open while the loop was still leaving its
        rails.
      - minor
-     - The window (sinc3 of three 24-bit boxcars) opens eight slots after
-       the measured start-up and after the last run of more than 16 equal
-       bits, and the bench fails if it does not fit. The loop model reads
+     - The window (sinc3 of three 24-bit boxcars) opens with the first
+       decision after the measured start-up and after the last run of more
+       than 16 equal bits, and the bench fails if it does not fit. The loop model reads
        DC as well from its start out of reset as 256 slots later
        (doc/loop_design.rst section 5). Both integrators are held
        reset while the enable is low, so they leave no rail.
@@ -137,7 +137,8 @@ the specification or the customer's purpose is lost, minor otherwise.
        what is left. Then the trapezoidal method (densities within 0.275 %FS
        of Gear at tt, 27 % less CPU time), 320 ns runs with an eight-slot
        guard (doc/loop_design.rst section 5), and KLU on the integrator,
-       array and phase generator decks.
+       array and phase generator decks. The window now opens at the start-up
+       figure with no guard, and the run ends at 290 ns.
      - Modulator CPU time at ss_cold and the clean-clone CI time in the
        README: 12.5 to 13.2 CPU-minutes at ss_cold and 72.1 minutes,
        435.9 CPU-minutes, in the clean-clone CI run of b639bb9. Both still
@@ -160,8 +161,8 @@ the specification or the customer's purpose is lost, minor otherwise.
      - minor
      - A 10 ns supply edge with the reset held. The figure ends no earlier
        than the first full comparator clock after the enable, and the
-       density window opens 32 slots later (eight since the guard study of
-       doc/loop_design.rst section 5).
+       density window opens 32 slots later (eight after the guard study of
+       doc/loop_design.rst section 5, and none since).
      - startup_time at every corner with mismatch, doc/modulator_startup.png.
    * - C5
      - The power row counted VDD alone.

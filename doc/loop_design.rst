@@ -138,12 +138,15 @@ the lags and the circuit's values (2^14 slots, lags of the extracted array).
 ================================
 
 The modulator bench reads its density through a sinc3 window of three 24-bit
-boxcars (70 bits), which it opens a guard of eight slots after the start-up
-figure. ``python3 scripts/loop_design.py --window`` (model, no circuit run)
-gives the worst DC error of such windows: on the ideal loop over 97 DC inputs
-from −0.6 to 0.6 of full scale and window starts five slots apart, and on the
-circuit's coefficients with the lags, from the loop's start out of reset, over
-49 inputs and the eight starts of one round of the paths after each guard.
+boxcars (70 bits), which opens with the first decision after the start-up
+figure. The figure ends no earlier than the strobe of the loop's first
+decision, 2.5 slots after it, so the window starts with the loop's fourth
+decision. ``python3 scripts/loop_design.py --window`` (model, no circuit run,
+commit 00a2c65) gives the worst DC error of such windows: on the ideal loop
+over 97 DC inputs from −0.6 to 0.6 of full scale and window starts five slots
+apart, and on the circuit's coefficients with the lags, from the loop's start
+out of reset, over 49 inputs and the eight window starts that follow each
+guard. Guard 0 holds the starts from the loop's first to its eighth decision.
 
 =====================  ================  ============================
 Window                 Loop              Worst error, % of full scale
@@ -163,13 +166,48 @@ two 64-bit boxcars     ideal             0.127
 
 The start out of reset adds nothing that the window's own error does not
 already hold (0.29 to 0.38 % for every guard from 0 to 256 slots), so the
-guard is eight slots, the one round of the paths over which the run places
-the window. The window itself cannot be shortened: its 70 bits read DC to
-within a third of the 1.5 % row, and a tenth of the row (0.15 %) needs about
-118 bits (three 40-bit boxcars), which would lengthen the run by 150 ns. The
-modulator bench therefore runs 320 ns: a 10 ns supply edge, the enable at
-about 39 ns, the start-up figure, eight slots and 70 slots (219 ns), with
-about 25 ns left for a slower start.
+window has no guard after the start-up figure. The window itself cannot be
+shortened: its 70 bits read DC to within a third of the 1.5 % row, and a
+tenth of the row (0.15 %) needs about 118 bits (three 40-bit boxcars), which
+would lengthen the run by 150 ns.
+
+The transistor runs give the table below, with the window at the start-up
+figure and eight slots later, both read from the same runs of the modulator
+with the extracted array. The tt rows come from ``signoff sim
+signoff/kpath.toml modulator --corner tt --at xin=X --samples 0`` (commit
+178952b, 320 ns). The other rows come from the decks that ``signoff sim
+signoff/kpath.toml modulator --corner C --at xin=0.0`` wrote at commit
+00a2c65 (``--samples 0``, and ``--samples 2`` for mismatch sample 1), run by
+hand to 320 ns.
+
+==========================  =====  ========  ================
+Corner                      Input  No guard  Guard of 8 slots
+==========================  =====  ========  ================
+tt                          −0.5   0.043 %   0.000 %
+tt                          0      0.000 %   0.029 %
+tt                          +0.5   0.231 %   0.318 %
+ss_cold                     0      0.000 %   0.304 %
+ff_hot                      0      0.014 %   0.072 %
+ss_cold, mismatch sample 1  0      1.374 %   0.738 %
+==========================  =====  ========  ================
+
+Neither window reads closer than the other. With mismatch at ss_cold the
+circuit's window error is more than twice the model's. Sample 1 run to 700 ns
+reads from −1.37 to +0.35 % of full scale over its 139 window starts, about a
+mean of −0.61 %, and returns to −1.23 % some 70 slots after the start-up
+figure, so the reading of the unguarded window is not a start-up effect.
+
+The modulator bench therefore runs 290 ns. At tt the supply edge ends at
+10 ns, the enable rises at 39.1 ns, the start-up figure ends at 49.7 ns, the
+window's first decision falls at 51.3 ns and the strobe of its last at
+274.7 ns, which leaves 15 ns (about five slots) for a slower start. The last
+strobe falls at 275.0 ns at ss_cold, with and without mismatch sample 1, and
+at 274.5 ns at ff_hot (zero input, commit 00a2c65). A run that cannot hold
+the window fails. Up to its end the 290 ns run repeats the 320 ns run point
+for point. At tt the
+three inputs gave the same time points, bits and waveforms, in 55,099 to
+55,530 Newton iterations and 13,224 to 13,308 time points against 61,235 to
+61,731 and 14,669 to 14,770 (commit 00a2c65 against 178952b).
 
 6. Second integrator over the corners
 =====================================
