@@ -318,7 +318,7 @@ from ngspice's own time lines, which this build takes from the wall clock
    * - clean-clone CI
      - 85.8 minutes and 587 CPU-minutes on eight cores on a quiet machine (commit 178952b), with up to 25 ngspice at once, a load over 20, and two to four ngspice in the last 20 minutes. By bench: modulator, 12 runs, 196 CPU-minutes (806 to 1,341 s each); model_mismatch, 9 runs, 173 (1,059 to 1,236 s); model_agreement, 3 runs, 61; model, 3 runs, 45 (803 to 980 s); the fault rz_decimal_slip, the model bench at three corners, 23; everything else about 89. A model bench at ss_cold spent 447 CPU-seconds in its window deck, 269 in the comparator deck, 165 in both loop decks, 41 in the noise deck and 20 in the model.
      - make check started both configurations side by side, each with signoff's default of one job a core, and every model bench starts up to four ngspice of its own on the one core that signoff counts for it. The load stretches every run.
-     - The configurations one after the other, each with `signoff run -j N` and N from nproc, and the project's own rows ordered longest first (README section 1.4). The model benches still start their decks together.
+     - The configurations one after the other, each with `signoff run -j N` and N from nproc, and the project's own rows ordered longest first (README section 1.4). The decks of a model bench run one after another.
    * - ngspice time lines
      - The modulator's times of the runs above grew with the load, 748 to 791 s at ss_cold eight at once (b639bb9) and 1,387 to 1,413 s beside other decks (24ae00f).
      - This ngspice build takes its analysis time and its elapsed time from the wall clock. A small RC deck of 2,002,405 time points read 6.80 s of analysis time alone, with 6.80 s of user and system time, and 18.24 s sharing its core with a busy loop, with 9.13 s of user and system time.

@@ -187,8 +187,9 @@ that retime_window measures.
 first, each with `signoff run -j N`. N is the number of cores that `nproc`
 reports, and `make check CORES=2` sets it. signoff takes one of its N cores
 for every bench run, so the runs of a configuration never outnumber the
-cores. A model bench is counted as one run, although scripts/model_run.py
-starts the decks of its block parameters side by side.
+cores. A model bench is counted as one run, and scripts/model_run.py runs
+the decks of its block parameters one after another, so that it holds the
+one core that signoff counts for it.
 
 signoff starts the runs in the order of the rows that need them, the locked
 rows of signoff/kpath.limits.toml first, and the order of the [[bench]]
