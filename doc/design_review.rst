@@ -12,7 +12,7 @@ Design review
 The architecture was reviewed before design work by readers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the architecture and the specification added cases S1 and
-S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. A reading of the drawn array and the model added D1 to D9, and B1 answers a note that signoff printed in a clean-clone CI run. Each line below gives the failing case, its severity, the fix now in the
+S2, and a reading of the first cut's netlists, benches and logs added C1 to C9. A reading of the drawn array and the model added D1 to D9, a reading of the slow-corner timing E1 to E8, and B1 answers a note that signoff printed in a clean-clone CI run. Each line below gives the failing case, its severity, the fix now in the
 design, and the test or run that covers it. Severity is serious where a row of
 the specification or the customer's purpose is lost, minor otherwise.
 
@@ -311,9 +311,12 @@ the specification or the customer's purpose is lost, minor otherwise.
        samples against 77 ps nominal, and the model at ss_cold sample 2
        read 51.8 dB instead of 58.2 dB.
      - serious
-     - τ is fitted by least squares to the log law over 1, 2, 4 and 10 mV on
-       all eight paths and both signs, each path's offset kept from the
-       sample and added to its own slot.
+     - τ is the common slope of the log law between 1 and 10 mV on all
+       eight paths and both signs, each path's offset kept from the sample
+       and added to its own slot. It was fitted over 1, 2, 4 and 10 mV
+       until commit ba13f31, and the two-point slope lies within 0.03 %
+       (ss_cold), 0.23 % (tt) and 0.05 % (ff_hot) of that fit, against the
+       6.5 to 7.8 % by which τ moves at reltol 1e-5.
      - model_mismatch prints τ per sample: 68.7 to 69.3 ps at tt (nominal
        71.2), 140.1 to 141.1 ps at ss_cold (143.4) and 56.1 to 56.8 ps at
        ff_hot (60.0), three samples each on commit c23d1be.
@@ -332,6 +335,76 @@ the specification or the customer's purpose is lost, minor otherwise.
        Listed in signoff/pending (review_d9).
      - integrator1_loop and integrator2_loop at every corner without the
        note.
+   * - E1
+     - The 1 mV decision reaches the TG gates 8 ps after the window opens
+       there at ss_cold (dn, τ 140 ps), so every input under about 1 mV
+       cuts its own feedback pulse, while clock_to_tg passes against the
+       1.5625 ns of the plan.
+     - serious
+     - Not built yet (signoff/pending, review_e1 and
+       kpath:spec:model_peak_sndr).
+     - A slack row of at least 5 τ at every corner, and model_peak_sndr at
+       ss_cold.
+   * - E2
+     - A faster decision alone or a later window alone gives no margin,
+       and a window moved by a whole phase puts its boundaries on the next
+       path's sampling instant.
+     - serious
+     - Not built yet (signoff/pending, review_e2).
+     - The slack row, model_peak_sndr and model_sfdr at every corner, and
+       the transistor bit patterns against the loop design.
+   * - E3
+     - model_agreement took its parameters without the window deck, so its
+       model opened every window at half a slot and decided on the ideal
+       grid, a model that the SNDR rows never run.
+     - serious
+     - The model and agreement benches share one set of decks, windows
+       included (block_parameters in scripts/model_run.py). The model stops
+       with an error when any open\_, close\_ or decide\_ time is missing,
+       and the ideal loop asks for its timing with +ideal_timing.
+     - tests/test_model_run.py (test_model_refuses_a_run_without_its_timing,
+       on the built model), and model_agreement at every corner in the
+       clean-clone CI run of 30405c7. At ss_cold it read 0.270 %FS against
+       0.247 %FS before (commit d1af820, one bench each).
+   * - E4
+     - retime_setup allows 0.38 ns while the flow's constraints hard-code
+       0.143 ns, so the counter's interface can miss while both rows pass.
+     - serious
+     - Not built yet (signoff/pending, review_e4).
+     - retime_setup and sequencer_setup_slack on one number.
+   * - E5
+     - The decision decks clock the comparators with ideal pulses while the
+       windows are timed on the phase generator's clock lines, and four
+       decks load the DAC2 nodes with 91.14 kΩ instead of 70.0 kΩ.
+     - minor
+     - Not built yet (signoff/pending, review_e5).
+     - The slack row and comparator_delay at every corner.
+   * - E6
+     - The README no longer opened with its results, its table and plots
+       came from older runs than the rest of the documents, and it gave the
+       first drawing's size.
+     - minor
+     - The README opens with the IP, its diagram and one table of every
+       row, printed by scripts/datasheet_table.py from the values.csv files
+       of the last clean-clone CI run (`make tables`), the same table as
+       doc/datasheet.rst section 4. The array's size is read from the built
+       GDS, the plots are redrawn from that run's model logs, and the
+       history of the simulation time is in doc/failures.rst section 2.
+     - README and datasheet tables from the clean-clone CI run of 30405c7.
+   * - E7
+     - integrator1_loop at ss_cold finds its operating point only by the
+       transient fallback, after a singular matrix at x1p.
+     - minor
+     - Not built yet (signoff/pending, review_e7 and review_d9).
+     - integrator1_loop and integrator2_loop at every corner without
+       signoff's note.
+   * - E8
+     - The idle-tone figure reads the whole band against its median, so it
+       shows limit cycles near 1.6 MHz and the rising noise at the band
+       edge, not tones near DC.
+     - minor
+     - Not built yet (signoff/pending, review_e8).
+     - A near-DC tone row at every corner.
    * - B1
      - signoff notes that bias_startup is not run in CI, since no row uses
        it (clean-clone CI run of b639bb9).

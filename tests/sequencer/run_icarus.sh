@@ -2,7 +2,7 @@
 # ==============================================================================
 # run_icarus.sh : Icarus run of one sequencer testbench
 # ==============================================================================
-# usage: run_icarus.sh NAME "FIGURE ..." SOURCE ...
+# usage: [PLUSARGS="+NAME ..."] run_icarus.sh NAME "FIGURE ..." SOURCE ...
 
 set -u
 
@@ -19,7 +19,7 @@ if ! iverilog -g2012 -o "$work/$name.vvp" "$@"; then
     exit 2
 fi
 
-if ! vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1; then
+if ! vvp -n "$work/$name.vvp" ${PLUSARGS:-} > "$work/$name.log" 2>&1; then
     cat "$work/$name.log" >&2
     echo "error: vvp failed" >&2
     exit 2
