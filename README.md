@@ -128,8 +128,11 @@ the lags and the first coefficients, and 68.1 dB with the compensated ones.
 
 The modulator starts from a 10 ns supply edge with the reset held. The
 start-up figure ends at the end of the first full comparator clock after the
-enable, once both common modes stay within 30 mV of VCM, and the density
-window opens eight slots later (doc/loop_design.rst section 5). The plot
+enable, once both common modes, each averaged over one slot, stay within
+30 mV of VCM, and the density window opens with the first decision after it
+(doc/loop_design.rst section 5). Without the average, the comparators' kick
+at every clock edge takes the second integrator's common mode outside that
+band for the whole run in some mismatch samples at ff_hot. The plot
 below, drawn by scripts/plot_startup.py (`make startup-plot` redraws it
 from a new run), shows the run of the power figures that follow it: ss_cold,
 zero input, compensated loop, first drawn array extracted. The common-mode dip before the enable is listed in
