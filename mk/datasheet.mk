@@ -65,18 +65,18 @@ model-plots: all
 # run's build/signoff folder, which lies in the clone.
 RUNS ?= build/signoff
 RUN_TEXT = the clean-clone CI run of commit $(RUN) (bash .ci/run)
+ROW_TABLES = $(PYTHON) scripts/datasheet_table.py --config signoff/kpath.toml --config signoff/array.toml \
+	    --write README.md --write doc/datasheet.rst
 
 .PHONY: tables tables-clear
 
 tables: $(VENV)/ready
 	@test -n "$(RUN)" || { echo "tables: give the run's commit, make tables RUN=COMMIT RUNS=FOLDER"; exit 1; }
-	$(PYTHON) scripts/datasheet_table.py --config signoff/kpath.toml --config signoff/array.toml \
-	    --values $(RUNS)/kpath/spec/values.csv --values $(RUNS)/array/spec/values.csv \
-	    --run "$(RUN_TEXT)" --write README.md --write doc/datasheet.rst
+	$(ROW_TABLES) --values $(RUNS)/kpath/spec/values.csv --values $(RUNS)/array/spec/values.csv \
+	    --run "$(RUN_TEXT)"
 	$(PYTHON) scripts/cpu_table.py $(RUNS)/kpath $(RUNS)/array --run "$(RUN_TEXT)" --write README.md
 
 # The same row tables with every limit and no figure, for a commit whose
 # clean-clone CI run has not been tabled.
 tables-clear: $(VENV)/ready
-	$(PYTHON) scripts/datasheet_table.py --config signoff/kpath.toml --config signoff/array.toml \
-	    --no-run --write README.md --write doc/datasheet.rst
+	$(ROW_TABLES) --no-run
